@@ -1,0 +1,17 @@
+.subckt picoamp VDD VSS IN OUT VCM CLK RANGE PD
+xbias VDD VSS PD VCM vcmf vcmfb ibm ibb bias
+xclk VDD VSS CLK PD p1 p1b p2 p2b clkgen
+xcore VDD VSS IN vo VCM vcmf ibm p1 p1b p2 p2b RANGE PD core
+xscf VDD VSS vo OUT VCM vcmfb ibb p1 p1b p2 p2b PD scf
+
+* estimated top-level routing
+cw_vo vo VSS 10f
+cw_vcmf vcmf VSS 10f
+cw_vcmfb vcmfb VSS 10f
+cw_ibm ibm VSS 5f
+cw_ibb ibb VSS 5f
+cw_p1 p1 VSS 20f
+cw_p1b p1b VSS 20f
+cw_p2 p2 VSS 20f
+cw_p2b p2b VSS 20f
+.ends picoamp

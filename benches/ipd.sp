@@ -1,0 +1,19 @@
+ipd: supply current powered down with the clock running
+.include $ROOT/analog/picoamp.spice
+.param period=10u duty=0.5 clock_start=2u vdd_start={vdd}
+.include $ROOT/benches/fixture.spice
+
+vpd pd_source 0 {vdd}
+vrange range_source 0 0
+vdetector detector_source 0 0
+
+.control
+set num_threads=1
+save i(vsupply)
+tran 20n 100u 0 100n
+let idd = -i(vsupply)
+meas tran idd_avg avg idd from=50u to=100u
+let pd_na = idd_avg * 1e9
+echo "pd_na = $&pd_na"
+.endc
+.end

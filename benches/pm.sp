@@ -1,0 +1,91 @@
+pm: loop gain of each amplifier in its frozen phase network
+.include $ROOT/analog/bias.spice
+.include $ROOT/analog/ota.spice
+.include $ROOT/analog/feedback.spice
+.include $ROOT/analog/scf.spice
+
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 1
+vreference vcm_source 0 {vdd/2}
+rreference vcm_source vcm 1k
+vpd pd 0 0
+
+* phases and range held at dc, switched between the analyses
+vp1 p1 0 {vdd}
+vp1b p1b 0 0
+vp2 p2 0 0
+vp2b p2b 0 {vdd}
+vrange range 0 0
+
+* main amplifier, series injection at its output (Middlebrook), loop gain -v(drive)/v(vo)
+xbias_main vdd 0 pd vcm vcmf_main vcmfb_main ibm_main ibb_main bias
+xota_main vdd 0 vcmf_main in drive_main ibm_main pd ota
+vinj_main drive_main vo ac 1
+xfeedback vdd 0 in vo vcm p1 p1b p2 p2b range pd feedback
+xscf_load vdd 0 vo out vcm vcmfb_main ibb_main p1 p1b p2 p2b pd scf
+cload out 0 2p
+* 1 GOhm sets the dc point of the otherwise floating input and is far above Cf near crossover
+rdc_main vo in 1g
+
+* detector on the input
+rdetector detector in_detector 10k
+cdetector in_detector in 1.25p
+cshunt in 0 5p
+vdetector detector 0 0
+
+* buffer amplifier of the filter, sampled node held at the reference
+xbias_buffer vdd 0 pd vcm vcmf_spare vcmf_buffer ibm_spare ibb_buffer bias
+xspare ibm_spare ibm_spare 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xota_buffer vdd 0 vcmf_buffer g drive_buffer ibb_buffer pd ota
+vinj_buffer drive_buffer ob ac 1
+xfilter vdd 0 vcm_sample out_buffer vcm g ob p1 p1b p2 p2b pd filter
+rsample vcm_sample vcm 1
+cload_buffer out_buffer 0 2p
+rdc_buffer ob g 1g
+
+.control
+set num_threads=1
+save v(vo) v(drive_main) v(ob) v(drive_buffer) v(vdd)
+op
+let high = v(vdd)
+
+* t1 on 100 MOhm
+ac dec 40 100 1g
+let main = -v(drive_main)/v(vo)
+let buffer = -v(drive_buffer)/v(ob)
+meas ac fu_t1r0 when vdb(main)=0 fall=1
+meas ac phase_t1r0 find vp(main) at=fu_t1r0
+meas ac fu_buffer_t1 when vdb(buffer)=0 fall=1
+meas ac phase_buffer_t1 find vp(buffer) at=fu_buffer_t1
+
+* t1 on 1 GOhm
+alter vrange dc = op1.high
+ac dec 40 100 1g
+let main = -v(drive_main)/v(vo)
+meas ac fu_t1r1 when vdb(main)=0 fall=1
+meas ac phase_t1r1 find vp(main) at=fu_t1r1
+
+* t2
+alter vrange dc = 0
+alter vp1 dc = 0
+alter vp1b dc = op1.high
+alter vp2 dc = op1.high
+alter vp2b dc = 0
+ac dec 40 100 1g
+let main = -v(drive_main)/v(vo)
+let buffer = -v(drive_buffer)/v(ob)
+meas ac fu_t2 when vdb(main)=0 fall=1
+meas ac phase_t2 find vp(main) at=fu_t2
+meas ac fu_buffer_t2 when vdb(buffer)=0 fall=1
+meas ac phase_buffer_t2 find vp(buffer) at=fu_buffer_t2
+
+let t1_deg = 180 + 180/pi*min(ac1.phase_t1r0, ac2.phase_t1r1)
+let t2_deg = 180 + 180/pi*ac3.phase_t2
+let buffer_deg = 180 + 180/pi*min(ac1.phase_buffer_t1, ac3.phase_buffer_t2)
+echo "crossover, main t1 100 MOhm: $&ac1.fu_t1r0 Hz, 1 GOhm: $&ac2.fu_t1r1 Hz, t2: $&ac3.fu_t2 Hz"
+echo "crossover, buffer t1: $&ac1.fu_buffer_t1 Hz, t2: $&ac3.fu_buffer_t2 Hz"
+echo "t1_deg = $&t1_deg"
+echo "t2_deg = $&t2_deg"
+echo "buffer_deg = $&buffer_deg"
+.endc
+.end

@@ -1,0 +1,19 @@
+step: 0 to 3 nA step on the 100 MOhm range, ripple and supply current at 3 nA
+.include $ROOT/analog/picoamp.spice
+.param period=10u duty=0.5 clock_start=2u vdd_start={vdd}
+.include $ROOT/benches/fixture.spice
+
+vpd pd_source 0 0
+vrange range_source 0 0
+
+* step lands a third into a t1 at 103.3 us
+vdetector detector_source 0 pwl(0 0 103.3u 0 250u 0.3528)
+
+.control
+set num_threads=1
+save v(out) v(xdut.vo) i(vsupply)
+tran 20n 250u 0 100n
+let idd = -i(vsupply)
+wrdata step.dat v(out) v(xdut.vo) idd
+.endc
+.end

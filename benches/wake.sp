@@ -1,0 +1,18 @@
+wake: PD release with 3 nA applied on the 100 MOhm range
+.include $ROOT/analog/picoamp.spice
+.param period=10u duty=0.5 clock_start=2u vdd_start={vdd}
+.include $ROOT/benches/fixture.spice
+
+* released 3 us before a clock rising edge
+vpd pd_source 0 pwl(0 {vdd} 9u {vdd} 9.005u 0)
+vrange range_source 0 0
+
+vdetector detector_source 0 pwl(0 0 300u 0.72)
+
+.control
+set num_threads=1
+save v(out) v(vcm)
+tran 20n 300u 0 100n
+wrdata wake.dat v(out) v(vcm)
+.endc
+.end

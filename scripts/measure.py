@@ -1,0 +1,245 @@
+#!/usr/bin/env python3
+"""Figures of the transient benches, read from the data that each deck writes with wrdata.
+
+Each function takes sampled waveforms as written by ngspice, at full time resolution,
+and raises MeasureError rather than return a number it could not measure.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file holding one (time, value) column pair for each name."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such data file (did the simulation run?)")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+            if len(values) != 2 * len(names):
+                raise MeasureError(
+                    f"{path}:{number}: {len(values)} columns, expected {2 * len(names)} for {', '.join(names)}")
+            rows.append(values)
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: only {len(rows)} rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds nan or inf")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def _window(time, start, stop):
+    if not stop > start:
+        raise MeasureError(f"empty window {start:g} to {stop:g} s")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the data, {time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"window {start:g} to {stop:g} s holds fewer than two samples")
+
+
+def _clip(time, value, start, stop):
+    """Samples of value inside [start, stop] with the end points interpolated."""
+    _window(time, start, stop)
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return times, values
+
+
+def window_mean(time, value, start, stop):
+    """Time-weighted mean over [start, stop], so that uneven time steps do not bias it."""
+    times, values = _clip(time, value, start, stop)
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
+def peak_to_peak(time, value, start, stop):
+    _, values = _clip(time, value, start, stop)
+    return float(values.max() - values.min())
+
+
+def extremes(time, value, start, stop):
+    _, values = _clip(time, value, start, stop)
+    return float(values.min()), float(values.max())
+
+
+def crossing(time, value, level, after, rising):
+    """First time after `after` at which value crosses level in the given direction, interpolated."""
+    sign = 1.0 if rising else -1.0
+    shifted = sign * (value - level)
+    for index in range(1, len(time)):
+        if time[index] <= after:
+            continue
+        if shifted[index - 1] < 0 <= shifted[index]:
+            fraction = -shifted[index - 1] / (shifted[index] - shifted[index - 1])
+            return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {after:g} s")
+
+
+def rise_time(time, value, after, initial, final):
+    """10 to 90% transition time of a step from initial to final, either sign."""
+    if initial == final:
+        raise MeasureError("a step with no height has no rise time")
+    rising = final > initial
+    low = initial + 0.1 * (final - initial)
+    high = initial + 0.9 * (final - initial)
+    start = crossing(time, value, low, after, rising)
+    stop = crossing(time, value, high, start, rising)
+    return stop - start
+
+
+def settle_time(time, value, after, final, band):
+    """Time from `after` until value stays within final +- band to the end of the data."""
+    if band <= 0:
+        raise MeasureError("the settling band must be positive")
+    outside = (np.abs(value - final) > band) & (time >= after)
+    if not np.any(outside):
+        return 0.0
+    last = int(np.nonzero(outside)[0][-1])
+    if last == len(time) - 1:
+        raise MeasureError(f"still outside {final:g} +- {band:g} at the end of the data")
+    level = final + band if value[last] > final else final - band
+    edge = time[last] + (level - value[last]) / (value[last + 1] - value[last]) * (time[last + 1] - time[last])
+    return float(edge - after)
+
+
+def transimpedance_error_pct(time, out, vcm, high_window, low_window, current, nominal):
+    """Error of (V(OUT) - V(VCM)) per ampere against the nameplate, from a +-current square wave."""
+    if current <= 0 or nominal <= 0:
+        raise MeasureError("current and nominal transimpedance must be positive")
+    difference = out - vcm
+    swing = window_mean(time, difference, *high_window) - window_mean(time, difference, *low_window)
+    return 100.0 * (swing / (2.0 * current) / nominal - 1.0)
+
+
+# bench figures
+
+def _print(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def bench_gain(folder, args):
+    time, wave = read_wrdata(os.path.join(folder, "gain.dat"), ["out", "vcm"])
+    half = args.period / 2
+    first = args.first
+    high = (first + half - args.window * half, first + half)
+    low = (first + args.period - args.window * half, first + args.period)
+    error = transimpedance_error_pct(time, wave["out"], wave["vcm"], high, low, args.current, args.nominal)
+    _print("error_pct", error)
+    _print("tz_mohm", args.nominal * (1 + error / 100) / 1e6)
+
+
+def bench_function(folder, args):
+    time, wave = read_wrdata(os.path.join(folder, "function.dat"), ["out", "vcm"])
+    difference = wave["out"] - wave["vcm"]
+    low_range = window_mean(time, difference, args.first_window[0], args.first_window[1])
+    high_range = window_mean(time, difference, args.second_window[0], args.second_window[1])
+    _print("tz100_mohm", low_range / args.first_current / 1e6)
+    _print("tz1g_mohm", high_range / args.second_current / 1e6)
+
+
+def bench_step(folder, args):
+    time, wave = read_wrdata(os.path.join(folder, "step.dat"), ["out", "vo", "idd"])
+    end = time[-1]
+    cycles = args.cycles * args.period
+    initial = window_mean(time, wave["out"], args.step - cycles, args.step)
+    final = window_mean(time, wave["out"], end - cycles, end)
+    _print("rise_us", 1e6 * rise_time(time, wave["out"], args.step, initial, final))
+    _print("ripple_mv", 1e3 * peak_to_peak(time, wave["out"], end - cycles, end))
+    _print("idd_ua", 1e6 * window_mean(time, wave["idd"], end - cycles, end))
+    low, high = extremes(time, wave["vo"], end - cycles, end)
+    _print("vo_min_v", low)
+    _print("vo_max_v", high)
+
+
+def bench_wake(folder, args):
+    time, wave = read_wrdata(os.path.join(folder, "wake.dat"), ["out", "vcm"])
+    end = time[-1]
+    difference = wave["out"] - wave["vcm"]
+    final = window_mean(time, difference, end - args.cycles * args.period, end)
+    band = 0.01 * abs(final)
+    _print("final_mv", 1e3 * final)
+    _print("settle_us", 1e6 * settle_time(time, difference, args.release, final, band))
+
+
+def bench_startup(folder, args):
+    time, wave = read_wrdata(os.path.join(folder, "startup.dat"), ["idd"])
+    current = wave["idd"]
+    powered = window_mean(time, current, args.power_down - args.hold, args.power_down)
+    woken = window_mean(time, current, time[-1] - args.hold, time[-1])
+    before = time < args.power_down
+    ramp = settle_time(time[before], current[before], args.ramp_end, powered, 0.1 * powered)
+    release = settle_time(time, current, args.release, woken, 0.1 * woken)
+    _print("idd_ua", 1e6 * woken)
+    _print("ramp_us", 1e6 * ramp)
+    _print("pd_release_us", 1e6 * release)
+    _print("bias_us", 1e6 * max(ramp, release))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder holding the data")
+    benches = parser.add_subparsers(dest="bench", required=True)
+
+    gain = benches.add_parser("gain")
+    gain.add_argument("--current", type=float, required=True)
+    gain.add_argument("--nominal", type=float, required=True)
+    gain.add_argument("--period", type=float, required=True)
+    gain.add_argument("--first", type=float, required=True, help="start of the judged period")
+    gain.add_argument("--window", type=float, default=0.2, help="judged share at the end of each plateau")
+
+    function = benches.add_parser("function")
+    function.add_argument("--first-current", type=float, required=True)
+    function.add_argument("--first-window", type=float, nargs=2, required=True)
+    function.add_argument("--second-current", type=float, required=True)
+    function.add_argument("--second-window", type=float, nargs=2, required=True)
+
+    step = benches.add_parser("step")
+    step.add_argument("--step", type=float, required=True, help="time of the current step")
+    step.add_argument("--period", type=float, required=True)
+    step.add_argument("--cycles", type=int, default=5)
+
+    wake = benches.add_parser("wake")
+    wake.add_argument("--release", type=float, required=True, help="time of PD release")
+    wake.add_argument("--period", type=float, required=True)
+    wake.add_argument("--cycles", type=int, default=5)
+
+    startup = benches.add_parser("startup")
+    startup.add_argument("--ramp-end", type=float, required=True, help="time the supply reaches its value")
+    startup.add_argument("--power-down", type=float, required=True, help="time PD is raised after the ramp")
+    startup.add_argument("--release", type=float, required=True, help="time of PD release")
+    startup.add_argument("--hold", type=float, default=10e-6, help="averaging time for the final current")
+
+    args = parser.parse_args(argv)
+    handlers = {"gain": bench_gain, "function": bench_function, "step": bench_step, "wake": bench_wake,
+                "startup": bench_startup}
+    try:
+        handlers[args.bench](args.dir, args)
+    except MeasureError as error:
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
