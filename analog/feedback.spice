@@ -1,11 +1,13 @@
 .include tgate.spice
 
-.subckt feedback VDD VSS IN VO VCM P1 P1B P2 P2B RANGE PD
+.subckt feedback VDD VSS IN VO VCM P1 P1B P2 P2B RANGE PD HOLD
 
 * control inverses
-xrinvp rangeb RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrinvp rangeb RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrinvn rangeb RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpinvp pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhinvp holdb HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhinvn holdb HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpinvp pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpinvn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * integrating capacitor, top plates on the input so the bottom-plate load sits on VO
@@ -84,9 +86,14 @@ xs22 b VCM P2 P2B VDD VSS tgate
 xsr3 r t3 rangeb RANGE VDD VSS tgate
 xsr2 r VSS RANGE rangeb VDD VSS tgate
 
-* power-down ties
-xspdi IN VCM PD pdb VDD VSS tgate
-xspdo VO VCM PD pdb VDD VSS tgate
+* input tied to the reference while the amplifier is off
+xspd IN VCM PD pdb VDD VSS tgate
+
+* amplifier held as a follower, Cf empty, until the second clock edge after PD release;
+* the middle node sits at the reference when open so that nothing leaks into IN
+xsho VO hold_mid HOLD holdb VDD VSS tgate
+xshi hold_mid IN HOLD holdb VDD VSS tgate
+xshm hold_mid VCM holdb HOLD VDD VSS tgate
 
 * estimated wire and bottom-plate loads
 cw_in IN VSS 8f
@@ -97,6 +104,8 @@ cw_b b VSS 10f
 cw_t3 t3 VSS 5f
 cw_r r VSS 20f
 cw_rangeb rangeb VSS 3f
+cw_holdb holdb VSS 3f
 cw_pdb pdb VSS 3f
+cw_hold_mid hold_mid VSS 2f
 
 .ends feedback

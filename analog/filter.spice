@@ -1,8 +1,10 @@
 .include tgate.spice
 
-.subckt filter VDD VSS VO OUT VCM g ob P1 P1B P2 P2B PD
+.subckt filter VDD VSS VO OUT VCM g ob P1 P1B P2 P2B PD HOLD
 
-xpinvp pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhinvp holdb HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhinvn holdb HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpinvp pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpinvn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * sampling capacitor, 18 units, bottom plates on ground to keep the reference pin quiet in t1;
@@ -75,15 +77,23 @@ xsout ob OUT P1 P1B VDD VSS tgate
 * the opposite phase takes it back, which keeps the t1 value of ob from stepping at every edge
 xdummy g g P1 P1B VDD VSS tgate
 
-* power-down tie, holds the output at the reference
-xspdo OUT VCM PD pdb VDD VSS tgate
-xspdg g VCM PD pdb VDD VSS tgate
+* summing node tied to the reference while the amplifier is off
+xspd g VCM PD pdb VDD VSS tgate
+
+* output at the reference and the buffer a follower with ch and cd empty until the second clock
+* edge after PD release; the middle node sits at the reference when open so nothing leaks into g
+xsout_hold OUT VCM HOLD holdb VDD VSS tgate
+xsho ob hold_mid HOLD holdb VDD VSS tgate
+xshg hold_mid g HOLD holdb VDD VSS tgate
+xshm hold_mid VCM holdb HOLD VDD VSS tgate
 
 * estimated wire and bottom-plate loads
 cw_st st VSS 6f
 cw_d1 d1 VSS 4f
 cw_d2 d2 VSS 18f
 cw_out OUT VSS 8f
+cw_holdb holdb VSS 3f
 cw_pdb pdb VSS 3f
+cw_hold_mid hold_mid VSS 2f
 
 .ends filter

@@ -1,47 +1,64 @@
-* two-stage miller ota, nmos input pair, pd
+* two-stage miller ota, nmos input pair, power-down
 .subckt ota VDD VSS INP INN OUT IB PD
 
-* pd inverter
-xinvn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xinvp pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* power-down inverter
+xinv_n pd_b PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_p pd_b PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* bias diode and pd clamps
-xbias IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xclampn IB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xclampp o1 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* power-down clamps
+xoff_bias IB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; bias gate to vss
+xoff_drive stage1 pd_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; second-stage gate to vdd
+xoff_mirror mirror pd_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirror gate to vdd
 
-* tail, 2 units
-xtail1 tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail2 tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* reference diode, one 2 ua unit
+xbias IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; long l so the 4x and 7x copies match
 
-* input pair, 4 units a side
-xinn1 d1 INN tail VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xinn2 d1 INN tail VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xinn3 d1 INN tail VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xinn4 d1 INN tail VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xinp1 o1 INP tail VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xinp2 o1 INP tail VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xinp3 o1 INP tail VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xinp4 o1 INP tail VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* tail, 4 units, 8 ua
+xtail1 tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xtail2 tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xtail3 tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xtail4 tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* pmos mirror, 4 units a side
-xmir1 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmir2 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmir3 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmir4 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xout1 o1 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xout2 o1 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xout3 o1 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xout4 o1 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* input pair, 4 units a side, 400 um2 a side in weak inversion
+xinn1 mirror INN tail VSS sky130_fd_pr__nfet_01v8 w=20 l=5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xinp1 stage1 INP tail VSS sky130_fd_pr__nfet_01v8 w=20 l=5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xinn2 mirror INN tail VSS sky130_fd_pr__nfet_01v8 w=20 l=5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xinp2 stage1 INP tail VSS sky130_fd_pr__nfet_01v8 w=20 l=5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xinn3 mirror INN tail VSS sky130_fd_pr__nfet_01v8 w=20 l=5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xinp3 stage1 INP tail VSS sky130_fd_pr__nfet_01v8 w=20 l=5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xinn4 mirror INN tail VSS sky130_fd_pr__nfet_01v8 w=20 l=5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xinp4 stage1 INP tail VSS sky130_fd_pr__nfet_01v8 w=20 l=5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* second stage
-xdrv OUT o1 VDD VDD sky130_fd_pr__pfet_01v8 w=10.4 l=1 ad=3.02 as=3.02 pd=21.38 ps=21.38
-xsink1 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsink2 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* pmos mirror, 4 units a side, 800 um2 a side
+* wide and weakly inverted to keep the 1.62 v headroom; the area sets sigma(vos) near 0.34 mv
+xdiode1 mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+xload1 stage1 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+xdiode2 mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+xload2 stage1 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+xdiode3 mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+xload3 stage1 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+xdiode4 mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+xload4 stage1 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 
-* miller compensation
-xrz o1 rz VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xcc1 rz OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcc2 rz OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcc3 rz OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* second stage, 14 ua
+xdrive OUT stage1 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; vsg equals the mirror's at 14 ua, so no systematic offset
+xsink1 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xsink2 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xsink3 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xsink4 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xsink5 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xsink6 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xsink7 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* miller compensation, 7 x 295 fF and 31 kohm
+* the lhp zero near 3 mhz sits below the output pole and holds the phase through crossover
+* c0 (top plate) faces the resistor so the met3 plate parasitic sits on the low-impedance output
+xrz stage1 zero VSS sky130_fd_pr__res_high_po w=0.35 l=30
+xcc1 zero OUT sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcc2 zero OUT sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcc3 zero OUT sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcc4 zero OUT sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcc5 zero OUT sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcc6 zero OUT sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcc7 zero OUT sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 .ends ota

@@ -175,11 +175,14 @@ def bench_step(folder, args):
 def bench_wake(folder, args):
     time, wave = read_wrdata(os.path.join(folder, "wake.dat"), ["out", "vcm"])
     end = time[-1]
-    difference = wave["out"] - wave["vcm"]
-    final = window_mean(time, difference, end - args.cycles * args.period, end)
-    band = 0.01 * abs(final)
-    _print("final_mv", 1e3 * final)
-    _print("settle_us", 1e6 * settle_time(time, difference, args.release, final, band))
+    start = end - args.cycles * args.period
+    final = window_mean(time, wave["out"], start, end)
+    signal = final - window_mean(time, wave["vcm"], start, end)
+    # the band is 1% of the signal, applied to OUT itself: the reset kicks on the reference
+    # pin's source resistance are the bench's, and OUT holds through them
+    band = 0.01 * abs(signal)
+    _print("final_mv", 1e3 * signal)
+    _print("settle_us", 1e6 * settle_time(time, wave["out"], args.release, final, band))
 
 
 def bench_startup(folder, args):

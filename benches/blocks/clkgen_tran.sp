@@ -32,7 +32,7 @@ cp2b p2b 0 150f
 
 .control
 set num_threads=1
-save v(clk) v(pd) v(p1) v(p1b) v(p2) v(p2b) v(vsup)
+save v(clk) v(pd) v(p1) v(p1b) v(p2) v(p2b) v(vsup) i(vsup)
 tran 1n 47u
 
 let supply = v(vsup)[0]
@@ -47,6 +47,7 @@ let skew_max = 0
 let rise_max = 0
 let fall_max = 0
 foreach k 1 2 3
+  unlet gap_a gap_b t_p1r t_p1bf t_p1f t_p1br t_p2r t_p2bf t_p2f t_p2br
   meas tran gap_a trig v(p1) val=$&half fall=$k targ v(p2) val=$&half rise=$k
   meas tran gap_b trig v(p2) val=$&half fall=$k targ v(p1) val=$&half rise=$k
   let gap_min = min(gap_min, min(gap_a, gap_b))
@@ -64,6 +65,7 @@ foreach k 1 2 3
   let skew_max = max(skew_max, abs(t_p2r - t_p2bf))
   let skew_max = max(skew_max, abs(t_p2f - t_p2br))
   foreach node p1 p1b p2 p2b
+    unlet tr tf
     meas tran tr trig v($node) val=$&low rise=$k targ v($node) val=$&high rise=$k
     meas tran tf trig v($node) val=$&high fall=$k targ v($node) val=$&low fall=$k
     let rise_max = max(rise_max, tr)
@@ -83,6 +85,7 @@ let early_t1_error = (t_first lt t_edge) | (p1_before gt half)
 meas tran pd_entry trig v(pd) val=$&half rise=1 targ v(p1) val=$&half fall=3
 meas tran t1_high trig v(p1) val=$&half rise=2 targ v(p1) val=$&half fall=2
 meas tran t2_high trig v(p2) val=$&half rise=1 targ v(p2) val=$&half fall=2
+meas tran i_active avg i(vsup) from=22u to=42u
 let both = 0.5*(v(p1) + v(p2) - abs(v(p1) - v(p2)))
 let overlap_max_v = vecmax(both)
 
@@ -95,8 +98,9 @@ let pd_entry_ns = pd_entry*1e9
 let t1_high_us = t1_high*1e6
 let t2_high_us = t2_high*1e6
 let release_us = t_release*1e6
+let active_ua = -i_active*1e6
 print supply release_us nonoverlap_min_ns nonoverlap_max_ns skew_max_ns rise_max_ns fall_max_ns
-print first_t1_delay_ns early_t1_error pd_entry_ns t1_high_us t2_high_us overlap_max_v
+print first_t1_delay_ns early_t1_error pd_entry_ns t1_high_us t2_high_us overlap_max_v active_ua
 .endc
 
 .end

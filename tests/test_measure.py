@@ -1,0 +1,249 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "measure.py")
+
+
+def write_wrdata(path, time, *values):
+    with open(path, "w") as handle:
+        for index, moment in enumerate(time):
+            handle.write(" ".join(f"{moment:.12e} {value[index]:.12e}" for value in values) + "\n")
+
+
+def run(folder, *args):
+    return subprocess.run([sys.executable, SCRIPT, "--dir", str(folder), *args],
+                          capture_output=True, text=True)
+
+
+def figures(output):
+    result = {}
+    for line in output.splitlines():
+        name, value = line.split(" = ")
+        result[name] = float(value)
+    return result
+
+
+# reading
+
+@pytest.mark.parametrize("case", ["garbled.dat", "short_row.dat", "not_finite.dat", "backwards.dat", "empty.dat"])
+def test_bad_data_fails(case):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(os.path.join(CASES, case), ["out", "vcm"])
+
+
+def test_missing_file_fails():
+    with pytest.raises(measure.MeasureError, match="no such data file"):
+        measure.read_wrdata(os.path.join(CASES, "absent.dat"), ["out"])
+
+
+def test_columns_are_paired_by_name(tmp_path):
+    time = np.linspace(0, 1e-6, 5)
+    write_wrdata(tmp_path / "two.dat", time, np.full(5, 1.0), np.full(5, 2.0))
+    _, wave = measure.read_wrdata(str(tmp_path / "two.dat"), ["first", "second"])
+    assert wave["first"][0] == 1.0 and wave["second"][0] == 2.0
+
+
+# window mean and peak to peak
+
+def test_mean_is_time_weighted():
+    # a ramp sampled densely in its first half must still average to its midpoint
+    time = np.concatenate((np.linspace(0, 0.5, 1001), np.linspace(0.51, 1, 6)))
+    assert measure.window_mean(time, time, 0, 1) == pytest.approx(0.5, abs=1e-3)
+
+
+def test_mean_of_offset_sine_over_whole_periods():
+    time = np.linspace(0, 1e-3, 20001)
+    value = 0.3 + 0.1 * np.sin(2 * np.pi * 1e4 * time)
+    assert measure.window_mean(time, value, 2e-4, 7e-4) == pytest.approx(0.3, abs=1e-5)
+
+
+def test_window_outside_data_fails():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, time, 0.5, 1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, time, 0.6, 0.5)
+
+
+def test_peak_to_peak_of_known_sine():
+    time = np.linspace(0, 1e-3, 20001)
+    value = 0.9 + 0.004 * np.sin(2 * np.pi * 1e4 * time)
+    assert measure.peak_to_peak(time, value, 0, 1e-3) == pytest.approx(0.008, rel=1e-3)
+
+
+def test_peak_to_peak_sees_a_narrow_spike():
+    time = np.linspace(0, 1e-4, 10001)
+    value = np.full_like(time, 1.2)
+    value[5000] = 1.205
+    assert measure.peak_to_peak(time, value, 0, 1e-4) == pytest.approx(0.005)
+
+
+# rise and settling
+
+def test_rise_time_of_linear_ramp():
+    time = np.linspace(0, 100e-6, 10001)
+    value = np.clip((time - 10e-6) / 50e-6, 0, 1) * 0.3 + 0.9
+    assert measure.rise_time(time, value, 5e-6, 0.9, 1.2) == pytest.approx(40e-6, rel=1e-3)
+
+
+def test_rise_time_of_falling_step_is_positive():
+    time = np.linspace(0, 100e-6, 10001)
+    value = 1.2 - np.clip((time - 10e-6) / 50e-6, 0, 1) * 0.3
+    assert measure.rise_time(time, value, 5e-6, 1.2, 0.9) == pytest.approx(40e-6, rel=1e-3)
+
+
+def test_rise_time_of_exponential():
+    time = np.linspace(0, 200e-6, 20001)
+    tau = 10e-6
+    value = np.where(time > 20e-6, 1 - np.exp(-(time - 20e-6) / tau), 0)
+    assert measure.rise_time(time, value, 0, 0, 1) == pytest.approx(tau * math.log(9), rel=1e-3)
+
+
+def test_rise_time_with_swapped_direction_fails():
+    time = np.linspace(0, 100e-6, 1001)
+    value = np.clip((time - 10e-6) / 50e-6, 0, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.rise_time(time, value, 0, 1, 0)
+
+
+def test_settle_time_of_exponential():
+    time = np.linspace(0, 500e-6, 50001)
+    tau = 20e-6
+    value = 0.3 * (1 - np.exp(-(time - 10e-6) / tau)) * (time > 10e-6)
+    expected = tau * math.log(100)
+    assert measure.settle_time(time, value, 10e-6, 0.3, 0.003) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_time_from_above():
+    time = np.linspace(0, 500e-6, 50001)
+    tau = 20e-6
+    value = 0.3 + 0.3 * np.exp(-time / tau)
+    assert measure.settle_time(time, value, 0, 0.3, 0.003) == pytest.approx(tau * math.log(100), rel=1e-3)
+
+
+def test_settle_time_counts_a_late_excursion():
+    time = np.linspace(0, 300e-6, 30001)
+    value = np.full_like(time, 0.3)
+    value[(time > 150e-6) & (time < 151e-6)] = 0.31
+    assert measure.settle_time(time, value, 0, 0.3, 0.003) == pytest.approx(151e-6, abs=0.02e-6)
+
+
+def test_unsettled_signal_fails():
+    time = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, time * 1e3, 0, 0.05, 0.001)
+
+
+# transimpedance
+
+def square_wave(time, current, gain, offset, period, delay=10e-6):
+    # the output follows its input a cycle late, as the circuit does
+    sign = np.where(((time - delay) % period) < period / 2, 1.0, -1.0)
+    return 0.9 + offset + gain * current * sign
+
+
+def test_transimpedance_error_of_known_gain():
+    time = np.linspace(0, 1e-3, 100001)
+    out = square_wave(time, 3e-9, 103e6, 0.002, 500e-6)
+    vcm = np.full_like(time, 0.9)
+    error = measure.transimpedance_error_pct(time, out, vcm, (700e-6, 750e-6), (950e-6, 1000e-6), 3e-9, 100e6)
+    assert error == pytest.approx(3.0, abs=1e-6)
+
+
+def test_inverted_transimpedance_reads_minus_two_hundred():
+    time = np.linspace(0, 1e-3, 100001)
+    out = square_wave(time, 3e-9, -100e6, 0, 500e-6)
+    vcm = np.full_like(time, 0.9)
+    error = measure.transimpedance_error_pct(time, out, vcm, (700e-6, 750e-6), (950e-6, 1000e-6), 3e-9, 100e6)
+    assert error == pytest.approx(-200.0, abs=1e-6)
+
+
+# bench commands
+
+def test_gain_bench_end_to_end(tmp_path):
+    time = np.linspace(0, 1e-3, 100001)
+    write_wrdata(tmp_path / "gain.dat", time, square_wave(time, 3e-9, 98e6, 0, 500e-6), np.full_like(time, 0.9))
+    result = run(tmp_path, "gain", "--current", "3e-9", "--nominal", "100e6", "--period", "500e-6", "--first", "500e-6")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["error_pct"] == pytest.approx(-2.0, abs=1e-4)
+
+
+def test_gain_bench_judges_the_second_period_only(tmp_path):
+    time = np.linspace(0, 1e-3, 100001)
+    out = square_wave(time, 3e-9, 100e6, 0, 500e-6)
+    out[time < 510e-6] = 0.0
+    write_wrdata(tmp_path / "gain.dat", time, out, np.full_like(time, 0.9))
+    result = run(tmp_path, "gain", "--current", "3e-9", "--nominal", "100e6", "--period", "500e-6", "--first", "500e-6")
+    assert figures(result.stdout)["error_pct"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_function_bench_keeps_the_sign(tmp_path):
+    time = np.linspace(0, 800e-6, 8001)
+    out = np.where(time < 310e-6, 0.9 + 0.3, 0.9 - 0.3)
+    write_wrdata(tmp_path / "function.dat", time, out, np.full_like(time, 0.9))
+    result = run(tmp_path, "function", "--first-current", "3e-9", "--first-window", "250e-6", "300e-6",
+                 "--second-current", "0.3e-9", "--second-window", "750e-6", "800e-6")
+    values = figures(result.stdout)
+    assert values["tz100_mohm"] == pytest.approx(100.0, rel=1e-3)
+    assert values["tz1g_mohm"] == pytest.approx(-1000.0, rel=1e-3)
+
+
+def test_step_bench(tmp_path):
+    time = np.linspace(0, 250e-6, 25001)
+    out = 0.9 + 0.3 * np.clip((time - 103.3e-6) / 25e-6, 0, 1) + 0.002 * np.sin(2 * np.pi * 1e5 * time)
+    vo = 0.9 - 0.3 - 0.1 * ((time % 10e-6) / 10e-6)
+    idd = np.full_like(time, 55e-6)
+    write_wrdata(tmp_path / "step.dat", time, out, vo, idd)
+    values = figures(run(tmp_path, "step", "--step", "103.3e-6", "--period", "10e-6").stdout)
+    assert values["rise_us"] == pytest.approx(20.0, rel=0.05)
+    assert values["ripple_mv"] == pytest.approx(4.0, rel=0.01)
+    assert values["idd_ua"] == pytest.approx(55.0)
+    assert values["vo_min_v"] == pytest.approx(0.5, abs=1e-3)
+    assert values["vo_max_v"] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_wake_bench(tmp_path):
+    time = np.linspace(0, 300e-6, 30001)
+    tau = 15e-6
+    out = 0.9 + 0.3 * (1 - np.exp(-(time - 9e-6) / tau)) * (time > 9e-6)
+    write_wrdata(tmp_path / "wake.dat", time, out, np.full_like(time, 0.9))
+    values = figures(run(tmp_path, "wake", "--release", "9e-6", "--period", "10e-6").stdout)
+    assert values["settle_us"] == pytest.approx(1e6 * tau * math.log(100), rel=0.01)
+
+
+@pytest.mark.parametrize("ramp_tau, release_tau", [(2e-6, 5e-6), (5e-6, 2e-6)])
+def test_startup_takes_the_later_of_the_two(tmp_path, ramp_tau, release_tau):
+    time = np.linspace(0, 140e-6, 14001)
+    final = 55e-6
+    ramp = final * (1 - np.exp(-(time - 10e-6) / ramp_tau)) * (time > 10e-6)
+    release = final * (1 - np.exp(-(time - 80e-6) / release_tau)) * (time > 80e-6)
+    idd = np.where(time < 60e-6, ramp, np.where(time < 80e-6, 0.0, release))
+    write_wrdata(tmp_path / "startup.dat", time, idd)
+    result = run(tmp_path, "startup", "--ramp-end", "10e-6", "--power-down", "60e-6", "--release", "80e-6")
+    values = figures(result.stdout)
+    assert values["ramp_us"] == pytest.approx(1e6 * ramp_tau * math.log(10), rel=0.01)
+    assert values["pd_release_us"] == pytest.approx(1e6 * release_tau * math.log(10), rel=0.01)
+    assert values["bias_us"] == pytest.approx(1e6 * max(ramp_tau, release_tau) * math.log(10), rel=0.01)
+
+
+def test_missing_data_fails_the_bench(tmp_path):
+    result = run(tmp_path, "wake", "--release", "9e-6", "--period", "10e-6")
+    assert result.returncode != 0
+    assert "no such data file" in result.stderr
+    assert result.stdout == ""
+
+
+def test_garbled_data_fails_the_bench(tmp_path):
+    (tmp_path / "gain.dat").write_text(open(os.path.join(CASES, "garbled.dat")).read())
+    result = run(tmp_path, "gain", "--current", "3e-9", "--nominal", "100e6", "--period", "500e-6", "--first", "0")
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
