@@ -44,8 +44,11 @@ xmbd IBB pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 * the pull-up stays on while the loop runs. its current (about 0.1 ua at
 * ff hot) is the only static current of the start-up
 xsuen pullup PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in pd
-xsupa pullmid ngate pullup VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 40 um in two keeps it weak
-xsupb kick ngate pullmid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 40 um in four keeps it weak; a single 0.42/20 pfet falls in a model bin with negative pclm at ss
+xsupa pullmid1 ngate pullup VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsupb pullmid2 ngate pullmid1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsupc pullmid3 ngate pullmid2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsupd kick ngate pullmid3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsusn kick ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of xmn1, far stronger than the pull-up
 xsukn pgate kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, only tips the loop
 

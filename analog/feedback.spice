@@ -15,17 +15,18 @@ xcf0 IN VO sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xcf1 IN VO sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xcf2 IN VO sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 
-* c1, 10 units; x c1 is 99 fF with about 20 fF of stray at b, so 100.8 MOhm
-xc1_0 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xc1_1 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xc1_2 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xc1_3 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xc1_4 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xc1_5 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xc1_6 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xc1_7 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xc1_8 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xc1_9 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+* c1, 10 units of 25.9 fF, 3% above the array unit: about 34 fF of stray at b and the filter's
+* moved-plate gain of 1.008 would otherwise leave 102 MOhm
+xc1_0 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
+xc1_1 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
+xc1_2 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
+xc1_3 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
+xc1_4 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
+xc1_5 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
+xc1_6 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
+xc1_7 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
+xc1_8 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
+xc1_9 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
 
 * c2 group, b to ground so that t1 draws no charge through the reference pin
 xc2_0 b VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
