@@ -1,4 +1,3 @@
-* two-stage miller ota, nmos input pair, power-down
 .subckt ota VDD VSS INP INN OUT IB PD
 
 * power-down inverter

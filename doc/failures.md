@@ -1,0 +1,47 @@
+# Design failures
+
+Each entry is a failure met while the schematic was brought up, with its cause and the fix that is now in the design. Figures are from schematic runs of `signoff sim` at the corner named.
+
+## Transimpedance 11% high with the first capacitor unit
+
+The first cut read 112 MOhm at tt. The unit had been sized as 25 fF from (w + 0.3)², but the kit's MIM model adds 0.15 um to each side, so a 3.2 um unit is 22.4 fF and C1 was 231 fF. All units are now 3.4 um (25.2 fF), and the ten C1 units are 3.45 um (25.9 fF) so that about 34 fF of stray capacitance at node b and the filter's gain of 1.008 leave 99.8 MOhm (gain100 at tt, error -0.18%).
+
+## Filter offset of 54 pA from switch charge on the summing node
+
+With no input the output sat 5.4 mV above VCM at tt. At the end of each T2, the switches S32 and S35 release their channel charge onto the buffer's summing node g, which holds it on Ch alone in T1, so OUT carried the step. A shorted transmission gate on g, driven by the opposite phase, takes the charge back. The systematic offset is now below 1 pA at tt.
+
+## Output ripple of 13 mV from a shared reference
+
+At the start of each T1, the main amplifier's input pair couples the input dip into VCMF, and the buffer, whose T1 noise gain is about 20 because Ch is small against its input capacitance, put the disturbance on OUT. C2 and Cs also drew their T1 charge through the reference pin's 1 kOhm. C2 and Cs now return to VSS, and the buffer has its own RC filter from the reference pin (VCMFB). Ripple at tt is now 0.4 mV.
+
+## Wake-up took 290 us
+
+At PD release the main amplifier's input pair, starting from zero current, kicked VCMF and IN by about 40 mV. IN then had to be recovered through C1 at one charge packet per cycle, with VO at its rail. A first fix that kept IN and VO tied to VCM during start-up failed too: the live amplifier fought the tie and pulled the reference pin 15 mV through its 1 kOhm. The amplifiers are now held as followers (VO joined to IN through a T-switch, Cf empty) until the second CLK rising edge after PD release, which gives them at least one whole period to start. clkgen has a second release stage and a HOLD output for this. Wake settling is now 83 to 93 us over the three corners.
+
+## Bias start-up device in a bad model bin
+
+A 0.42/20 pfet in the bias start-up falls in a model bin whose pclm is negative at ss. ngspice reports it as fatal in some runs and continues in others. It is now four 0.42/10 devices in series.
+
+## Release latch changed state at a clock edge at ss_cold
+
+With the default trtol of 7, the second release latch in clkgen jumped to its other state at the CLK rising edge in the wake bench at ss_cold, raising HOLD for a few nanoseconds and disturbing OUT by 60 mV. Nothing drives the latch at that moment, and the jump goes away with a 20 ns step limit or with trtol = 1, so it is a step-size artefact of the simulator. The configuration now sets trtol = 1 for every run, at about twice the run time.
+
+## Power-down leakage of 32 nA per micron in short pfets
+
+At ff and 70 C a pfet_01v8 at L = 0.15 leaks about 32 nA/um with full VDD across it, but below 1 pA with half a volt across it. Every pfet that can see the whole supply when off (inverters, clock logic) is at L = 0.25 or longer. Transmission gates in the signal path keep L = 0.15 because they only see mid-supply voltages.
+
+## Block bring-up
+
+These were met in the block testbenches under benches/blocks before the blocks were joined.
+
+| block | failure | cause | fix |
+|---|---|---|---|
+| ota | 75.7 dB gain at ss | a narrow PMOS mirror with high source-gate voltage left the input pair 0.13 V of drain-source voltage | mirror widened to W/L 32 a side (800 um2) |
+| ota | 19 degrees of phase margin | the large mirror's pole-zero pair near 1 MHz and an output pole at 7 MHz | current split 8 uA tail and 14 uA second stage, L = 0.5 output device, 2.07 pF Miller capacitor with 31 kOhm in series |
+| ota | 0.3 to 0.8 mV systematic offset | the second-stage pfet needed a lower source-gate voltage than the mirror | output device sized to W = 20, L = 0.5 |
+| ota | phase margin read 8 to 10 degrees high | the open-loop measurement left out the INN gate load of a real follower | loop gain by Tian's method in ota_ac.sp |
+| bias | false settling of 9 us after PD release | trapezoidal integration left a false current in the ammeters after the fast start-up edge | the bias benches use method=gear, which gives 0.25 us |
+| bias | 0.31 V drain-source voltage on the K device at ss_cold | PMOS mirror units of W=2 L=4 needed 1.25 V source-gate | units of W=4 L=2 need 1.13 V |
+| clkgen | 317 nA in power-down at ff_hot | short-channel pfet leakage (see above) | every pfet at L = 0.25 or longer |
+| clkgen | 9.3 nA of Schmitt switching current in power-down | strong hysteresis devices fought the input stack | feedback devices weakened to 0.42/2 (3.6 nA, 0.32 V hysteresis) |
+| clkgen | rise 1.4 ns and skew 0.72 ns read at ss | default trtol with a 1 ns step | trtol = 1, which agrees with a 0.05 ns step limit |
