@@ -1,5 +1,5 @@
 * ota loop gain as a unity-gain follower with 2.5 pF
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../analog/ota.spice
 
 .param vdd=1.8 ibias=2u cload=2.5p

@@ -1,5 +1,5 @@
 * ota input offset over 30 mismatch samples
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .include ../../analog/ota.spice
 
 .param vdd=1.8 ibias=2u
