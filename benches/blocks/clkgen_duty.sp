@@ -24,7 +24,8 @@ rclk clk_src clk 500
 vpd pd_src 0 pwl(0 {vdd} {pd_fall} {vdd} {pd_fall + 5n} 0)
 rpd pd_src pd 500
 
-xdut vdd 0 clk pd p1 p1b p2 p2b clkgen
+xdut vdd 0 clk pd p1 p1b p2 p2b hold clkgen
+chold hold 0 20f
 cp1 p1 0 150f
 cp1b p1b 0 150f
 cp2 p2 0 150f
@@ -36,7 +37,7 @@ foreach pct 10 60
   alterparam duty_pct=$pct
   reset
   save v(clk) v(pd) v(p1) v(p2) v(vsup)
-  tran 1n 50u
+  tran 1n 60u
 
   let half = 0.5*v(vsup)[0]
   let gap_min = 1
@@ -49,7 +50,7 @@ foreach pct 10 60
     let gap_max = max(gap_max, max(gap_a, gap_b))
   end
 
-  meas tran t_edge when v(clk)=$&half rise=3
+  meas tran t_edge when v(clk)=$&half rise=4
   meas tran t_first when v(p1)=$&half rise=1
   meas tran p1_before max v(p1) from=0 to=$&t_edge
   meas tran t1_high trig v(p1) val=$&half rise=2 targ v(p1) val=$&half fall=2

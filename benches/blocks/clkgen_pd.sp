@@ -19,7 +19,8 @@ rclk clk_src clk 500
 vpd pd_src 0 {vdd}
 rpd pd_src pd 500
 
-xdut vdd 0 clk pd p1 p1b p2 p2b clkgen
+xdut vdd 0 clk pd p1 p1b p2 p2b hold clkgen
+chold hold 0 20f
 cp1 p1 0 150f
 cp1b p1b 0 150f
 cp2 p2 0 150f

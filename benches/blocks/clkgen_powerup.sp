@@ -17,7 +17,8 @@ rpd vsup pd 500
 vclk clk_src 0 pulse(0 {vdd} 2u 5n 5n {0.5*period - 5n} {period})
 rclk clk_src clk 500
 
-xdut vdd 0 clk pd p1 p1b p2 p2b clkgen
+xdut vdd 0 clk pd p1 p1b p2 p2b hold clkgen
+chold hold 0 20f
 cp1 p1 0 150f
 cp1b p1b 0 150f
 cp2 p2 0 150f

@@ -7,7 +7,7 @@ clkgen phases, skew, edges and release from power-down
 .param duty=0.5
 .param period=10u
 .param pd_fall={12u + 0.5*duty*period}
-.param pd_rise={42u + 0.5*duty*period}
+.param pd_rise={62u + 0.5*duty*period}
 .temp 27
 .option num_threads=1
 * the default trtol steps over the 1 ns output edges
@@ -16,7 +16,7 @@ clkgen phases, skew, edges and release from power-down
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
 
-* clock rises at 2, 12, 22, 32 and 42 us
+* clock rises every 10 us from 2 us
 vclk clk_src 0 pulse(0 {vdd} 2u 5n 5n {duty*period - 5n} {period})
 rclk clk_src clk 500
 
@@ -24,7 +24,8 @@ rclk clk_src clk 500
 vpd pd_src 0 pwl(0 {vdd} {pd_fall} {vdd} {pd_fall + 5n} 0 {pd_rise} 0 {pd_rise + 5n} {vdd})
 rpd pd_src pd 500
 
-xdut vdd 0 clk pd p1 p1b p2 p2b clkgen
+xdut vdd 0 clk pd p1 p1b p2 p2b hold clkgen
+chold hold 0 20f
 cp1 p1 0 150f
 cp1b p1b 0 150f
 cp2 p2 0 150f
@@ -32,8 +33,8 @@ cp2b p2b 0 150f
 
 .control
 set num_threads=1
-save v(clk) v(pd) v(p1) v(p1b) v(p2) v(p2b) v(vsup) i(vsup)
-tran 1n 47u
+save v(clk) v(pd) v(p1) v(p1b) v(p2) v(p2b) v(hold) v(vsup) i(vsup)
+tran 1n 67u
 
 let supply = v(vsup)[0]
 let half = 0.5*supply
@@ -73,19 +74,21 @@ foreach k 1 2 3
   end
 end
 
-* release: first T1 must start on the clock edge after PD falls
+* release: HOLD falls and the first T1 starts on the second clock edge after PD falls (32 us)
 meas tran t_release when v(pd)=$&half fall=1
-meas tran t_edge when v(clk)=$&half rise=3
+meas tran t_edge when v(clk)=$&half rise=4
 meas tran t_first when v(p1)=$&half rise=1
+meas tran t_hold when v(hold)=$&half fall=1
 meas tran p1_before max v(p1) from=0 to=$&t_edge
 let first_t1_delay_ns = (t_first - t_edge)*1e9
-let early_t1_error = (t_first lt t_edge) | (p1_before gt half)
+let hold_release_ns = (t_hold - t_edge)*1e9
+let early_t1_error = (t_first lt t_edge) | (p1_before gt half) | (t_hold lt t_edge)
 
 * power-down entry and phase widths
-meas tran pd_entry trig v(pd) val=$&half rise=1 targ v(p1) val=$&half fall=3
+meas tran pd_entry trig v(pd) val=$&half rise=1 targ v(p1) val=$&half fall=4
 meas tran t1_high trig v(p1) val=$&half rise=2 targ v(p1) val=$&half fall=2
 meas tran t2_high trig v(p2) val=$&half rise=1 targ v(p2) val=$&half fall=2
-meas tran i_active avg i(vsup) from=22u to=42u
+meas tran i_active avg i(vsup) from=32u to=62u
 let both = 0.5*(v(p1) + v(p2) - abs(v(p1) - v(p2)))
 let overlap_max_v = vecmax(both)
 
@@ -100,7 +103,7 @@ let t2_high_us = t2_high*1e6
 let release_us = t_release*1e6
 let active_ua = -i_active*1e6
 print supply release_us nonoverlap_min_ns nonoverlap_max_ns skew_max_ns rise_max_ns fall_max_ns
-print first_t1_delay_ns early_t1_error pd_entry_ns t1_high_us t2_high_us overlap_max_v active_ua
+print first_t1_delay_ns hold_release_ns early_t1_error pd_entry_ns t1_high_us t2_high_us overlap_max_v active_ua
 .endc
 
 .end
