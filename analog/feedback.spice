@@ -3,32 +3,42 @@
 .subckt feedback VDD VSS IN VO VCM P1 P1B P2 P2B RANGE PD HOLD
 
 * control inverses
-xrinvp rangeb RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrinvn rangeb RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xhinvp holdb HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhinvn holdb HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpinvp pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpinvn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* range latch, transparent in t2 only, so that a RANGE edge in t1 cannot step the range plates
+* while C1 is on the input; in power-down the clocks sit in t2 and RANGE passes
+xrinp range_n RANGE rin_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrinpc rin_p P2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrinn range_n RANGE rin_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrinnc rin_n P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrqp range_q range_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrqn range_q range_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrfbp range_n range_q rfb_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrfbpc rfb_p P2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrfbn range_n range_q rfb_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrfbnc rfb_n P2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrbp range_b range_q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrbn range_b range_q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * integrating capacitor, top plates on the input so the bottom-plate load sits on VO
 xcf0 IN VO sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xcf1 IN VO sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xcf2 IN VO sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 
-* c1, 10 units of 25.9 fF, 3% above the array unit: about 34 fF of stray at b and the filter's
-* moved-plate gain of 1.008 would otherwise leave 102 MOhm
-xc1_0 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
-xc1_1 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
-xc1_2 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
-xc1_3 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
-xc1_4 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
-xc1_5 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
-xc1_6 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
-xc1_7 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
-xc1_8 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
-xc1_9 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
+* c1, 5 units: x is 0.75 on 100 MOhm, so the main amplifier's offset and the kT/C charge
+* reach the input through C1 (C2 + C3)/(C1 + C2 + C3) = 4.5 units instead of 8
+* 3.535 um (27.1 fF, 8% above the array unit) centres x C1 against the strays at b and the filter's gain of 1.008
+xc1_0 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.535 l=3.535
+xc1_1 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.535 l=3.535
+xc1_2 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.535 l=3.535
+xc1_3 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.535 l=3.535
+xc1_4 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.535 l=3.535
 
-* c2 group, b to ground so that t1 draws no charge through the reference pin
+* c2 group, b to ground so that t1 draws no charge through the reference pin; eight units
+* ring C1 in the array, so that every C1 plate faces a grounded plate
 xc2_0 b VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xc2_1 b VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xc2_2 b VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
@@ -37,24 +47,14 @@ xc2_4 b VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xc2_5 b VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xc2_6 b VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xc2_7 b VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xc2_8 b VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xc2_9 b VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xc2_10 b VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xc2_11 b VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xc2_12 b VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xc2_13 b VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xc2_14 b VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xc2_15 b VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xc2_16 b VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xc2_17 b VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xc2_18 b VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xc2_19 b VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 
-* c3 group fixed units, present on both ranges
+* c3 group fixed units, x = 0.075 on 1 GOhm; four units so a drawn femtofarad from b to t3 moves it 1%
 xc3_0 b t3 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xc3_1 b t3 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xc3_2 b t3 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xc3_3 b t3 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 
-* range units, in c3 on 100 MOhm and in c2 on 1 GOhm so the total at b stays 40 units
+* range units, in c3 on 100 MOhm and in c2 on 1 GOhm so the total at b stays 48 units
 xcr_0 b r sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xcr_1 b r sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xcr_2 b r sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
@@ -73,6 +73,24 @@ xcr_14 b r sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xcr_15 b r sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xcr_16 b r sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xcr_17 b r sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcr_18 b r sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcr_19 b r sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcr_20 b r sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcr_21 b r sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcr_22 b r sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcr_23 b r sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcr_24 b r sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcr_25 b r sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcr_26 b r sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcr_27 b r sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcr_28 b r sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcr_29 b r sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcr_30 b r sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcr_31 b r sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcr_32 b r sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcr_33 b r sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcr_34 b r sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcr_35 b r sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 
 * phase switches
 xs11 IN c1a P1 P1B VDD VSS tgate
@@ -84,29 +102,48 @@ xs23 t3 VCM P2 P2B VDD VSS tgate
 xs22 b VCM P2 P2B VDD VSS tgate
 
 * range switches
-xsr3 r t3 rangeb RANGE VDD VSS tgate
-xsr2 r VSS RANGE rangeb VDD VSS tgate
+xsr3 r t3 range_b range_q VDD VSS tgate
+xsr2 r VSS range_q range_b VDD VSS tgate
 
 * input tied to the reference while the amplifier is off
 xspd IN VCM PD pdb VDD VSS tgate
 
 * amplifier held as a follower, Cf empty, until the second clock edge after PD release;
 * the middle node sits at the reference when open so that nothing leaks into IN
-xsho VO hold_mid HOLD holdb VDD VSS tgate
-xshi hold_mid IN HOLD holdb VDD VSS tgate
+* sixteen gates a side keep the tie near 4.4 kohm at ss and 1.62 V, so its pole with the 7.5 pF
+* at IN (near 5 MHz) lies well above the follower's 2.3 MHz crossover; eight gave 59 deg at ss_cold
+xsho0 VO hold_mid HOLD holdb VDD VSS tgate
+xsho1 VO hold_mid HOLD holdb VDD VSS tgate
+xsho2 VO hold_mid HOLD holdb VDD VSS tgate
+xsho3 VO hold_mid HOLD holdb VDD VSS tgate
+xsho4 VO hold_mid HOLD holdb VDD VSS tgate
+xsho5 VO hold_mid HOLD holdb VDD VSS tgate
+xsho6 VO hold_mid HOLD holdb VDD VSS tgate
+xsho7 VO hold_mid HOLD holdb VDD VSS tgate
+xsho8 VO hold_mid HOLD holdb VDD VSS tgate
+xsho9 VO hold_mid HOLD holdb VDD VSS tgate
+xsho10 VO hold_mid HOLD holdb VDD VSS tgate
+xsho11 VO hold_mid HOLD holdb VDD VSS tgate
+xsho12 VO hold_mid HOLD holdb VDD VSS tgate
+xsho13 VO hold_mid HOLD holdb VDD VSS tgate
+xsho14 VO hold_mid HOLD holdb VDD VSS tgate
+xsho15 VO hold_mid HOLD holdb VDD VSS tgate
+xshi0 hold_mid IN HOLD holdb VDD VSS tgate
+xshi1 hold_mid IN HOLD holdb VDD VSS tgate
+xshi2 hold_mid IN HOLD holdb VDD VSS tgate
+xshi3 hold_mid IN HOLD holdb VDD VSS tgate
+xshi4 hold_mid IN HOLD holdb VDD VSS tgate
+xshi5 hold_mid IN HOLD holdb VDD VSS tgate
+xshi6 hold_mid IN HOLD holdb VDD VSS tgate
+xshi7 hold_mid IN HOLD holdb VDD VSS tgate
+xshi8 hold_mid IN HOLD holdb VDD VSS tgate
+xshi9 hold_mid IN HOLD holdb VDD VSS tgate
+xshi10 hold_mid IN HOLD holdb VDD VSS tgate
+xshi11 hold_mid IN HOLD holdb VDD VSS tgate
+xshi12 hold_mid IN HOLD holdb VDD VSS tgate
+xshi13 hold_mid IN HOLD holdb VDD VSS tgate
+xshi14 hold_mid IN HOLD holdb VDD VSS tgate
+xshi15 hold_mid IN HOLD holdb VDD VSS tgate
 xshm hold_mid VCM holdb HOLD VDD VSS tgate
-
-* estimated wire and bottom-plate loads
-cw_in IN VSS 8f
-cw_vo VO VSS 15f
-cw_c1a c1a VSS 12f
-cw_c1b c1b VSS 4f
-cw_b b VSS 10f
-cw_t3 t3 VSS 5f
-cw_r r VSS 20f
-cw_rangeb rangeb VSS 3f
-cw_holdb holdb VSS 3f
-cw_pdb pdb VSS 3f
-cw_hold_mid hold_mid VSS 2f
 
 .ends feedback

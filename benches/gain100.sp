@@ -4,7 +4,8 @@ gain100: +-3 nA square wave of 0.5 ms period on the 100 MOhm range
 .include $ROOT/benches/fixture.spice
 
 * awake from the start, 100 MOhm range
-vpd pd_source 0 0
+* powered down until 1 us, so that every run wakes through the hold sequence
+vpd pd_source 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
 vrange range_source 0 0
 
 * 2.4 mV/us into 1.25 pF is 3 nA

@@ -4,7 +4,8 @@ gain1g: +-0.3 nA square wave of 2 ms period on the 1 GOhm range
 .include $ROOT/benches/fixture.spice
 
 * awake from the start, 1 GOhm range
-vpd pd_source 0 0
+* powered down until 1 us, so that every run wakes through the hold sequence
+vpd pd_source 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
 vrange range_source 0 {vdd}
 
 * 0.24 mV/us into 1.25 pF is 0.3 nA

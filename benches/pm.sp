@@ -16,13 +16,14 @@ vp1b p1b 0 0
 vp2 p2 0 0
 vp2b p2b 0 {vdd}
 vrange range 0 0
+vhold hold 0 0
 
 * main amplifier, series injection at its output (Middlebrook), loop gain -v(drive)/v(vo)
 xbias_main vdd 0 pd vcm vcmf_main vcmfb_main ibm_main ibb_main bias
 xota_main vdd 0 vcmf_main in drive_main ibm_main pd ota
 vinj_main drive_main vo ac 1
-xfeedback vdd 0 in vo vcm p1 p1b p2 p2b range pd pd feedback
-xscf_load vdd 0 vo out vcm vcmfb_main ibb_main p1 p1b p2 p2b pd pd scf
+xfeedback vdd 0 in vo vcm p1 p1b p2 p2b range pd hold feedback
+xscf_load vdd 0 vo out vcm vcmfb_main ibb_main p1 p1b p2 p2b pd hold scf
 cload out 0 2p
 * 1 GOhm sets the dc point of the otherwise floating input and is far above Cf near crossover
 rdc_main vo in 1g
@@ -79,13 +80,23 @@ meas ac phase_t2 find vp(main) at=fu_t2
 meas ac fu_buffer_t2 when vdb(buffer)=0 fall=1
 meas ac phase_buffer_t2 find vp(buffer) at=fu_buffer_t2
 
+* wake-up hold: t2 switches closed, VO tied to IN as a follower
+alter vhold dc = op1.high
+ac dec 40 100 1g
+let main = -v(drive_main)/v(vo)
+meas ac fu_hold when vdb(main)=0 fall=1
+meas ac phase_hold find vp(main) at=fu_hold
+
 let t1_deg = 180 + 180/pi*min(ac1.phase_t1r0, ac2.phase_t1r1)
 let t2_deg = 180 + 180/pi*ac3.phase_t2
 let buffer_deg = 180 + 180/pi*min(ac1.phase_buffer_t1, ac3.phase_buffer_t2)
+let hold_deg = 180 + 180/pi*ac4.phase_hold
 echo "crossover, main t1 100 MOhm: $&ac1.fu_t1r0 Hz, 1 GOhm: $&ac2.fu_t1r1 Hz, t2: $&ac3.fu_t2 Hz"
 echo "crossover, buffer t1: $&ac1.fu_buffer_t1 Hz, t2: $&ac3.fu_buffer_t2 Hz"
+echo "crossover, main hold: $&ac4.fu_hold Hz"
 echo "t1_deg = $&t1_deg"
 echo "t2_deg = $&t2_deg"
 echo "buffer_deg = $&buffer_deg"
+echo "hold_deg = $&hold_deg"
 .endc
 .end

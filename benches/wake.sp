@@ -1,10 +1,10 @@
 wake: PD release with 3 nA applied on the 100 MOhm range
 .include $ROOT/analog/picoamp.spice
-.param period=10u duty=0.5 clock_start=2u vdd_start={vdd}
+.param period=10u duty=0.5 clock_start=2u vdd_start={vdd} release=9u
 .include $ROOT/benches/fixture.spice
 
-* released 3 us before a clock rising edge
-vpd pd_source 0 pwl(0 {vdd} 9u {vdd} 9.005u 0)
+* released 3 us before a clock rising edge; the post script measures from 9 us
+vpd pd_source 0 pwl(0 {vdd} {release} {vdd} {release+5n} 0)
 vrange range_source 0 0
 
 vdetector detector_source 0 pwl(0 0 300u 0.72)

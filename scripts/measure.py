@@ -172,8 +172,8 @@ def bench_step(folder, args):
     _print("vo_max_v", high)
 
 
-def bench_wake(folder, args):
-    time, wave = read_wrdata(os.path.join(folder, "wake.dat"), ["out", "vcm"])
+def bench_settle(folder, args):
+    time, wave = read_wrdata(os.path.join(folder, f"{args.bench}.dat"), ["out", "vcm"])
     end = time[-1]
     start = end - args.cycles * args.period
     final = window_mean(time, wave["out"], start, end)
@@ -182,18 +182,28 @@ def bench_wake(folder, args):
     # pin's source resistance are the bench's, and OUT holds through them
     band = 0.01 * abs(signal)
     _print("final_mv", 1e3 * signal)
-    _print("settle_us", 1e6 * settle_time(time, wave["out"], args.release, final, band))
+    _print("settle_us", 1e6 * settle_time(time, wave["out"], args.event, final, band))
 
 
 def bench_startup(folder, args):
     time, wave = read_wrdata(os.path.join(folder, "startup.dat"), ["idd"])
     current = wave["idd"]
     powered = window_mean(time, current, args.power_down - args.hold, args.power_down)
+    asleep = window_mean(time, current, args.release - args.hold, args.release)
     woken = window_mean(time, current, time[-1] - args.hold, time[-1])
+    # each settling time is judged against its own final current, so a bias that never
+    # starts would settle at once: both finals must stand far above the power-down current
+    # and agree with each other
+    for name, value in (("after the ramp", powered), ("after PD release", woken)):
+        if not value > args.started_ratio * abs(asleep):
+            raise MeasureError(f"the bias never started {name}: {value:.3g} A against {asleep:.3g} A powered down")
+    if abs(woken - powered) > args.agree * abs(powered):
+        raise MeasureError(f"running current {woken:.3g} A after PD release differs from {powered:.3g} A after the ramp")
     before = time < args.power_down
     ramp = settle_time(time[before], current[before], args.ramp_end, powered, 0.1 * powered)
     release = settle_time(time, current, args.release, woken, 0.1 * woken)
     _print("idd_ua", 1e6 * woken)
+    _print("pd_na", 1e9 * asleep)
     _print("ramp_us", 1e6 * ramp)
     _print("pd_release_us", 1e6 * release)
     _print("bias_us", 1e6 * max(ramp, release))
@@ -223,18 +233,27 @@ def main(argv=None):
     step.add_argument("--cycles", type=int, default=5)
 
     wake = benches.add_parser("wake")
-    wake.add_argument("--release", type=float, required=True, help="time of PD release")
+    wake.add_argument("--release", dest="event", type=float, required=True, help="time of PD release")
     wake.add_argument("--period", type=float, required=True)
     wake.add_argument("--cycles", type=int, default=5)
+
+    change = benches.add_parser("range")
+    change.add_argument("--change", dest="event", type=float, required=True, help="time of the RANGE edge")
+    change.add_argument("--period", type=float, required=True)
+    change.add_argument("--cycles", type=int, default=5)
 
     startup = benches.add_parser("startup")
     startup.add_argument("--ramp-end", type=float, required=True, help="time the supply reaches its value")
     startup.add_argument("--power-down", type=float, required=True, help="time PD is raised after the ramp")
     startup.add_argument("--release", type=float, required=True, help="time of PD release")
     startup.add_argument("--hold", type=float, default=10e-6, help="averaging time for the final current")
+    startup.add_argument("--started-ratio", type=float, default=100.0,
+                         help="least ratio of a running current to the power-down current")
+    startup.add_argument("--agree", type=float, default=0.2,
+                         help="largest relative difference of the two running currents")
 
     args = parser.parse_args(argv)
-    handlers = {"gain": bench_gain, "function": bench_function, "step": bench_step, "wake": bench_wake,
+    handlers = {"gain": bench_gain, "function": bench_function, "step": bench_step, "wake": bench_settle, "range": bench_settle,
                 "startup": bench_startup}
     try:
         handlers[args.bench](args.dir, args)

@@ -220,19 +220,52 @@ def test_wake_bench(tmp_path):
     assert values["settle_us"] == pytest.approx(1e6 * tau * math.log(100), rel=0.01)
 
 
+def test_range_bench(tmp_path):
+    time = np.linspace(0, 600e-6, 60001)
+    tau = 60e-6
+    out = 0.93 + 0.27 * (1 - np.exp(-(time - 104.5e-6) / tau)) * (time > 104.5e-6)
+    write_wrdata(tmp_path / "range.dat", time, out, np.full_like(time, 0.9))
+    values = figures(run(tmp_path, "range", "--change", "104.5e-6", "--period", "10e-6").stdout)
+    assert values["final_mv"] == pytest.approx(300 - 270 * math.exp(-(600e-6 - 104.5e-6 - 25e-6) / tau), rel=0.01)
+    assert values["settle_us"] == pytest.approx(1e6 * tau * math.log(270 / 3.0), rel=0.02)
+
+
 @pytest.mark.parametrize("ramp_tau, release_tau", [(2e-6, 5e-6), (5e-6, 2e-6)])
 def test_startup_takes_the_later_of_the_two(tmp_path, ramp_tau, release_tau):
     time = np.linspace(0, 140e-6, 14001)
     final = 55e-6
     ramp = final * (1 - np.exp(-(time - 10e-6) / ramp_tau)) * (time > 10e-6)
     release = final * (1 - np.exp(-(time - 80e-6) / release_tau)) * (time > 80e-6)
-    idd = np.where(time < 60e-6, ramp, np.where(time < 80e-6, 0.0, release))
+    idd = 4e-9 + np.where(time < 60e-6, ramp, np.where(time < 80e-6, 0.0, release))
     write_wrdata(tmp_path / "startup.dat", time, idd)
     result = run(tmp_path, "startup", "--ramp-end", "10e-6", "--power-down", "60e-6", "--release", "80e-6")
     values = figures(result.stdout)
+    assert values["pd_na"] == pytest.approx(4.0, rel=0.01)
     assert values["ramp_us"] == pytest.approx(1e6 * ramp_tau * math.log(10), rel=0.01)
     assert values["pd_release_us"] == pytest.approx(1e6 * release_tau * math.log(10), rel=0.01)
     assert values["bias_us"] == pytest.approx(1e6 * max(ramp_tau, release_tau) * math.log(10), rel=0.01)
+
+
+def test_startup_fails_on_a_bias_that_never_starts(tmp_path):
+    time = np.linspace(0, 140e-6, 14001)
+    write_wrdata(tmp_path / "startup.dat", time, np.full_like(time, 4e-9))
+    result = run(tmp_path, "startup", "--ramp-end", "10e-6", "--power-down", "60e-6", "--release", "80e-6")
+    assert result.returncode != 0
+    assert "never started" in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("starts_after_ramp", [True, False])
+def test_startup_fails_when_one_start_is_missing(tmp_path, starts_after_ramp):
+    time = np.linspace(0, 140e-6, 14001)
+    running = 4e-9 + 55e-6 * (1 - np.exp(-(time - 10e-6) / 2e-6)) * (time > 10e-6)
+    asleep = np.full_like(time, 4e-9)
+    first, second = (running, asleep) if starts_after_ramp else (asleep, running)
+    idd = np.where(time < 60e-6, first, np.where(time < 80e-6, 4e-9, second))
+    write_wrdata(tmp_path / "startup.dat", time, idd)
+    result = run(tmp_path, "startup", "--ramp-end", "10e-6", "--power-down", "60e-6", "--release", "80e-6")
+    assert result.returncode != 0
+    assert "never started" in result.stderr
 
 
 def test_missing_data_fails_the_bench(tmp_path):

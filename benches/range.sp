@@ -1,0 +1,19 @@
+range: RANGE raised in the middle of a t1 with 0.3 nA applied, settling on 1 GOhm
+.include $ROOT/analog/picoamp.spice
+.param period=10u duty=0.5 clock_start=2u vdd_start={vdd}
+.include $ROOT/benches/fixture.spice
+
+* woken on 100 MOhm at 9 us, RANGE raised at 104.5 us, halfway through the t1 from 102 to 107 us
+vpd pd_source 0 pwl(0 {vdd} 9u {vdd} 9.005u 0)
+vrange range_source 0 pwl(0 0 104.5u 0 104.505u {vdd})
+
+* 0.3 nA throughout: 240 V/s into 1.25 pF
+vdetector detector_source 0 pwl(0 0 600u 0.144)
+
+.control
+set num_threads=1
+save v(out) v(vcm)
+tran 20n 600u 0 100n
+wrdata range.dat v(out) v(vcm)
+.endc
+.end
