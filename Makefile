@@ -1,14 +1,18 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit signoff demo clean
+.PHONY: all test unit layout signoff demo crossings clean
 
 all: test
+
+layout:
+	$(KLAYOUT_PYTHON) layout/core.py build/gds/core.gds
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@echo "pending rows (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	@for config in $(CONFIGS); do \
@@ -16,10 +20,22 @@ signoff:
 		signoff run $$config || exit 1; \
 	done
 
-test: unit signoff
+test: layout unit signoff
 
-demo:
+demo: layout
 	signoff sim signoff/picoamp.toml gain100 --corner tt --samples 0 | grep -E "gain100|row gain_100m"
+
+# the specification's crossings beyond the CI corners, outside CI; each bench's log is kept in
+# build/crossings and its rows are printed at the end
+CROSSING_BENCHES ?= bias_startup ota_ac wake step pm
+crossings: layout
+	@mkdir -p build/crossings
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+		signoff sim benches/crossings.toml $$bench -j 3 --out build/crossings/$$bench \
+			> build/crossings/$$bench.log 2>&1 || status=1; \
+	done; \
+	grep -h -E "^row|exited|not measured|ngspice:" $(addprefix build/crossings/,$(addsuffix .log,$(CROSSING_BENCHES))); \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -30,12 +30,13 @@ xcf2 IN VO sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 
 * c1, 5 units: x is 0.75 on 100 MOhm, so the main amplifier's offset and the kT/C charge
 * reach the input through C1 (C2 + C3)/(C1 + C2 + C3) = 4.5 units instead of 8
-* 3.535 um (27.1 fF, 8% above the array unit) centres x C1 against the strays at b and the filter's gain of 1.008
-xc1_0 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.535 l=3.535
-xc1_1 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.535 l=3.535
-xc1_2 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.535 l=3.535
-xc1_3 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.535 l=3.535
-xc1_4 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.535 l=3.535
+* 3.44 um (25.8 fF) centres x C1 on the extracted core: the drawn 8 fF from c1a to c1b adds to C1, and
+* the units' own edge capacitance from b to r and t3 (1.3 fF a unit) to C3; the filter's gain is 1.008
+xc1_0 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
+xc1_1 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
+xc1_2 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
+xc1_3 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
+xc1_4 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
 
 * c2 group, b to ground so that t1 draws no charge through the reference pin; eight units
 * ring C1 in the array, so that every C1 plate faces a grounded plate
