@@ -2,12 +2,17 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit layout signoff demo crossings clean
+.PHONY: all test unit layout couplings signoff demo crossings clean
 
 all: test
 
 layout:
 	$(KLAYOUT_PYTHON) layout/core.py build/gds/core.gds
+
+# drawn coupling onto the core's floating nodes, from the C-only extraction
+couplings: layout
+	signoff extract signoff/core.toml core
+	$(PYTHON) scripts/couplings.py build/extracted/core.spice
 
 unit:
 	$(PYTHON) -m pytest -q tests

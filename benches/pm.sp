@@ -28,6 +28,12 @@ cload out 0 2p
 * 1 GOhm sets the dc point of the otherwise floating input and is far above Cf near crossover
 rdc_main vo in 1g
 
+* the drawn core's wiring at its two ports, from its extraction (make couplings); the core's
+* schematics carry none, and the series injection needs the amplifier and network apart
+cw_in in 0 25f
+cw_vo vo 0 58f
+cw_in_vo in vo 7f
+
 * detector on the input
 rdetector detector in_detector 10k
 cdetector in_detector in 1.25p

@@ -10,7 +10,7 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from feedback import draw_feedback  # noqa: E402
 from ota import draw_ota  # noqa: E402
-from parts import L, box, label, via_stack  # noqa: E402
+from parts import L, box, label, via_stack, write_gds  # noqa: E402
 
 CHANNEL = 10.0
 COLUMN = 0.5
@@ -102,15 +102,5 @@ def draw_core(layout):
     return core
 
 
-def main(path="build/gds/core.gds"):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    core = draw_core(layout)
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    layout.write(path)
-    size = core.dbbox()
-    print(f"core: {size.width():.2f} x {size.height():.2f} um, {size.width() * size.height():.0f} um2")
-
-
 if __name__ == "__main__":
-    main(*sys.argv[1:])
+    write_gds(draw_core, sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds")

@@ -1,11 +1,9 @@
 """Layout of the feedback network (analog/feedback.spice, subckt feedback).
 
     $PYTHON_EXE layout/feedback.py            writes build/gds/feedback.gds
-    $PYTHON_EXE layout/feedback.py --report   prints the couplings of build/extracted/feedback.spice
 """
 import math
 import os
-import re
 import sys
 
 import klayout.db as db
@@ -36,7 +34,6 @@ LINE_W = 0.26
 LINE_PITCH = 0.56
 EXIT_W = 0.3
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def on_grid(v):
@@ -72,7 +69,7 @@ def via4(cell, x, y):
     met5(cell, x - 1.0, y - 1.0, x + 1.0, y + 1.0)
 
 
-# ---------------------------------------------------------------- capacitor array
+# capacitor array
 
 def array_roles():
     """Role of each position (i, j) of the 13 x 7 array, ring included."""
@@ -307,7 +304,7 @@ def draw_cf(cell, g):
     return {"outer": outer, "vo": (xv, yv), "in_x": g.x(0) - PITCH / 2, "in_y": g.y(0)}
 
 
-# ---------------------------------------------------------------- switches and logic
+# switches and logic
 
 class Pair:
     """A pfet and an nfet side by side, each in its own ring, gates drawn up to a seam
@@ -639,55 +636,5 @@ def draw_feedback(layout):
     return cell
 
 
-# ---------------------------------------------------------------- coupling report
-
-CLOCKS = ["P1", "P1B", "P2", "P2B"]
-PAIRS = [(c, n) for c in CLOCKS for n in ("c1a", "c1b", "b")] + [
-    ("c1a", "t3"), ("b", "t3"), ("b", "VO"), ("c1a", "r"), ("b", "r")]
-
-
-def couplings(path):
-    """Capacitance between two nets, summed over the C lines of an extracted netlist."""
-    value = {}
-    unit = {"f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9}
-    for line in open(path):
-        f = line.split()
-        if not f or not f[0].upper().startswith("C") or len(f) < 4:
-            continue
-        m = re.match(r"([0-9.eE+-]+)([a-zA-Z]*)", f[3])
-        v = float(m.group(1)) * unit.get(m.group(2)[:1].lower(), 1)
-        key = frozenset((f[1], f[2]))
-        value[key] = value.get(key, 0.0) + v
-    return value
-
-
-def report(path=os.path.join(ROOT, "build/extracted/feedback.spice")):
-    c = couplings(path)
-    rows = []
-    for a, b in PAIRS:
-        rows.append((a, b, c.get(frozenset((a, b)), 0.0) * 1e15))
-    print(f"{'from':6} {'to':5} {'fF':>8}")
-    for a, b, v in rows:
-        print(f"{a:6} {b:5} {v:8.3f}")
-    for n in ("c1a", "c1b", "b"):
-        for p, q in (("P1", "P1B"), ("P2", "P2B")):
-            d = (c.get(frozenset((p, n)), 0) - c.get(frozenset((q, n)), 0)) * 1e15
-            print(f"{p}-{q} onto {n}: {d:+.3f} fF")
-    return rows
-
-
-def main():
-    if "--report" in sys.argv:
-        report()
-        return
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = draw_feedback(layout)
-    out = os.path.join(ROOT, "build/gds")
-    os.makedirs(out, exist_ok=True)
-    layout.write(os.path.join(out, "feedback.gds"))
-    print("feedback", cell.dbbox())
-
-
 if __name__ == "__main__":
-    main()
+    parts.write_gds(draw_feedback, sys.argv[1] if len(sys.argv) > 1 else "build/gds/feedback.gds")

@@ -9,7 +9,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from parts import MOS_KINDS, SD, box, guard_ring, label, mim, mos, res_high_po, snap, via_stack  # noqa: E402
+from parts import MOS_KINDS, SD, box, guard_ring, label, mim, mos, res_high_po, snap, via_stack, write_gds  # noqa: E402
 
 RING = 0.63         # guard ring: 0.34 clear of the diffusion plus the 0.29 tap
 TRACK = 0.4         # met2 tracks over the fingers
@@ -463,15 +463,5 @@ def draw_ota(layout):
     return cell
 
 
-def main(path="build/gds/ota.gds"):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = draw_ota(layout)
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    layout.write(path)
-    b = cell.dbbox()
-    print(f"{cell.name}: {b.width():.2f} x {b.height():.2f} um, {b.width() * b.height():.0f} um2")
-
-
 if __name__ == "__main__":
-    main(*sys.argv[1:])
+    write_gds(draw_ota, sys.argv[1] if len(sys.argv) > 1 else "build/gds/ota.gds")

@@ -1,13 +1,7 @@
-"""Drawing primitives for the skarn-picoamp core in SKY130 (sky130A), with klayout.db.
-
-Units are um; every helper draws into a klayout.db.Cell (dbu 0.001) and returns the
-access shapes of its terminals as {name: (layer_name, DBox)}.
-
-Layers: $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp and sky130A.map.
-Rules: the kit's Magic tech file and device generator (libs.tech/magic/sky130A.tech,
-sky130A.tcl: ruleset, mos_draw, cap_draw, res_high_po_0p35_draw).
-"""
+# units are um; each helper returns its terminals' access shapes as {name: (layer, DBox)}
+# layers from the kit's klayout sky130A.map, rules from its Magic tech file and device generator
 import math
+import os
 import klayout.db as db
 
 L = {  # name: (layer, datatype)
@@ -71,7 +65,7 @@ def cut_array(cell, layer, size, space, x0, y0, x1, y1):
     return nx * ny
 
 
-# ---------------------------------------------------------------- 4. via stack
+# via stack
 def via_stack(cell, bot, top, x0, y0, x1, y1):
     """Metals BOT..TOP (li1, met1..met4) over the wire box, with the cuts between them.
     The box grows about its centre to hold one cut of every level and each metal's
@@ -103,7 +97,7 @@ def via_stack(cell, bot, top, x0, y0, x1, y1):
     return b
 
 
-# ---------------------------------------------------------------- 5. guard ring
+# guard ring
 def guard_ring(cell, x0, y0, x1, y1, kind="p", width=0.29, met1=True):
     """A tap ring whose inner edge is the box (x0, y0, x1, y1).
     kind "p": p+ tap (psdm) in the substrate, for VSS; kind "n": n+ tap (nsdm) in an nwell
@@ -137,7 +131,7 @@ def guard_ring(cell, x0, y0, x1, y1, kind="p", width=0.29, met1=True):
             "ring": db.DBox(snap(ox0), snap(oy0), snap(ox1), snap(oy1))}
 
 
-# ---------------------------------------------------------------- 1. MOS
+# MOS
 MOS_KINDS = {  # name: (diff implant, lvt, in nwell)
     "nfet_01v8": ("nsdm", False, False), "nfet_01v8_lvt": ("nsdm", True, False),
     "pfet_01v8": ("psdm", False, True), "pfet_01v8_lvt": ("psdm", True, True),
@@ -236,7 +230,7 @@ def mos(cell, kind, w, l, nf=1, x=0.0, y=0.0, ring=True, ring_met1=True):
     return out
 
 
-# ---------------------------------------------------------------- 2. MIM
+# MIM
 def mim(cell, side, x=0.0, y=0.0, bot_tab=False):
     """sky130_fd_pr__cap_mim_m3_1, square capm of SIDE um with its lower-left at (x, y), as
     the kit's cap_draw: met3 bottom plate 0.2 past capm; via3 array (0.2, pitch 0.4) 0.4
@@ -256,7 +250,7 @@ def mim(cell, side, x=0.0, y=0.0, bot_tab=False):
     return out
 
 
-# ---------------------------------------------------------------- 3. res_high_po
+# res_high_po
 def res_high_po(cell, l, x=0.0, y=0.0, w=0.35):
     """sky130_fd_pr__res_high_po (0.35 um, the kit's res_high_po_0p35 with guard 0): a straight
     vertical poly body of length L (66/13 poly.res marks it) with the kit's heads: one
@@ -286,3 +280,14 @@ def res_high_po(cell, l, x=0.0, y=0.0, w=0.35):
         a, b = span(-0.055, 2.05)
         out[name] = ("met1", box(cell, "met1", cx - 0.125, a, cx + 0.125, b))
     return out
+
+
+def write_gds(draw, path):
+    """Draw one top cell into a new layout and write it to PATH."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = draw(layout)
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    layout.write(path)
+    size = cell.dbbox()
+    print(f"{cell.name}: {size.width():.2f} x {size.height():.2f} um, {size.width() * size.height():.0f} um2")
