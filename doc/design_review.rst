@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read for faults before design work began, and each fault that held is kept here with the test or run that shows its fix. Status is as of the last schematic run of ``signoff run signoff/picoamp.toml`` (see README.md). A second reading of the plan added the last row.
+The plan was read for faults before design work began, and each fault that held is kept here with the test or run that shows its fix. A second reading of the plan added row 11. Rows 12 to 19 come from a reading of the first schematic, device by device and waveform by waveform, before the core was drawn. Status is as of the last run of ``signoff run signoff/picoamp.toml`` with the core extracted (see README.md), unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was read for faults before design work began, and each fault that held 
      - 3 nA DC on 100 MOhm. The empty Cd takes about 120 fC from OUT at each T2 edge, a 50 mV dip into 2 pF, so ripple fails and OUT never holds a 1% band.
      - blocks ripple and wake
      - OUT is joined to the buffer in T1 only (switch sout) and holds on its load and ten hold units in T2.
-     - step.ripple_mv over whole cycles at full time resolution (0.4 to 0.5 mV, met at three corners); wake.settle_us (met).
+     - step.ripple_mv over whole cycles at full time resolution (0.86 to 0.93 mV, met at three corners); wake.settle_us (met).
    * - 2
      - The stray-insensitive filter does not invert, so +3 nA would read -100 MOhm. Inverting by the moved plate adds its parasitic to Cs.
      - blocks function and model rows
@@ -31,7 +31,7 @@ The plan was read for faults before design work began, and each fault that held 
      - Offset: random 57 pA plus 40 pA systematic would miss 100 pA for about 30% of seed sets.
      - blocks offset_100m
      - Input pairs 400 um2 a side and mirrors 800 um2 a side in both amplifiers; the switch charge on the filter's summing node is cancelled by a shorted gate.
-     - offset, 30 samples at three corners; the systematic part without mismatch is below 1 pA at tt.
+     - offset, 30 samples at three corners; the systematic part without mismatch is +4.3 pA at tt on the extracted core (-0.1 pA on the schematic); see row 12.
    * - 5
      - ff_hot with low MIM capacitance reads near 119 MOhm, at the edge of a 120 MOhm bound.
      - blocked a row of the plan
@@ -45,13 +45,13 @@ The plan was read for faults before design work began, and each fault that held 
    * - 7
      - The wake row's 1% band is 3 mV at 0.3 V, but the ripple budget allowed 7 mV.
      - blocks wake
-     - Ripple budget 3 mV; 0.4 to 0.5 mV reached.
+     - Ripple budget 3 mV; 0.86 to 0.93 mV reached.
      - wake at three corners (met).
    * - 8
      - CI needs at most 3 CPU seconds a clock cycle for about 210 runs.
      - costs CI time
      - Seconds per cycle measured and recorded in the README; planted faults aim at short benches.
-     - Recorded from the step bench at tt. Faults are not built yet.
+     - Recorded in README.md: 3.7 CPU seconds a cycle with the extracted core, and 55 minutes for the whole run on 8 cores, above the aim. The two planted faults built so far aim at the step bench's ripple row and at LVS.
    * - 9
      - CLK stopped for 1 ms at 3 nA: VO clips and READY stays high after the restart.
      - costs READY's meaning
@@ -66,4 +66,44 @@ The plan was read for faults before design work began, and each fault that held 
      - The power-down current row leaves out the control logic: four analog cells at 190 nA would pass while the product with ctrl's 80 nA misses 200 nA.
      - would hide a miss of powerdown_current
      - The ipd deck is to include ctrl's synthesised transistor netlist on VDD with CLK running.
-     - Not built yet: ctrl is on the pending list with this rule. The analog cells draw 3 to 4 nA in ipd today.
+     - Not built yet: ctrl is on the pending list with this rule. The analog cells and clkgen draw 4.2 nA in ipd at ff_hot today.
+   * - 12
+     - c1a floats between S21 opening and S11 closing, and b and c1b between their switches. An unbalanced clock coupling onto c1a gives about 130 pA of input offset per fF (26 pA per fF onto b or c1b), which the schematic cannot show.
+     - blocks offset_100m on the extracted core
+     - Each clock pair runs side by side to S11, S21, S13, S24 and S22, and a VSS strap separates the switch row from the channel that carries c1a, c1b, b and IN.
+     - The extraction gives every clock onto c1a below 0.11 fF, with each clock and its complement within 0.02 fF (doc/layout.md). offset at samples 0 on the extracted core: +4.3 pA at tt (schematic -0.1 pA); the other corners were not run without mismatch. Over 30 samples, mean plus and minus 3 sigma lie within -31.5 and +46.2 pA at three corners (met).
+   * - 13
+     - On 1 GOhm x C1 is 10 fF, so a capacitance from c1a to t3 adds 10% per fF and one from b to t3 or VO 2% per fF.
+     - blocks gain_1g on the extracted core
+     - C1 is the centre plus of the array, ringed by the eight C2 units, whose bottom plates are on VSS. C3 has four units (1% per fF from b to t3). t3 and r run under their own or grounded plates.
+     - Extraction: C(c1a,t3) 0.00 fF, C(c1a,r) 0.07 fF, C(b,VO) 0.02 fF, C(b,t3) 5.0 fF of which about 4.3 fF is the four units' own edge. gain1g on the extracted core: +0.64 to +0.80% at tt, ss_cold_cnom and ff_hot_cnom (met).
+   * - 14
+     - During HOLD the main amplifier is a follower through two series gates of about 35 kOhm into 7.5 pF at IN: 14 to 19 degrees of phase margin at ss, and pm never analysed it.
+     - breaks the 55 degree rule at every wake
+     - Sixteen gates a side (about 4.4 kOhm in all at ss and 1.62 V); eight gave 59 degrees at ss_cold. pm now analyses HOLD.
+     - pm.hold_deg (row phase_margin_hold): 77.6 degrees at ss_cold to 101.0 at tt (met; the amplifier and network schematics with the drawn core's port loads, since the series injection needs them apart). A wake at ss_cold with PD released 10 ns before a CLK edge settles in 83.1 us (schematic, ``signoff sim signoff/picoamp.toml wake --corner ss_cold --at release=11.99u``, measured from 9 us).
+   * - 15
+     - The start-up measurement judged the supply current against its own final value, so a bias that never starts passed with bias_us = 0.
+     - bias_startup proved nothing
+     - Both running currents must exceed 100 times the power-down current of the same record and agree within 20%, or the measurement fails.
+     - tests/test_measure.py: a flat 4 nA record fails, and so does a record that starts after only one of the two events, in both orders.
+   * - 16
+     - Nothing retimed RANGE, so a RANGE edge in T1 stepped the range plates while C1 was on the input (at 3 nA VO jumped 0.72 V) and the 1 GOhm loop took about 44 cycles to 1%.
+     - costs READY's margin, clips VO
+     - A latch in the feedback network passes RANGE only in T2 (clocked inverters on P2 and P2B); the clocks sit in T2 during power-down.
+     - range bench (row range_settle, 400 us, the project's own): 368 to 378 us at tt, ss_cold and ff_hot (met). Without the latch the same bench gave 428 us at tt (schematic).
+   * - 17
+     - The offset bench divided by the nameplate 100 MOhm, which reads 16% low where the MIM corner moves the transimpedance.
+     - offset rows read low at the capacitor extremes
+     - The bench measures its own transimpedance in the same run and sample (zero input to 200 us, then 3 nA) and divides by it.
+     - offset prints tz_mohm and input_pa at every corner and sample.
+   * - 18
+     - The noise estimate typed C1 and C2 + C3, which neither matched the units nor followed the capacitor corner.
+     - the estimate drifts from the design
+     - The bench measures the core's own capacitances at its corner (admittance at IN in each frozen phase and the divider ratio at b) and prints the C1 that it used.
+     - noise prints c1_ff and c23_ff; C1 reads 149 fF at tt with its drawn strays, and the estimate 16.8 to 17.8 fA/rtHz (stretch, met).
+   * - 19
+     - offset_100m_stretch: 43 pA against 30 pA. The main amplifier and the buffer each gave about 8 pA sigma.
+     - stretch row missed
+     - x on 100 MOhm raised from 0.4 to 0.75 with C1 halved to five units, so the main amplifier's share falls to about 4 pA sigma (doc/capacitor_plan.md). The buffer's share is unchanged.
+     - offset, 30 samples at three corners: -31.5 to +46.2 pA, missed at all three corners; the stretch row gates nothing.

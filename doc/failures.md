@@ -1,10 +1,10 @@
 # Design failures
 
-Each entry is a failure met while the schematic was brought up, with its cause and the fix that is now in the design. Figures are from schematic runs of `signoff sim` at the corner named.
+Each entry is a failure met while the design was brought up, with its cause and the fix that is now in the design. Figures are from schematic runs of `signoff sim` at the corner named, unless an entry says that the core was extracted.
 
 ## Transimpedance 11% high with the first capacitor unit
 
-The first cut read 112 MOhm at tt. The unit had been sized as 25 fF from (w + 0.3)², but the kit's MIM model adds 0.15 um to each side, so a 3.2 um unit is 22.4 fF and C1 was 231 fF. All units are now 3.4 um (25.2 fF), and the ten C1 units are 3.45 um (25.9 fF) so that about 34 fF of stray capacitance at node b and the filter's gain of 1.008 leave 99.8 MOhm (gain100 at tt, error -0.18%).
+The first cut read 112 MOhm at tt. The unit had been sized as 25 fF from (w + 0.3)², but the kit's MIM model adds 0.15 um to each side, so a 3.2 um unit is 22.4 fF and C1 was 231 fF. All units became 3.4 um (25.2 fF), and the ten C1 units of the first cut 3.45 um (25.9 fF), so that about 34 fF of stray capacitance at node b and the filter's gain of 1.008 left 99.8 MOhm (gain100 at tt, error -0.18%). The capacitor plan and C1's size have changed since (doc/capacitor_plan.md and the last entry below).
 
 ## Filter offset of 54 pA from switch charge on the summing node
 
@@ -29,6 +29,22 @@ With the default trtol of 7, the second release latch in clkgen jumped to its ot
 ## Power-down leakage of 32 nA per micron in short pfets
 
 At ff and 70 C a pfet_01v8 at L = 0.15 leaks about 32 nA/um with full VDD across it, but below 1 pA with half a volt across it. Every pfet that can see the whole supply when off (inverters, clock logic) is at L = 0.25 or longer. Transmission gates in the signal path keep L = 0.15 because they only see mid-supply voltages.
+
+## Follower loop unstable during the wake-up hold
+
+During HOLD the main amplifier drives IN through the two series gates of the tie, about 35 kOhm each at ss and 1.62 V, into some 7.5 pF at IN. The pole of that network sat inside the follower's crossover near 2 MHz, so the loop had 14 to 19 degrees of phase margin at ss, and no bench analysed it. The pm bench now freezes the HOLD network as a fourth analysis (hold_deg). Eight gates a side gave 58.7 degrees at ss_cold and sixteen give 77.8 degrees (schematic, `signoff sim signoff/picoamp.toml pm --corner ss_cold`). Sixteen gates a side are now drawn as one 16-finger device of each kind.
+
+## Step bench began from an arbitrary operating point
+
+At the crossing of the fast process with 1.62 V and 70 C the step bench found no 10% crossing after the step. The bench started with PD low, and the DC operating point of a loop whose only feedback is switched is undetermined, so VO started at the upper rail, missed the hold sequence and took about 80 us to recover through C1. OUT was still moving when the step arrived at 103.3 us. The benches that started with PD low (step, offset, gain100 and gain1g) now hold PD high until 1 us, so that every run wakes through the hold sequence. A host that powers the channel up with PD low will see the same recovery of up to about 100 us.
+
+## Transimpedance 4% low on the extracted core
+
+With C1's unit at 3.535 um the schematic read 100.0 MOhm at tt and the extracted core 96.0 MOhm (gain100 -3.97%, gain1g -3.84%). The drawing adds 7.9 fF from c1a to c1b, which is C1 itself, and about 1.3 fF from b to each array unit's own bottom plate, which adds to C3 and the range group alike. C1's unit is now 3.44 um. Because the edge capacitance grows with each group's unit count, the ratio of the two ranges stayed near 10 and one size re-centres both.
+
+## RANGE latch jumped state in simulation at ff, 1.62 V and 70 C
+
+At the crossing of the fast process with 1.62 V and 70 C, with the core extracted, the step bench missed its rise time (70.0 us) and ripple (12.5 mV). At the start of one T1 the latch's stored node fell from 1.62 V to 0.09 V within a single 2.9 ns time step while none of its inputs moved, which switched the range units into C2 for that T1. With reltol = 1e-4 or Gear integration the latch holds and the bench meets both rows (rise 30.1 us, ripple 1.07 mV), so it is a time-step artefact of a bistable node, as with the release latch above. It is not mended yet and stays in signoff/pending. A tighter reltol for every run would lengthen CI by about half, so the fix belongs in the latch (a weaker, longer-channel keeper and more capacitance on its nodes).
 
 ## Block bring-up
 
