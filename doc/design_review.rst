@@ -51,7 +51,7 @@ The plan was read for faults before design work began, and each fault that held 
      - CI needs at most 3 CPU seconds a clock cycle for about 210 runs.
      - costs CI time
      - Seconds per cycle measured and recorded in the README; planted faults aim at short benches.
-     - Recorded in README.md: 3.7 CPU seconds a cycle with the extracted core, and 55 minutes for the whole run on 8 cores, above the aim. The two planted faults built so far aim at the step bench's ripple row and at LVS.
+     - Recorded in README.md: 3.7 CPU seconds a cycle with the extracted core, and 49.6 minutes for the whole of CI on 8 cores, above the aim. The two planted faults built so far aim at the step bench's ripple row and at LVS.
    * - 9
      - CLK stopped for 1 ms at 3 nA: VO clips and READY stays high after the restart.
      - costs READY's meaning
@@ -71,7 +71,7 @@ The plan was read for faults before design work began, and each fault that held 
      - c1a floats between S21 opening and S11 closing, and b and c1b between their switches. An unbalanced clock coupling onto c1a gives about 130 pA of input offset per fF (26 pA per fF onto b or c1b), which the schematic cannot show.
      - blocks offset_100m on the extracted core
      - Each clock pair runs side by side to S11, S21, S13, S24 and S22, and a VSS strap separates the switch row from the channel that carries c1a, c1b, b and IN.
-     - The extraction gives every clock onto c1a below 0.11 fF, with each clock and its complement within 0.02 fF (doc/layout.md). offset at samples 0 on the extracted core: +4.3 pA at tt (schematic -0.1 pA); the other corners were not run without mismatch. Over 30 samples, mean plus and minus 3 sigma lie within -31.5 and +46.2 pA at three corners (met).
+     - The extraction gives every clock onto c1a below 0.11 fF, with each clock and its complement within 0.02 fF (doc/layout.md). offset at samples 0 on the extracted core: +4.3 pA at tt (schematic -0.1 pA); the other corners were not run without mismatch. Over 30 samples, mean plus and minus 3 sigma lie within -31.8 and +46.1 pA at three corners (met).
    * - 13
      - On 1 GOhm x C1 is 10 fF, so a capacitance from c1a to t3 adds 10% per fF and one from b to t3 or VO 2% per fF.
      - blocks gain_1g on the extracted core
@@ -106,4 +106,4 @@ The plan was read for faults before design work began, and each fault that held 
      - offset_100m_stretch: 43 pA against 30 pA. The main amplifier and the buffer each gave about 8 pA sigma.
      - stretch row missed
      - x on 100 MOhm raised from 0.4 to 0.75 with C1 halved to five units, so the main amplifier's share falls to about 4 pA sigma (doc/capacitor_plan.md). The buffer's share is unchanged.
-     - offset, 30 samples at three corners: -31.5 to +46.2 pA, missed at all three corners; the stretch row gates nothing.
+     - offset, 30 samples at three corners: -31.8 to +46.1 pA, missed at all three corners; the stretch row gates nothing.

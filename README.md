@@ -36,7 +36,7 @@ After PD falls, the amplifiers start at once but are held as followers, with Cf 
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/picoamp.toml` on this machine (signoff 1.6c, ngspice 45), which ends SIGNOFF OPEN. In that run the core (main OTA, feedback switches, C1, Cf and the C2/C3 array) is the drawn layout, extracted by Magic with its capacitances (`parasitics = "c"`), and bias, scf and clkgen are schematics with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". No figure comes from the model, which does not exist yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high), ff_hot (1.98 V, 70 C, res and cap low) and the same two extremes with nominal capacitors (_cnom).
+Every figure below comes from the run `signoff run signoff/picoamp.toml` that `bash .ci/run` made in a fresh clone of this commit's design on this machine (signoff 1.6c, ngspice 45), which ends SIGNOFF OPEN, except where a row names another run. In that run the core (main OTA, feedback switches, C1, Cf and the C2/C3 array) is the drawn layout, extracted by Magic with its capacitances (`parasitics = "c"`), and bias, scf and clkgen are schematics with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". No figure comes from the model, which does not exist yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high), ff_hot (1.98 V, 70 C, res and cap low) and the same two extremes with nominal capacitors (_cnom).
 
 | figure | limit | result, core extracted | corners |
 |---|---|---|---|
@@ -57,12 +57,12 @@ Every figure below comes from the run `signoff run signoff/picoamp.toml` on this
 | wake settling to 1%, 3 nA | at most 150 us | 83.1 to 83.2 us | tt, ss_cold, ff_hot |
 | settling to 1% on 1 GOhm after a RANGE edge in mid-T1, 0.3 nA (the design's own row) | at most 400 us | 368 to 378 us | tt, ss_cold, ff_hot |
 | power-down current, clock running | at most 200 nA | 4.2 nA (analog cells and clkgen only) | ff_hot |
-| input offset, 100 MOhm, mean +- 3 sigma, 30 samples | within +-100 pA | -31.5 to +46.2 pA | tt, ss_cold, ff_hot |
-| input offset, stretch | within +-30 pA | missed at all three (worst +46.2 pA at ff_hot) | tt, ss_cold, ff_hot |
+| input offset, 100 MOhm, mean +- 3 sigma, 30 samples | within +-100 pA | -31.8 to +46.1 pA | tt, ss_cold, ff_hot |
+| input offset, stretch | within +-30 pA | missed at all three (worst +46.1 pA at ff_hot) | tt, ss_cold, ff_hot |
 | input noise at 10 Hz, 1 GOhm, estimate from .noise | at most 30 fA/rtHz (stretch) | 16.8 to 17.8 fA/rtHz | tt, ss_cold, ff_hot |
 | core area, bounding box from LVS | at most 40,000 um2 (stretch) | 20,477 um2 (273.4 x 74.9 um) | |
 
-The offset is divided by the transimpedance measured in the same run and sample (zero input, then 3 nA). Its mean is +7 to +10 pA and its sigma 12 to 13 pA over the three corners. Without mismatch the extracted core reads +4.3 pA at tt against -0.1 pA for the schematic, mostly from the unequal clock coupling onto c1b and b (doc/layout.md). The power-down figure leaves out the control logic, which is not built yet. The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench adds the sampled kT/C charge of C1 to the amplifier noise from .noise, carried to the input through C1 fs (C2 + C3)/(C1 + C2 + C3), with C1 (149 fF at tt, with the drawn strays of its plates) and C2 + C3 measured on the extracted core at each corner. The phase-margin bench needs the amplifier and the network apart for its series injection, so it runs their schematics with the drawn core's port loads from the extraction; its figures are from `signoff sim signoff/picoamp.toml pm`, run after the port loads were added.
+The offset is divided by the transimpedance measured in the same run and sample (zero input, then 3 nA). Its mean is +6 to +9 pA and its sigma 12 to 13 pA over the three corners. Without mismatch the extracted core reads +4.3 pA at tt (`signoff sim signoff/picoamp.toml offset --corner tt --samples 0`) against -0.1 pA for the schematic, mostly from the unequal clock coupling onto c1b and b (doc/layout.md). The power-down figure leaves out the control logic, which is not built yet. The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench adds the sampled kT/C charge of C1 to the amplifier noise from .noise, carried to the input through C1 fs (C2 + C3)/(C1 + C2 + C3), with C1 (149 fF at tt, with the drawn strays of its plates) and C2 + C3 measured on the extracted core at each corner. The phase-margin bench needs the amplifier and the network apart for its series injection, so it runs their schematics with the drawn core's port loads from the extraction.
 
 `signoff run signoff/core.toml` passes the kit's KLayout DRC deck and Magic's full rules with no error and LVS against analog/core.spice, and catches the planted layout fault. Its one row, the rise time with the drawn core, stays open: signoff judges it unmet because bias, clkgen and scf have no layout (see signoff/pending). The same figure on the extracted core is the rise time above.
 
@@ -75,7 +75,7 @@ Two planted faults show that the checks see a designer's slip. Each is a patch t
 
 The corner crossings that CI does not run are in doc/crossings.md, the layout and its drawn couplings in doc/layout.md, and the faults of the design review with their runs in doc/design_review.rst.
 
-The whole run of signoff/picoamp.toml took 55 minutes on 8 cores (408 CPU minutes), above the 30-minute aim. The offset bench's 90 whole-circuit runs took 263 of those CPU minutes and have since been shortened from 340 to 240 us each. A 10 us clock cycle costs about 3.7 CPU seconds with the extracted core at tt (92 s for the 250 us step bench, one thread), and about 5.7 s when eight runs share the machine.
+`bash .ci/run` took 49.6 minutes on 8 cores in a fresh clone with an empty HOME (359 CPU minutes), above the 30-minute aim. The offset bench's 90 whole-circuit runs take about half of that, although each was shortened from 340 to 240 us. A 10 us clock cycle costs about 3.7 CPU seconds with the extracted core at tt (92 s for the 250 us step bench, one thread), and about 5.7 s when eight runs share the machine.
 
 Still open, and listed in signoff/pending: the real-number model and its two rows, the control logic with its bench and OpenROAD flow, the clock-loss timer, the planted faults that need the model and the logic, the datasheet, the core's own rise-time row, and the step bench at the crossing of the fast process with 1.62 V and 70 C, where the RANGE latch jumps state in the simulation (doc/crossings.md).
 
