@@ -14,7 +14,6 @@ from parts import L, box, label, via_stack, write_gds  # noqa: E402
 
 CHANNEL = 10.0
 COLUMN = 0.5
-PORTS = ["VDD", "VSS", "IN", "VO", "VCM", "VCMF", "IB", "P1", "P1B", "P2", "P2B", "RANGE", "PD", "HOLD"]
 
 
 def take_pins(cell):
