@@ -16,10 +16,20 @@ xrinn range_n RANGE rin_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xrinnc rin_n P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrqp range_q range_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrqn range_q range_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrfbp range_n range_q rfb_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* keeper, on in t1 only; l=1 makes it weak (a few uA), so that with the gate capacitance below it
+* takes tens of ns to move range_n: the state lives on that node, and a time step at a clock edge
+* cannot carry it to the other state (a strong keeper on a few fF let the simulator's Newton step
+* land there, doc/failures.md)
+xrfbp range_n range_q rfb_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrfbpc rfb_p P2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrfbn range_n range_q rfb_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrfbn range_n range_q rfb_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrfbnc rfb_n P2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* gate capacitance on range_n, about 34 fF in either state (the pfet holds it low, the nfet high);
+* the input gates charge it in about a nanosecond of t2
+xrcp0 VDD range_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrcp1 VDD range_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrcn0 VSS range_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrcn1 VSS range_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrbp range_b range_q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrbn range_b range_q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -111,40 +121,40 @@ xspd IN VCM PD pdb VDD VSS tgate
 
 * amplifier held as a follower, Cf empty, until the second clock edge after PD release;
 * the middle node sits at the reference when open so that nothing leaks into IN
-* sixteen gates a side keep the tie near 4.4 kohm at ss and 1.62 V, so its pole with the 7.5 pF
-* at IN (near 5 MHz) lies well above the follower's 2.3 MHz crossover; eight gave 59 deg at ss_cold
-xsho0 VO hold_mid HOLD holdb VDD VSS tgate
-xsho1 VO hold_mid HOLD holdb VDD VSS tgate
-xsho2 VO hold_mid HOLD holdb VDD VSS tgate
-xsho3 VO hold_mid HOLD holdb VDD VSS tgate
-xsho4 VO hold_mid HOLD holdb VDD VSS tgate
-xsho5 VO hold_mid HOLD holdb VDD VSS tgate
-xsho6 VO hold_mid HOLD holdb VDD VSS tgate
-xsho7 VO hold_mid HOLD holdb VDD VSS tgate
-xsho8 VO hold_mid HOLD holdb VDD VSS tgate
-xsho9 VO hold_mid HOLD holdb VDD VSS tgate
-xsho10 VO hold_mid HOLD holdb VDD VSS tgate
-xsho11 VO hold_mid HOLD holdb VDD VSS tgate
-xsho12 VO hold_mid HOLD holdb VDD VSS tgate
-xsho13 VO hold_mid HOLD holdb VDD VSS tgate
-xsho14 VO hold_mid HOLD holdb VDD VSS tgate
-xsho15 VO hold_mid HOLD holdb VDD VSS tgate
-xshi0 hold_mid IN HOLD holdb VDD VSS tgate
-xshi1 hold_mid IN HOLD holdb VDD VSS tgate
-xshi2 hold_mid IN HOLD holdb VDD VSS tgate
-xshi3 hold_mid IN HOLD holdb VDD VSS tgate
-xshi4 hold_mid IN HOLD holdb VDD VSS tgate
-xshi5 hold_mid IN HOLD holdb VDD VSS tgate
-xshi6 hold_mid IN HOLD holdb VDD VSS tgate
-xshi7 hold_mid IN HOLD holdb VDD VSS tgate
-xshi8 hold_mid IN HOLD holdb VDD VSS tgate
-xshi9 hold_mid IN HOLD holdb VDD VSS tgate
-xshi10 hold_mid IN HOLD holdb VDD VSS tgate
-xshi11 hold_mid IN HOLD holdb VDD VSS tgate
-xshi12 hold_mid IN HOLD holdb VDD VSS tgate
-xshi13 hold_mid IN HOLD holdb VDD VSS tgate
-xshi14 hold_mid IN HOLD holdb VDD VSS tgate
-xshi15 hold_mid IN HOLD holdb VDD VSS tgate
+* the tie has sixteen switch units' widths a side (8 um of nfet, 6.72 um of pfet): as sixteen unit
+* gates it was near 4.4 kohm at ss and 1.62 V, so its pole with the 7.5 pF at IN (near 5 MHz) lies
+* well above the follower's 2.3 MHz crossover (77.8 deg at ss_cold; eight units gave 59 deg). Drawn
+* as eight 1 um nfet and seven 0.96 um pfet fingers a side: half the devices, and 84 deg at ss_cold
+xshon0 VO HOLD hold_mid VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshon1 VO HOLD hold_mid VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshon2 VO HOLD hold_mid VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshon3 VO HOLD hold_mid VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshon4 VO HOLD hold_mid VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshon5 VO HOLD hold_mid VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshon6 VO HOLD hold_mid VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshon7 VO HOLD hold_mid VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshop0 VO holdb hold_mid VDD sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.35 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
+xshop1 VO holdb hold_mid VDD sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.35 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
+xshop2 VO holdb hold_mid VDD sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.35 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
+xshop3 VO holdb hold_mid VDD sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.35 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
+xshop4 VO holdb hold_mid VDD sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.35 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
+xshop5 VO holdb hold_mid VDD sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.35 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
+xshop6 VO holdb hold_mid VDD sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.35 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
+xshin0 hold_mid HOLD IN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshin1 hold_mid HOLD IN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshin2 hold_mid HOLD IN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshin3 hold_mid HOLD IN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshin4 hold_mid HOLD IN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshin5 hold_mid HOLD IN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshin6 hold_mid HOLD IN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshin7 hold_mid HOLD IN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xship0 hold_mid holdb IN VDD sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.35 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
+xship1 hold_mid holdb IN VDD sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.35 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
+xship2 hold_mid holdb IN VDD sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.35 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
+xship3 hold_mid holdb IN VDD sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.35 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
+xship4 hold_mid holdb IN VDD sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.35 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
+xship5 hold_mid holdb IN VDD sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.35 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
+xship6 hold_mid holdb IN VDD sky130_fd_pr__pfet_01v8_lvt w=0.96 l=0.35 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
 xshm hold_mid VCM holdb HOLD VDD VSS tgate
 
 .ends feedback

@@ -11,6 +11,10 @@ vrange range_source 0 0
 * starts eight cycles or more after its transient, which the loop pole (0.43 a cycle) leaves at 0.1%
 vdetector detector_source 0 pwl(0 0 140u 0 240u 0.24)
 
+* KLU factors these decks about 15% faster than the default solver (.noise, which KLU breaks, is
+* not run here)
+.option klu
+
 .control
 set num_threads=1
 save v(out) v(vcm)

@@ -313,13 +313,15 @@ class Pair:
     def __init__(self, cell, x, yd, pdev, ndev, nf=1):
         pk, pw, pl = pdev
         nk, nw, nl = ndev
+        nfp, nfn = nf if isinstance(nf, tuple) else (nf, nf)
         self.cell, self.x, self.yd = cell, x, yd
-        self.p = parts.mos(cell, pk, pw, pl, nf, x, yd, ring=True, ring_met1=False)
+        self.p = parts.mos(cell, pk, pw, pl, nfp, x, yd, ring=True, ring_met1=False)
         self.xn = parts.snap(self.p["bbox"].right + WELL_GAP + 0.63)
-        self.n = parts.mos(cell, nk, nw, nl, nf, self.xn, yd, ring=True, ring_met1=False)
+        self.n = parts.mos(cell, nk, nw, nl, nfn, self.xn, yd, ring=True, ring_met1=False)
         self.seam = (self.p["bbox"].right + self.xn - 0.63) / 2
         self.right = self.n["bbox"].right
-        self.nf, self.pl, self.nl = nf, pl, nl
+        self.nf = {"p": nfp, "n": nfn}
+        self.pl, self.nl = pl, nl
 
     def strip(self, dev, k):
         l = self.pl if dev == "p" else self.nl
@@ -370,7 +372,8 @@ class Pair:
 
     def exit_d(self, dev):
         bus = (self.p if dev == "p" else self.n)["D"][1]
-        k = self.nf if self.nf % 2 == 1 else self.nf - 1
+        nf = self.nf[dev]
+        k = nf if nf % 2 == 1 else nf - 1
         return self.strip(dev, k), (bus.bottom + bus.top) / 2
 
     def tie_source(self, dev):
@@ -380,6 +383,14 @@ class Pair:
         rb = d["ring"].bottom
         box(self.cell, "met1", x - 0.13, rb, x + 0.13, d["S"][1].top)
         box(self.cell, "mcon", x - 0.085, rb + 0.06, x + 0.085, rb + 0.23)
+
+    def short_drain(self, dev):
+        """Drain strips down onto the source bus, for a gate-capacitance device."""
+        d = self.p if dev == "p" else self.n
+        bus = d["S"][1]
+        for k in range(1, self.nf[dev] + 1, 2):
+            x = self.strip(dev, k)
+            box(self.cell, "met1", x - 0.13, bus.bottom, x + 0.13, bus.top + 0.3)
 
     def ring_vdd(self, y_rail):
         ring = self.p["ring"]
@@ -428,8 +439,10 @@ def draw_feedback(layout):
 
     # switches, left to right; s21's A exit sits on the c1a riser
     x = x_frame - 0.5 + 0.81
-    sho = Pair(cell, x, yd, (TG_P[0], 16 * 0.42, 0.35), (TG_N[0], 16 * 0.5, 0.15), nf=16)
-    shi = Pair(cell, sho.right + WELL_GAP + 0.81, yd, (TG_P[0], 16 * 0.42, 0.35), (TG_N[0], 16 * 0.5, 0.15), nf=16)
+    # the hold tie: sixteen switch units' widths a side in 0.96 um pfet and 1 um nfet fingers
+    tie_p, tie_n = (TG_P[0], 7 * 0.96, TG_P[2]), (TG_N[0], 8 * 1.0, TG_N[2])
+    sho = Pair(cell, x, yd, tie_p, tie_n, nf=(7, 8))
+    shi = Pair(cell, sho.right + WELL_GAP + 0.81, yd, tie_p, tie_n, nf=(7, 8))
     tg = {}
     tg["shm"] = Pair(cell, shi.right + WELL_GAP + 0.81, yd, TG_P, TG_N)
     tg["spd"] = Pair(cell, tg["shm"].right + WELL_GAP + 0.81, yd, TG_P, TG_N)
@@ -475,20 +488,24 @@ def draw_feedback(layout):
     # range latch and the control inverters
     LP = ("pfet_01v8", 0.42, 0.25)
     LN = ("nfet_01v8", 0.42, 0.15)
+    KP, KN = ("pfet_01v8", 0.42, 1.0), ("nfet_01v8", 0.42, 1.0)  # the latch's weak keeper
+    CAP_P, CAP_N = ("pfet_01v8", 2.0, 2.0), ("nfet_01v8", 2.0, 2.0)  # gate capacitance, two fingers
     logic = [
-        # name, pfet, nfet, gates (p, n), sources (p, n), drains (p, n)
+        # name, pfet, nfet, gates (p, n), sources (p, n), drains (p, n); drains on a rail make
+        # a gate-capacitance pair
         ("hinv", ("pfet_01v8", 1.0, 0.25), ("nfet_01v8", 0.5, 0.15), ("HOLD", "HOLD"), "VDD", "VSS", "holdb", "holdb"),
         ("pinv", ("pfet_01v8", 1.0, 0.25), ("nfet_01v8", 0.5, 0.15), ("PD", "PD"), "VDD", "VSS", "pdb", "pdb"),
         ("rin", LP, LN, ("RANGE", "RANGE"), "rin_p", "rin_n", "range_n", "range_n"),
         ("rinc", LP, LN, ("P2B", "P2"), "VDD", "VSS", "rin_p", "rin_n"),
         ("rq", ("pfet_01v8", 0.84, 0.25), LN, ("range_n", "range_n"), "VDD", "VSS", "range_q", "range_q"),
-        ("rfb", LP, LN, ("range_q", "range_q"), "rfb_p", "rfb_n", "range_n", "range_n"),
+        ("rfb", KP, KN, ("range_q", "range_q"), "rfb_p", "rfb_n", "range_n", "range_n"),
         ("rfbc", LP, LN, ("P2", "P2B"), "VDD", "VSS", "rfb_p", "rfb_n"),
         ("rb", ("pfet_01v8", 0.84, 0.25), LN, ("range_q", "range_q"), "VDD", "VSS", "range_b", "range_b"),
+        ("rc", CAP_P, CAP_N, ("range_n", "range_n"), "VDD", "VSS", "VDD", "VSS"),
     ]
     x = tg["sr2"].right + WELL_GAP + 0.81
     for name, pdev, ndev, (pgn, ngn), ps, ns, pdn, ndn in logic:
-        pr = Pair(cell, x, yd, pdev, ndev)
+        pr = Pair(cell, x, yd, pdev, ndev, nf=2 if pdn == "VDD" else 1)
         x = pr.right + WELL_GAP + 0.81 + 0.3
         for net, xd in pr.drops(lines, pgn, ngn):
             line_users[net].append(xd)
@@ -498,7 +515,10 @@ def draw_feedback(layout):
             else:
                 xs, ys = pr.exit_s(dev)
                 exits.append((net, xs, ys))
-        if pdn == ndn:
+        if (pdn, ndn) == ("VDD", "VSS"):
+            pr.short_drain("p")
+            pr.short_drain("n")
+        elif pdn == ndn:
             xo = pr.x - 0.47
             yo = pr.link_b(left=xo - 0.16)
             via(cell, "met1", "met2", xo, yo)

@@ -32,7 +32,7 @@ At ff and 70 C a pfet_01v8 at L = 0.15 leaks about 32 nA/um with full VDD across
 
 ## Follower loop unstable during the wake-up hold
 
-During HOLD the main amplifier drives IN through the two series gates of the tie, about 35 kOhm each at ss and 1.62 V, into some 7.5 pF at IN. The pole of that network sat inside the follower's crossover near 2 MHz, so the loop had 14 to 19 degrees of phase margin at ss, and no bench analysed it. The pm bench now freezes the HOLD network as a fourth analysis (hold_deg). Eight gates a side gave 58.7 degrees at ss_cold and sixteen give 77.8 degrees (schematic, `signoff sim signoff/picoamp.toml pm --corner ss_cold`). Sixteen gates a side are now drawn as one 16-finger device of each kind.
+During HOLD the main amplifier drives IN through the two series gates of the tie, about 35 kOhm each at ss and 1.62 V, into some 7.5 pF at IN. The pole of that network sat inside the follower's crossover near 2 MHz, so the loop had 14 to 19 degrees of phase margin at ss, and no bench analysed it. The pm bench now freezes the HOLD network as a fourth analysis (hold_deg). Eight gates a side gave 58.7 degrees at ss_cold and sixteen give 77.8 degrees (schematic, `signoff sim signoff/picoamp.toml pm --corner ss_cold`). Sixteen gates a side were first drawn as one 16-finger device of each kind; the same widths are now eight 1 um nfet fingers and seven 0.96 um pfet fingers a side, which halves the devices that every run evaluates (84.1 degrees at ss_cold on the schematic, `signoff sim signoff/picoamp.toml pm --corner ss_cold`).
 
 ## Step bench began from an arbitrary operating point
 
@@ -44,7 +44,11 @@ With C1's unit at 3.535 um the schematic read 100.0 MOhm at tt and the extracted
 
 ## RANGE latch jumped state in simulation at ff, 1.62 V and 70 C
 
-At the crossing of the fast process with 1.62 V and 70 C, with the core extracted, the step bench missed its rise time (70.0 us) and ripple (12.5 mV). At the start of one T1 the latch's stored node fell from 1.62 V to 0.09 V within a single 2.9 ns time step while none of its inputs moved, which switched the range units into C2 for that T1. With reltol = 1e-4 or Gear integration the latch holds and the bench meets both rows (rise 30.1 us, ripple 1.07 mV), so it is a time-step artefact of a bistable node, as with the release latch above. It is not mended yet and stays in signoff/pending. A tighter reltol for every run would lengthen CI by about half, so the fix belongs in the latch (a weaker, longer-channel keeper and more capacitance on its nodes).
+At the crossing of the fast process with 1.62 V and 70 C, with the core extracted, the step bench missed its rise time (70.0 us) and ripple (12.5 mV). At the start of one T1 the latch's stored node fell from 1.62 V to 0.09 V within a single 2.9 ns time step while none of its inputs moved, which switched the range units into C2 for that T1. With reltol = 1e-4 or Gear integration the latch held and the bench met both rows (rise 30.1 us, ripple 1.07 mV), so it was a time-step artefact of a bistable node, as with the release latch above. The stored node had a few femtofarads and a keeper of minimum length, which can swing it across in well under one time step, so a Newton step at a busy clock edge could land on either state. The keeper's data devices are now 1 um long and range_n carries about 34 fF of gate capacitance in either state (a two-finger 2/2 nfet to VSS and pfet to VDD). The same bench with the mended latch meets both rows at that corner (rise 30.08 us, ripple 1.11 mV, `signoff sim benches/crossings.toml step --corner ff_lowv_hot`, extracted core).
+
+## Release latches in clkgen at a coarser time step
+
+The hold tie and KLU cut the run time; a 500 ns step ceiling in place of 100 ns would have cut another 13%. With both, the step bench at tt (extracted core) woke a second time at 182 us: at the start of a T1 both release masters in clkgen and both slaves took their other states in one 1.2 ns step, so HOLD rose and OUT fell back to VCM (ripple 272 mV). With KLU and the 100 ns ceiling, or 500 ns without KLU, the same bench kept its state. The ceiling stays at 100 ns. The release latches hold their state through a keeper of 0.5 um length on a few femtofarads, like the RANGE latch before its mend; they are not changed yet.
 
 ## Block bring-up
 
