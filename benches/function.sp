@@ -17,7 +17,7 @@ vdetector detector_source 0 pwl(0 0 300u 0.72 800u 0.84)
 .control
 set num_threads=1
 save v(out) v(vcm)
-tran 20n 800u 0 100n
+tran 20n 800u 0 200n
 wrdata function.dat v(out) v(vcm)
 .endc
 .end

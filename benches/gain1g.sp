@@ -18,7 +18,7 @@ vdetector detector_source 0 pwl(0 0 1000u 0.24 2000u 0)
 .control
 set num_threads=1
 save v(out) v(vcm)
-tran 20n 2000u 0 100n
+tran 20n 2000u 0 200n
 wrdata gain.dat v(out) v(vcm)
 .endc
 .end

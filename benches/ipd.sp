@@ -14,7 +14,7 @@ vdetector detector_source 0 0
 .control
 set num_threads=1
 save i(vsupply)
-tran 20n 100u 0 100n
+tran 20n 100u 0 200n
 let idd = -i(vsupply)
 meas tran idd_avg avg idd from=50u to=100u
 let pd_na = idd_avg * 1e9

@@ -7,9 +7,11 @@ offset: output offset with no input current, divided by the transimpedance of th
 vpd pd_source 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
 vrange range_source 0 0
 
-* zero input to 140 us, then 3 nA (2400 V/s into 1.25 pF) for the transimpedance; each window
-* starts eight cycles or more after its transient, which the loop pole (0.43 a cycle) leaves at 0.1%
-vdetector detector_source 0 pwl(0 0 140u 0 240u 0.24)
+* zero input to 140 us, then 3 nA (2400 V/s into 1.25 pF) for the transimpedance; the loop
+* settles by about 0.45 a cycle, so the zero window starts ten cycles after the hold opens and the
+* signal window eight cycles after the step, where 0.4% of the step remains (the transimpedance
+* reads that much low, and input_pa that much high)
+vdetector detector_source 0 pwl(0 0 140u 0 230u 0.216)
 
 * KLU factors these decks about 15% faster than the default solver (.noise, which KLU breaks, is
 * not run here)
@@ -18,10 +20,10 @@ vdetector detector_source 0 pwl(0 0 140u 0 240u 0.24)
 .control
 set num_threads=1
 save v(out) v(vcm)
-tran 20n 240u 0 100n
+tran 20n 230u 0 200n
 let difference = v(out) - v(vcm)
 meas tran offset_v avg difference from=110u to=140u
-meas tran signal_v avg difference from=220u to=240u
+meas tran signal_v avg difference from=220u to=230u
 let offset_mv = offset_v * 1e3
 let signal_mv = signal_v * 1e3
 echo "offset_mv = $&offset_mv"

@@ -17,7 +17,7 @@ vdetector detector_source 0 pwl(0 0 600u 0.144)
 .control
 set num_threads=1
 save v(out) v(vcm)
-tran 20n 600u 0 100n
+tran 20n 600u 0 200n
 wrdata range.dat v(out) v(vcm)
 .endc
 .end

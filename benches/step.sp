@@ -17,7 +17,7 @@ vdetector detector_source 0 pwl(0 0 103.3u 0 250u 0.3528)
 .control
 set num_threads=1
 save v(out) v(xdut.vo) i(vsupply)
-tran 20n 250u 0 100n
+tran 20n 250u 0 200n
 let idd = -i(vsupply)
 wrdata step.dat v(out) v(xdut.vo) idd
 .endc

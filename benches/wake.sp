@@ -16,7 +16,7 @@ vdetector detector_source 0 pwl(0 0 300u 0.72)
 .control
 set num_threads=1
 save v(out) v(vcm)
-tran 20n 300u 0 100n
+tran 20n 300u 0 200n
 wrdata wake.dat v(out) v(vcm)
 .endc
 .end

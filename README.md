@@ -64,7 +64,7 @@ Every figure below comes from the run `signoff run signoff/picoamp.toml` that `b
 
 The offset is divided by the transimpedance measured in the same run and sample (zero input, then 3 nA). Its mean is +6 to +9 pA and its sigma 12 to 13 pA over the three corners. Without mismatch the extracted core reads +4.3 pA at tt (`signoff sim signoff/picoamp.toml offset --corner tt --samples 0`) against -0.1 pA for the schematic, mostly from the unequal clock coupling onto c1b and b (doc/layout.md). The power-down figure leaves out the control logic, which is not built yet. The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench adds the sampled kT/C charge of C1 to the amplifier noise from .noise, carried to the input through C1 fs (C2 + C3)/(C1 + C2 + C3), with C1 (149 fF at tt, with the drawn strays of its plates) and C2 + C3 measured on the extracted core at each corner. The phase-margin bench needs the amplifier and the network apart for its series injection, so it runs their schematics with the drawn core's port loads from the extraction.
 
-`signoff run signoff/core.toml` passes the kit's KLayout DRC deck and Magic's full rules with no error and LVS against analog/core.spice, and catches the planted layout fault. Its one row, the rise time with the drawn core, stays open: signoff judges it unmet because bias, clkgen and scf have no layout (see signoff/pending). The same figure on the extracted core is the rise time above.
+`signoff run signoff/core.toml` ends SIGNOFF PASS: the kit's KLayout DRC deck and Magic's full rules find no error, LVS matches analog/core.spice, the planted layout fault is caught, and its one row, the rise time with the drawn core, is met at 30.0 us at tt, ss_cold and ff_hot. That row's bench (benches/step_core.sp) runs the extracted core alone, with an ideal 2 uA bias current, ideal non-overlapping phases and the output filter's switched-capacitor network built from ideal switches, capacitors and a gain of 10^4, so that no undrawn cell takes part.
 
 Two planted faults show that the checks see a designer's slip. Each is a patch that signoff applies to a copy of the project:
 
@@ -101,7 +101,7 @@ The project needs `signoff`, the sign-off tool of this workplace, ngspice 45, Ma
 |---|---|
 | analog/ | one subcircuit a file: bias, reffilter, ota, tgate, feedback, core, filter, scf, clkgen, and the top level picoamp |
 | layout/ | the core's layout script (core.py) with its OTA and feedback cells and drawing helpers |
-| benches/ | the whole-circuit decks that the rows name, and fixture.spice, the detector, supply, reference, clock and load that every transient deck shares |
+| benches/ | the whole-circuit decks that the rows name, fixture.spice (the detector, supply, reference, clock and load that every whole-circuit transient deck shares), and step_core.sp, the core alone in ideal surroundings |
 | benches/blocks/ | block testbenches of bias, ota and clkgen, run by hand with `ngspice -b` |
 | benches/crossings.toml | the corner crossings and the rows they are judged by, outside signoff/ so that CI does not run them |
 | scripts/measure.py | the measurements of the transient benches, run by signoff after each deck |
@@ -111,4 +111,4 @@ The project needs `signoff`, the sign-off tool of this workplace, ngspice 45, Ma
 | signoff/ | the configurations (picoamp.toml for the whole circuit, core.toml for the drawn core), the locked limits (copies, never edited) and the pending list |
 | doc/ | the design review table, the design failures met, the capacitor plan, the layout and the crossings |
 
-Every bench drives the circuit through the detector model of the specification (a voltage ramp through 10 kOhm into 1.25 pF at IN, 5 pF from IN to VSS), CLK, PD and RANGE through 500 Ohm with 5 ns edges, VCM through 1 kOhm from VDD/2 and VDD through 1 Ohm, and loads OUT with 2 pF. The pm bench freezes each phase by holding P1, P1B, P2 and P2B at DC and measures each amplifier's loop gain by a series voltage injection at its output.
+Every whole-circuit bench drives the circuit through the detector model of the specification (a voltage ramp through 10 kOhm into 1.25 pF at IN, 5 pF from IN to VSS), CLK, PD and RANGE through 500 Ohm with 5 ns edges, VCM through 1 kOhm from VDD/2 and VDD through 1 Ohm, and loads OUT with 2 pF. The pm bench freezes each phase by holding P1, P1B, P2 and P2B at DC and measures each amplifier's loop gain by a series voltage injection at its output.

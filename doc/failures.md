@@ -24,7 +24,7 @@ A 0.42/20 pfet in the bias start-up falls in a model bin whose pclm is negative 
 
 ## Release latch changed state at a clock edge at ss_cold
 
-With the default trtol of 7, the second release latch in clkgen jumped to its other state at the CLK rising edge in the wake bench at ss_cold, raising HOLD for a few nanoseconds and disturbing OUT by 60 mV. Nothing drives the latch at that moment, and the jump goes away with a 20 ns step limit or with trtol = 1, so it is a step-size artefact of the simulator. The configuration now sets trtol = 1 for every run, at about twice the run time.
+With the default trtol of 7, the second release latch in clkgen jumped to its other state at the CLK rising edge in the wake bench at ss_cold, raising HOLD for a few nanoseconds and disturbing OUT by 60 mV. Nothing drives the latch at that moment, and the jump goes away with a 20 ns step limit or with trtol = 1, so it is a step-size artefact of the simulator. The configuration then set trtol = 1 for every run, at about twice the run time (trtol = 2 since, below).
 
 ## Power-down leakage of 32 nA per micron in short pfets
 
@@ -48,7 +48,9 @@ At the crossing of the fast process with 1.62 V and 70 C, with the core extracte
 
 ## Release latches in clkgen at a coarser time step
 
-The hold tie and KLU cut the run time; a 500 ns step ceiling in place of 100 ns would have cut another 13%. With both, the step bench at tt (extracted core) woke a second time at 182 us: at the start of a T1 both release masters in clkgen and both slaves took their other states in one 1.2 ns step, so HOLD rose and OUT fell back to VCM (ripple 272 mV). With KLU and the 100 ns ceiling, or 500 ns without KLU, the same bench kept its state. The ceiling stays at 100 ns. The release latches hold their state through a keeper of 0.5 um length on a few femtofarads, like the RANGE latch before its mend; they are not changed yet.
+The hold tie and KLU cut the run time by about a quarter. A 500 ns step ceiling in place of 100 ns, with KLU, made the step bench at tt (extracted core) wake a second time at 182 us: at the start of a T1 both release masters in clkgen and both slaves took their other states in one 1.2 ns step, so HOLD rose and OUT fell back to VCM (ripple 272 mV). With the 100 ns ceiling, or 500 ns without KLU, the same bench kept its state. The release latches hold their state through a keeper of 0.5 um length on a few femtofarads, like the RANGE latch before its mend, and they are not changed.
+
+The runs now use a 200 ns ceiling and trtol = 2, which take 20% fewer Newton iterations than 100 ns and trtol = 1 in the step bench at tt. Against trtol = 1 and 100 ns they read gain100 at tt 0.003% lower, the step bench's rise time within 0.01 us and its ripple within 0.03 mV at tt and ss_cold, wake_settle at ss_cold within 0.01 us, and the offset of the first two mismatch samples at tt 0.2 and 0.6 pA lower (`signoff sim` of a copy of signoff/picoamp.toml with the other options). trtol = 3 was rejected: it moved gain100 at tt from +0.57% to +0.15% and the same two offsets by 22 pA.
 
 ## Block bring-up
 

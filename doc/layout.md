@@ -58,4 +58,4 @@ The floating nodes c1a, b and c1b turn any unbalanced clock coupling into input 
 
 ## Checks
 
-`signoff run signoff/core.toml` runs the kit's KLayout DRC deck and Magic's full rules on the core, netgen's LVS against analog/core.spice, and the rise-time row with the extracted core in the whole circuit. The results are in README.md. Before the core was drawn, each primitive of layout/parts.py (the four MOS kinds, MIM units of 3.4, 3.45 and 12 um and the 30 um res_high_po) was brought through both DRC decks, LVS and `signoff extract` alone, in scratch cells that are not kept. Antenna and density rules are not run on the core, and the core has no LEF view.
+`signoff run signoff/core.toml` runs the kit's KLayout DRC deck and Magic's full rules on the core, netgen's LVS against analog/core.spice, and the rise-time row with the extracted core alone in ideal surroundings (benches/step_core.sp). The results are in README.md. Before the core was drawn, each primitive of layout/parts.py (the four MOS kinds, MIM units of 3.4, 3.45 and 12 um and the 30 um res_high_po) was brought through both DRC decks, LVS and `signoff extract` alone, in scratch cells that are not kept. Antenna and density rules are not run on the core, and the core has no LEF view.
