@@ -26,8 +26,9 @@ cshunt in 0 5p
 
 xdut vdd 0 in vo vcm vcmf ib p1 p1b p2 p2b range pd hold core
 
-* the output filter's network with ideal switches and capacitors (25 fF units as drawn in scf)
-* and an amplifier of gain 10^4 in place of the buffer
+* the output filter's network with ideal switches and capacitors (25 fF units as drawn in scf);
+* the buffer is a single-pole amplifier of gain 10^4 and 10 MHz unity gain, whose pole gives its
+* output a state of its own (a gain with no pole there stalled the time step at ss_cold)
 .model phase_switch sw vt={vdd/2} vh=0 ron=1k roff=1e12
 s31 vo st p1 0 phase_switch
 s32 st g p2 0 phase_switch
@@ -40,7 +41,10 @@ csample st 0 450f
 cdamp d1 d2 450f
 chold g ob 50f
 coutput out 0 250f
-ebuffer ob vcm vcm g 1e4
+egain gain vcm vcm g 1e4
+rpole gain pole 1meg
+cpole pole vcm 160p
+ebuffer ob vcm pole vcm 1
 cload out 0 2p
 
 * KLU factors these decks about 15% faster than the default solver
