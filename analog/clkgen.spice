@@ -32,10 +32,12 @@ xmn1 master_q master VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xmn2 master_q PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
 xmp1 master_p PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ series pair
 xmp2 master_q master master_p VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ series pair
-xmfn master_fb master_q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak keeper
-xmfp master_fb master_q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak keeper
+xmfn master_fb master_q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak keeper, 2.4 to 5.5 uA over the corners
+xmfp master_fb master_q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak keeper, 0.8 to 2.2 uA over the corners
 xmtn master ck master_fb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
 xmtp master ck_b master_fb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
+xcm0 master VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 45 fF: the keeper needs over 10 ns to move the node, so no time step at a clock edge carries it to the other state
+xcm1 master VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ unit, as xcm0
 
 * release flop, slave and held output set by PD
 xstn master_q ck slave VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
@@ -44,10 +46,12 @@ xhn1 held slave hn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xhn2 hn pd_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
 xhp1 held slave VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
 xhp2 held pd_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
-xsfn slave_fb held VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak keeper
-xsfp slave_fb held VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak keeper
+xsfn slave_fb held VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak keeper, 2.4 to 5.5 uA over the corners
+xsfp slave_fb held VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak keeper, 0.8 to 2.2 uA over the corners
 xsgn slave ck_b slave_fb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
 xsgp slave ck slave_fb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
+xcs0 slave VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ as xcm0
+xcs1 slave VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ unit, as xcm0
 cw_held held VSS 1f
 
 * second release stage: held2 follows held one ck rise later, so the amplifiers have at least
@@ -58,20 +62,24 @@ xm2n1 master2_q master2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xm2n2 master2_q PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
 xm2p1 master2_p PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ series pair
 xm2p2 master2_q master2 master2_p VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ series pair
-xm2fn master2_fb master2_q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak keeper
-xm2fp master2_fb master2_q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak keeper
+xm2fn master2_fb master2_q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak keeper, 2.4 to 5.5 uA over the corners
+xm2fp master2_fb master2_q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak keeper, 0.8 to 2.2 uA over the corners
 xm2kn master2 ck master2_fb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
 xm2kp master2 ck_b master2_fb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
+xcm2a master2 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ as xcm0
+xcm2b master2 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ unit, as xcm0
 xs2tn master2_q ck slave2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
 xs2tp master2_q ck_b slave2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
 xh2n1 held2 slave2 h2n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
 xh2n2 h2n pd_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
 xh2p1 held2 slave2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
 xh2p2 held2 pd_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
-xs2fn slave2_fb held2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak keeper
-xs2fp slave2_fb held2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak keeper
+xs2fn slave2_fb held2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak keeper, 2.4 to 5.5 uA over the corners
+xs2fp slave2_fb held2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak keeper, 0.8 to 2.2 uA over the corners
 xs2gn slave2 ck_b slave2_fb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
 xs2gp slave2 ck slave2_fb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
+xcs2a slave2 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ as xcm0
+xcs2b slave2 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ unit, as xcm0
 cw_held2 held2 VSS 1f
 
 * hold output to the input, output and filter ties

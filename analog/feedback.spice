@@ -16,13 +16,13 @@ xrinn range_n RANGE rin_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xrinnc rin_n P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrqp range_q range_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrqn range_q range_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* keeper, on in t1 only; l=1 makes it weak (a few uA), so that with the gate capacitance below it
-* takes tens of ns to move range_n: the state lives on that node, and a time step at a clock edge
-* cannot carry it to the other state (a strong keeper on a few fF let the simulator's Newton step
-* land there, doc/failures.md)
-xrfbp range_n range_q rfb_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* keeper, on in t1 only: 2.4 to 5.5 uA from the l=15 nfet and 0.8 to 2.2 uA from the l=8 pfet over
+* the corners, so that with the gate capacitance below it needs 5 ns or more to swing range_n half
+* the supply, and no time step at a clock edge can carry the state across (a keeper of minimum
+* length on a few fF let the simulator's Newton step land on the other state, doc/failures.md)
+xrfbp range_n range_q rfb_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrfbpc rfb_p P2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrfbn range_n range_q rfb_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrfbn range_n range_q rfb_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrfbnc rfb_n P2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * gate capacitance on range_n, about 34 fF in either state (the pfet holds it low, the nfet high);
 * the input gates charge it in about a nanosecond of t2

@@ -80,7 +80,7 @@ The plan was read for faults before design work began, and each fault that held 
    * - 14
      - During HOLD the main amplifier is a follower through two series gates of about 35 kOhm into 7.5 pF at IN: 14 to 19 degrees of phase margin at ss, and pm never analysed it.
      - breaks the 55 degree rule at every wake
-     - Sixteen gates a side (about 4.4 kOhm in all at ss and 1.62 V); eight gave 59 degrees at ss_cold. pm now analyses HOLD.
+     - Sixteen switch units' widths a side (about 4.4 kOhm in all at ss and 1.62 V as unit gates), drawn as eight 1 um nfet and seven 0.96 um pfet fingers a side; eight units gave 59 degrees at ss_cold. pm now analyses HOLD.
      - pm.hold_deg (row phase_margin_hold): 77.6 degrees at ss_cold to 101.0 at tt (met; the amplifier and network schematics with the drawn core's port loads, since the series injection needs them apart). A wake at ss_cold with PD released 10 ns before a CLK edge settles in 83.1 us (schematic, ``signoff sim signoff/picoamp.toml wake --corner ss_cold --at release=11.99u``, measured from 9 us).
    * - 15
      - The start-up measurement judged the supply current against its own final value, so a bias that never starts passed with bias_us = 0.
@@ -90,7 +90,7 @@ The plan was read for faults before design work began, and each fault that held 
    * - 16
      - Nothing retimed RANGE, so a RANGE edge in T1 stepped the range plates while C1 was on the input (at 3 nA VO jumped 0.72 V) and the 1 GOhm loop took about 44 cycles to 1%.
      - costs READY's margin, clips VO
-     - A latch in the feedback network passes RANGE only in T2 (clocked inverters on P2 and P2B); the clocks sit in T2 during power-down.
+     - A latch in the feedback network passes RANGE only in T2 (clocked inverters on P2 and P2B); the clocks sit in T2 during power-down. Its state node carries about 34 fF of gate capacitance behind a long-channel keeper, so that no time step of the simulator carries it across (doc/failures.md).
      - range bench (row range_settle, 400 us, the project's own): 368 to 378 us at tt, ss_cold and ff_hot (met). Without the latch the same bench gave 428 us at tt (schematic).
    * - 17
      - The offset bench divided by the nameplate 100 MOhm, which reads 16% low where the MIM corner moves the transimpedance.

@@ -488,7 +488,7 @@ def draw_feedback(layout):
     # range latch and the control inverters
     LP = ("pfet_01v8", 0.42, 0.25)
     LN = ("nfet_01v8", 0.42, 0.15)
-    KP, KN = ("pfet_01v8", 0.42, 1.0), ("nfet_01v8", 0.42, 1.0)  # the latch's weak keeper
+    KP, KN = ("pfet_01v8", 0.42, 8.0), ("nfet_01v8", 0.42, 15.0)  # the latch's weak keeper
     CAP_P, CAP_N = ("pfet_01v8", 2.0, 2.0), ("nfet_01v8", 2.0, 2.0)  # gate capacitance, two fingers
     logic = [
         # name, pfet, nfet, gates (p, n), sources (p, n), drains (p, n); drains on a rail make

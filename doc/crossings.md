@@ -26,26 +26,26 @@ Each block runs once at each crossing on its shortest bench that shows it workin
 
 ## Results
 
-Every figure below comes from one run of `make crossings` on this design (signoff 1.6c, ngspice 45), after the RANGE latch was mended and the hold tie redrawn in wider fingers. The core is the extracted layout, the other blocks are schematics.
+Every figure below comes from one run of `make crossings` on this design (signoff 1.6c, ngspice 45), after the RANGE latch and the release latches of clkgen were mended and the hold tie redrawn in wider fingers, with the CI options (trtol = 2, 200 ns step ceiling). The core is the extracted layout, the other blocks are schematics.
 
 | row | limit | ff_lowv_hot | ss_hot | ff_highv_cold | ss_cold_rclow | ff_hot_rchigh |
 |---|---|---|---|---|---|---|
 | bias_release | at most 20 us | 0.32 | 0.40 | 0.21 | 0.40 | 0.23 |
 | bias_ramp | at most 20 us | 8.59 | 9.08 | 8.06 | 9.84 | 7.25 |
 | ota_follower | at least 55 deg | 74.0 | 72.4 | 71.7 | 66.8 | 74.3 |
-| wake_settle | at most 150 us | 83.1 | 83.2 | 83.4 | 83.2 | 83.2 |
+| wake_settle | at most 150 us | 93.0 | 83.2 | 83.4 | 83.2 | 83.2 |
 | rise_time | at most 40 us | 30.1 | 30.1 | 30.1 | 30.0 | 30.0 |
-| ripple | at most 10 mV | 1.11 | 0.91 | 0.72 | 1.24 | 0.62 |
+| ripple | at most 10 mV | 1.20 | 0.89 | 0.74 | 1.20 | 0.66 |
 | phase_margin_t1 | at least 55 deg | 84.8 | 84.9 | 84.6 | 84.5 | 85.1 |
 | phase_margin_t2 | at least 55 deg | 84.8 | 84.9 | 84.6 | 84.6 | 85.1 |
 | phase_margin_buffer | at least 55 deg | 85.8 | 83.1 | 85.8 | 75.2 | 87.5 |
 | phase_margin_hold | at least 55 deg | 101.7 | 85.4 | 107.2 | 64.1 | 116.1 |
 
-Every block works at every crossing and meets every row. The narrowest margin is phase_margin_hold at ss_cold_rclow, 9.1 degrees above its limit.
+Every block works at every crossing and meets every row. The narrowest margin is phase_margin_hold at ss_cold_rclow, 9.1 degrees above its limit. The output enters the 1% band of wake_settle cycle by cycle, so the figure moves in steps of a clock period: at ff_lowv_hot it reads 93.0 us, one period more than before the latches were mended, while the hold still opens at 22 us (a run of the same deck with the release nodes saved).
 
 ### Step bench at ff, 1.62 V and 70 C
 
-The first run of the crossings missed the rise time (70.0 us) and the ripple (12.5 mV) here. At the start of the T1 at 132.03 us, in the middle of the rise, the RANGE latch's stored node (range_n) fell from 1.62 V to 0.09 V within one 2.9 ns time step while no input of the latch moved, so the range units were switched to the C2 group for one T1 and VO was thrown 0.6 V. With `option reltol=1e-4` or `option method=gear` the latch held, so it was a time-step artefact of a bistable node with a few femtofarads and a strong keeper. The latch now keeps its state on about 34 fF of gate capacitance behind a keeper of 1 um length (doc/failures.md), and the same bench meets both rows at this corner with the CI options (table above).
+The first run of the crossings missed the rise time (70.0 us) and the ripple (12.5 mV) here. At the start of the T1 at 132.03 us, in the middle of the rise, the RANGE latch's stored node (range_n) fell from 1.62 V to 0.09 V within one 2.9 ns time step while no input of the latch moved, so the range units were switched to the C2 group for one T1 and VO was thrown 0.6 V. With `option reltol=1e-4` or `option method=gear` the latch held, so it was a time-step artefact of a bistable node with a few femtofarads and a strong keeper. The latch now keeps its state on about 34 fF of gate capacitance behind a keeper of l=15 and l=8 devices (doc/failures.md), and the same bench meets both rows at this corner with the CI options (table above).
 
 ## Not run
 

@@ -44,13 +44,13 @@ With C1's unit at 3.535 um the schematic read 100.0 MOhm at tt and the extracted
 
 ## RANGE latch jumped state in simulation at ff, 1.62 V and 70 C
 
-At the crossing of the fast process with 1.62 V and 70 C, with the core extracted, the step bench missed its rise time (70.0 us) and ripple (12.5 mV). At the start of one T1 the latch's stored node fell from 1.62 V to 0.09 V within a single 2.9 ns time step while none of its inputs moved, which switched the range units into C2 for that T1. With reltol = 1e-4 or Gear integration the latch held and the bench met both rows (rise 30.1 us, ripple 1.07 mV), so it was a time-step artefact of a bistable node, as with the release latch above. The stored node had a few femtofarads and a keeper of minimum length, which can swing it across in well under one time step, so a Newton step at a busy clock edge could land on either state. The keeper's data devices are now 1 um long and range_n carries about 34 fF of gate capacitance in either state (a two-finger 2/2 nfet to VSS and pfet to VDD). The same bench with the mended latch meets both rows at that corner (rise 30.08 us, ripple 1.11 mV, `signoff sim benches/crossings.toml step --corner ff_lowv_hot`, extracted core).
+At the crossing of the fast process with 1.62 V and 70 C, with the core extracted, the step bench missed its rise time (70.0 us) and ripple (12.5 mV). At the start of one T1 the latch's stored node fell from 1.62 V to 0.09 V within a single 2.9 ns time step while none of its inputs moved, which switched the range units into C2 for that T1. With reltol = 1e-4 or Gear integration the latch held and the bench met both rows (rise 30.1 us, ripple 1.07 mV), so it was a time-step artefact of a bistable node, as with the release latch above. The stored node had a few femtofarads and a keeper of minimum length, which could swing it across in well under a nanosecond, so a Newton step at a busy clock edge could land on either state. The keeper's data devices are now an l=15 nfet and an l=8 pfet (0.8 to 5.5 uA over the corners), and range_n carries about 34 fF of gate capacitance in either state (a two-finger 2/2 nfet to VSS and pfet to VDD), so the keeper needs 5 ns or more to swing it half the supply. The same bench meets both rows at that corner (rise 30.08 us, ripple 1.20 mV, `signoff sim benches/crossings.toml step --corner ff_lowv_hot`, extracted core).
 
-## Release latches in clkgen at a coarser time step
+## Release latches in clkgen glitched HOLD at a coarser time step
 
-The hold tie and KLU cut the run time by about a quarter. A 500 ns step ceiling in place of 100 ns, with KLU, made the step bench at tt (extracted core) wake a second time at 182 us: at the start of a T1 both release masters in clkgen and both slaves took their other states in one 1.2 ns step, so HOLD rose and OUT fell back to VCM (ripple 272 mV). With the 100 ns ceiling, or 500 ns without KLU, the same bench kept its state. The release latches hold their state through a keeper of 0.5 um length on a few femtofarads, like the RANGE latch before its mend, and they are not changed.
+The hold tie and KLU cut the run time by about a quarter. A 500 ns step ceiling in place of 100 ns, with KLU, then made the step bench at tt (extracted core) wake a second time at 182 us: at the start of a T1 both release masters in clkgen and both slaves took their other states in one 1.2 ns step, so HOLD rose and OUT fell back to VCM (ripple 272 mV). With trtol = 2 and a 200 ns ceiling, the first full CI run passed every row but range_settle at ff_hot: HOLD rose for 2 to 4 ns at the CLK edges at 62 and 322 us, the tie joined VO to IN, and the main amplifier went to its rail, so OUT never settled. The four release latches kept their state through keepers of 0.5 um length on a few femtofarads, as the RANGE latch did before its mend. Each of their four state nodes now carries 45 fF (two MIM units) and their keepers are an l=15 nfet and an l=8 pfet, so a keeper needs 7 ns or more to swing its node half the supply. The same range run at ff_hot then settled in 377.6 us (`signoff sim signoff/picoamp.toml range --corner ff_hot`).
 
-The runs now use a 200 ns ceiling and trtol = 2, which take 20% fewer Newton iterations than 100 ns and trtol = 1 in the step bench at tt. Against trtol = 1 and 100 ns they read gain100 at tt 0.003% lower, the step bench's rise time within 0.01 us and its ripple within 0.03 mV at tt and ss_cold, wake_settle at ss_cold within 0.01 us, and the offset of the first two mismatch samples at tt 0.2 and 0.6 pA lower (`signoff sim` of a copy of signoff/picoamp.toml with the other options). trtol = 3 was rejected: it moved gain100 at tt from +0.57% to +0.15% and the same two offsets by 22 pA.
+The runs use a 200 ns ceiling and trtol = 2, which take 20% fewer Newton iterations than 100 ns and trtol = 1 in the step bench at tt. Against trtol = 1 and 100 ns they read gain100 at tt 0.003% lower, the step bench's rise time within 0.01 us and its ripple within 0.03 mV at tt and ss_cold, wake_settle at ss_cold within 0.01 us, and the offset of the first two mismatch samples at tt 0.2 and 0.6 pA lower (`signoff sim` of a copy of signoff/picoamp.toml with the other options, before the release latches were changed). trtol = 3 was rejected: it moved gain100 at tt from +0.57% to +0.15% and the same two offsets by 22 pA.
 
 ## Block bring-up
 

@@ -12,8 +12,8 @@ The picture is drawn from the GDS by `$PYTHON_EXE scripts/plot_layout.py build/g
 |---|---|---|
 | ota | 113.3 x 74.9 um | Miller capacitors and resistor at the lower left, the input pair and mirror in the middle, the bias row along the bottom |
 | channel | 10 um wide | IN and VO as met3 columns, VCMF and IB brought out, the VDD strap |
-| feedback | 163.5 x 54.7 um | Cf with its dummies, the 13 x 7 capacitor array, the switch row and the control logic above it, with the RANGE latch and its gate capacitance at the right end |
-| core | 288.7 x 74.9 um, 21,624 um2 | every port labelled on metal in the top cell |
+| feedback | 184.5 x 54.7 um | Cf with its dummies, the 13 x 7 capacitor array, the switch row and the control logic above it, with the RANGE latch, its long keeper and its gate capacitance at the right end |
+| core | 309.7 x 74.9 um, 23,197 um2 | every port labelled on metal in the top cell |
 
 The area is the figure core.area_um2 of `signoff run signoff/core.toml`. PD runs on met3 above the feedback cell, which is lower than the OTA, to its stub on the far edge.
 
