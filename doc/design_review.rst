@@ -16,7 +16,7 @@ The plan was read for faults before design work began, and each fault that held 
      - 3 nA DC on 100 MOhm. The empty Cd takes about 120 fC from OUT at each T2 edge, a 50 mV dip into 2 pF, so ripple fails and OUT never holds a 1% band.
      - blocks ripple and wake
      - OUT is joined to the buffer in T1 only (switch sout) and holds on its load and ten hold units in T2.
-     - step.ripple_mv over whole cycles at full time resolution (0.86 to 0.93 mV, met at three corners); wake.settle_us (met).
+     - step.ripple_mv over whole cycles at full time resolution (0.83 to 0.87 mV, met at three corners); wake.settle_us (met).
    * - 2
      - The stray-insensitive filter does not invert, so +3 nA would read -100 MOhm. Inverting by the moved plate adds its parasitic to Cs.
      - blocks function and model rows
@@ -31,7 +31,7 @@ The plan was read for faults before design work began, and each fault that held 
      - Offset: random 57 pA plus 40 pA systematic would miss 100 pA for about 30% of seed sets.
      - blocks offset_100m
      - Input pairs 400 um2 a side and mirrors 800 um2 a side in both amplifiers; the switch charge on the filter's summing node is cancelled by a shorted gate.
-     - offset, 30 samples at three corners; the systematic part without mismatch is +4.3 pA at tt on the extracted core (-0.1 pA on the schematic); see row 12.
+     - offset, 30 samples at three corners; the systematic part without mismatch is +3.7 pA at tt on the extracted core (-0.1 pA on the schematic); see row 12.
    * - 5
      - ff_hot with low MIM capacitance reads near 119 MOhm, at the edge of a 120 MOhm bound.
      - blocked a row of the plan
@@ -45,7 +45,7 @@ The plan was read for faults before design work began, and each fault that held 
    * - 7
      - The wake row's 1% band is 3 mV at 0.3 V, but the ripple budget allowed 7 mV.
      - blocks wake
-     - Ripple budget 3 mV; 0.86 to 0.93 mV reached.
+     - Ripple budget 3 mV; 0.83 to 0.87 mV reached.
      - wake at three corners (met).
    * - 8
      - CI needs at most 3 CPU seconds a clock cycle for about 210 runs.
@@ -71,17 +71,17 @@ The plan was read for faults before design work began, and each fault that held 
      - c1a floats between S21 opening and S11 closing, and b and c1b between their switches. An unbalanced clock coupling onto c1a gives about 130 pA of input offset per fF (26 pA per fF onto b or c1b), which the schematic cannot show.
      - blocks offset_100m on the extracted core
      - Each clock pair runs side by side to S11, S21, S13, S24 and S22, and a VSS strap separates the switch row from the channel that carries c1a, c1b, b and IN.
-     - The extraction gives every clock onto c1a below 0.11 fF, with each clock and its complement within 0.02 fF (doc/layout.md). offset at samples 0 on the extracted core: +4.3 pA at tt (schematic -0.1 pA); the other corners were not run without mismatch. Over 30 samples, mean plus and minus 3 sigma lie within -31.8 and +46.1 pA at three corners (met).
+     - The extraction gives every clock onto c1a below 0.11 fF, with each clock and its complement within 0.02 fF (doc/layout.md). offset at samples 0 on the extracted core: +3.7 pA at tt (schematic -0.1 pA); the other corners were not run without mismatch. Over 30 samples, mean plus and minus 3 sigma lie within -23.5 and +37.8 pA at three corners (met).
    * - 13
      - On 1 GOhm x C1 is 10 fF, so a capacitance from c1a to t3 adds 10% per fF and one from b to t3 or VO 2% per fF.
      - blocks gain_1g on the extracted core
      - C1 is the centre plus of the array, ringed by the eight C2 units, whose bottom plates are on VSS. C3 has four units (1% per fF from b to t3). t3 and r run under their own or grounded plates.
-     - Extraction: C(c1a,t3) 0.00 fF, C(c1a,r) 0.07 fF, C(b,VO) 0.02 fF, C(b,t3) 5.0 fF of which about 4.3 fF is the four units' own edge. gain1g on the extracted core: +0.64 to +0.80% at tt, ss_cold_cnom and ff_hot_cnom (met).
+     - Extraction: C(c1a,t3) 0.00 fF, C(c1a,r) 0.07 fF, C(b,VO) 0.02 fF, C(b,t3) 5.0 fF of which about 4.3 fF is the four units' own edge. gain1g on the extracted core: +0.64 to +0.76% at tt, ss_cold_cnom and ff_hot_cnom (met).
    * - 14
      - During HOLD the main amplifier is a follower through two series gates of about 35 kOhm into 7.5 pF at IN: 14 to 19 degrees of phase margin at ss, and pm never analysed it.
      - breaks the 55 degree rule at every wake
      - Sixteen switch units' widths a side (about 4.4 kOhm in all at ss and 1.62 V as unit gates), drawn as eight 1 um nfet and seven 0.96 um pfet fingers a side; eight units gave 59 degrees at ss_cold. pm now analyses HOLD.
-     - pm.hold_deg (row phase_margin_hold): 77.6 degrees at ss_cold to 101.0 at tt (met; the amplifier and network schematics with the drawn core's port loads, since the series injection needs them apart). A wake at ss_cold with PD released 10 ns before a CLK edge settles in 83.1 us (schematic, ``signoff sim signoff/picoamp.toml wake --corner ss_cold --at release=11.99u``, measured from 9 us).
+     - pm.hold_deg (row phase_margin_hold): 84.2 degrees at ss_cold to 101.4 at tt (met; the amplifier and network schematics with the drawn core's port loads, since the series injection needs them apart). A wake at ss_cold with PD released 10 ns before a CLK edge settles in 83.1 us (schematic, ``signoff sim signoff/picoamp.toml wake --corner ss_cold --at release=11.99u``, measured from 9 us).
    * - 15
      - The start-up measurement judged the supply current against its own final value, so a bias that never starts passed with bias_us = 0.
      - bias_startup proved nothing
@@ -106,4 +106,4 @@ The plan was read for faults before design work began, and each fault that held 
      - offset_100m_stretch: 43 pA against 30 pA. The main amplifier and the buffer each gave about 8 pA sigma.
      - stretch row missed
      - x on 100 MOhm raised from 0.4 to 0.75 with C1 halved to five units, so the main amplifier's share falls to about 4 pA sigma (doc/capacitor_plan.md). The buffer's share is unchanged.
-     - offset, 30 samples at three corners: -31.8 to +46.1 pA, missed at all three corners; the stretch row gates nothing.
+     - offset, 30 samples at three corners: -23.5 to +37.8 pA (sigma 9.2 to 9.7 pA), missed at all three corners; the stretch row gates nothing. The sigma was 12 to 13 pA with the hold tie in sixteen unit gates a side; on the schematic at tt five samples give 6.2 pA with the wide-finger tie and 9.8 pA with unit gates (``signoff sim signoff/picoamp.toml offset --corner tt --samples 5 --schematic``). The cause in the tie was not isolated further.

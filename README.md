@@ -40,29 +40,29 @@ Every figure below comes from the run `signoff run signoff/picoamp.toml` that `b
 
 | figure | limit | result, core extracted | corners |
 |---|---|---|---|
-| gain error, 100 MOhm, +-3 nA, 0.5 ms | within +-3% | +0.53 to +0.59% | tt, ss_cold_cnom, ff_hot_cnom |
-| gain error, 1 GOhm, +-0.3 nA, 2 ms | within +-6% | +0.64 to +0.80% | tt, ss_cold_cnom, ff_hot_cnom |
+| gain error, 100 MOhm, +-3 nA, 0.5 ms | within +-3% | +0.52 to +0.59% | tt, ss_cold_cnom, ff_hot_cnom |
+| gain error, 1 GOhm, +-0.3 nA, 2 ms | within +-6% | +0.64 to +0.76% | tt, ss_cold_cnom, ff_hot_cnom |
 | transimpedance, 100 MOhm range, after wake | 90 to 110 MOhm at tt | 100.7 MOhm | tt |
-| transimpedance, 1 GOhm range, after a RANGE change | 900 to 1100 MOhm at tt | 1031 MOhm | tt |
+| transimpedance, 1 GOhm range, after a RANGE change | 900 to 1100 MOhm at tt | 1030 MOhm | tt |
 | absolute transimpedance, 100 MOhm range | 70 to 130 MOhm | 85.9 to 119.1 MOhm | all five |
-| absolute transimpedance, 1 GOhm range | 700 to 1300 MOhm | 880 to 1211 MOhm | all five |
+| absolute transimpedance, 1 GOhm range | 700 to 1300 MOhm | 879 to 1210 MOhm | all five |
 | rise time 10-90%, 3 nA step | at most 40 us | 30.0 to 30.1 us | tt, ss_cold, ff_hot |
-| ripple at OUT, 3 nA | at most 10 mV | 0.86 to 0.93 mV | tt, ss_cold, ff_hot |
+| ripple at OUT, 3 nA | at most 10 mV | 0.83 to 0.87 mV | tt, ss_cold, ff_hot |
 | active supply current | at most 150 uA | 55.2 uA | tt |
 | phase margin, main OTA, T1 (both ranges) | at least 55 deg | 84.4 to 85.1 deg | tt, ss_cold, ff_hot |
 | phase margin, main OTA, T2 | at least 55 deg | 84.4 to 85.1 deg | tt, ss_cold, ff_hot |
-| phase margin, main OTA, wake-up hold | at least 55 deg | 77.6 to 101.0 deg | tt, ss_cold, ff_hot |
+| phase margin, main OTA, wake-up hold | at least 55 deg | 84.2 to 101.4 deg | tt, ss_cold, ff_hot |
 | phase margin, buffer OTA (worse phase) | at least 55 deg | 82.5 to 85.7 deg | tt, ss_cold, ff_hot |
 | bias start-up (PD release and supply ramp) | at most 20 us | 1.1 to 2.1 us | tt, ss_cold, ff_hot |
 | wake settling to 1%, 3 nA | at most 150 us | 83.1 to 83.2 us | tt, ss_cold, ff_hot |
 | settling to 1% on 1 GOhm after a RANGE edge in mid-T1, 0.3 nA (the design's own row) | at most 400 us | 368 to 378 us | tt, ss_cold, ff_hot |
-| power-down current, clock running | at most 200 nA | 4.2 nA (analog cells and clkgen only) | ff_hot |
-| input offset, 100 MOhm, mean +- 3 sigma, 30 samples | within +-100 pA | -31.8 to +46.1 pA | tt, ss_cold, ff_hot |
-| input offset, stretch | within +-30 pA | missed at all three (worst +46.1 pA at ff_hot) | tt, ss_cold, ff_hot |
+| power-down current, clock running | at most 200 nA | 4.1 nA (analog cells and clkgen only) | ff_hot |
+| input offset, 100 MOhm, mean +- 3 sigma, 30 samples | within +-100 pA | -23.5 to +37.8 pA | tt, ss_cold, ff_hot |
+| input offset, stretch | within +-30 pA | missed at all three (worst +37.8 pA at ff_hot) | tt, ss_cold, ff_hot |
 | input noise at 10 Hz, 1 GOhm, estimate from .noise | at most 30 fA/rtHz (stretch) | 16.8 to 17.8 fA/rtHz | tt, ss_cold, ff_hot |
-| core area, bounding box from LVS | at most 40,000 um2 (stretch) | 20,477 um2 (273.4 x 74.9 um) | |
+| core area, bounding box from LVS | at most 40,000 um2 (stretch) | 23,197 um2 (309.7 x 74.9 um) | |
 
-The offset is divided by the transimpedance measured in the same run and sample (zero input, then 3 nA). Its mean is +6 to +9 pA and its sigma 12 to 13 pA over the three corners. Without mismatch the extracted core reads +4.3 pA at tt (`signoff sim signoff/picoamp.toml offset --corner tt --samples 0`) against -0.1 pA for the schematic, mostly from the unequal clock coupling onto c1b and b (doc/layout.md). The power-down figure leaves out the control logic, which is not built yet. The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench adds the sampled kT/C charge of C1 to the amplifier noise from .noise, carried to the input through C1 fs (C2 + C3)/(C1 + C2 + C3), with C1 (149 fF at tt, with the drawn strays of its plates) and C2 + C3 measured on the extracted core at each corner. The phase-margin bench needs the amplifier and the network apart for its series injection, so it runs their schematics with the drawn core's port loads from the extraction.
+The offset is divided by the transimpedance measured in the same run and sample (zero input, then 3 nA). Its mean is +5.4 to +10.4 pA and its sigma 9.2 to 9.7 pA over the three corners. Without mismatch the extracted core reads +3.7 pA at tt (`signoff sim signoff/picoamp.toml offset --corner tt --samples 0`) against -0.1 pA for the schematic, mostly from the unequal clock coupling onto c1b and b (doc/layout.md). The power-down figure leaves out the control logic, which is not built yet. The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench adds the sampled kT/C charge of C1 to the amplifier noise from .noise, carried to the input through C1 fs (C2 + C3)/(C1 + C2 + C3), with C1 (149 fF at tt, with the drawn strays of its plates) and C2 + C3 measured on the extracted core at each corner. The phase-margin bench needs the amplifier and the network apart for its series injection, so it runs their schematics with the drawn core's port loads from the extraction.
 
 `signoff run signoff/core.toml` ends SIGNOFF PASS: the kit's KLayout DRC deck and Magic's full rules find no error, LVS matches analog/core.spice, the planted layout fault is caught, and its one row, the rise time with the drawn core, is met at 30.0 us at tt, ss_cold and ff_hot. That row's bench (benches/step_core.sp) runs the extracted core alone, with an ideal 2 uA bias current, ideal non-overlapping phases and the output filter's switched-capacitor network built from ideal switches, capacitors and a gain of 10^4, so that no undrawn cell takes part.
 
@@ -75,9 +75,9 @@ Two planted faults show that the checks see a designer's slip. Each is a patch t
 
 The corner crossings that CI does not run are in doc/crossings.md, the layout and its drawn couplings in doc/layout.md, and the faults of the design review with their runs in doc/design_review.rst.
 
-`bash .ci/run` took 49.6 minutes on 8 cores in a fresh clone with an empty HOME (359 CPU minutes), above the 30-minute aim. The offset bench's 90 whole-circuit runs take about half of that, although each was shortened from 340 to 240 us. A 10 us clock cycle costs about 3.7 CPU seconds with the extracted core at tt (92 s for the 250 us step bench, one thread), and about 5.7 s when eight runs share the machine.
+`bash .ci/run` took 25.8 minutes on 8 cores in a fresh clone with an empty HOME (187 CPU minutes), within the 30-minute aim. The offset bench's 90 whole-circuit runs take 101 of the 183 CPU minutes spent in simulation. CI took 49.6 minutes before the hold tie was drawn with half its devices, KLU was set in the transient decks, trtol went from 1 to 2 with a 200 ns step ceiling in place of 100 ns (doc/failures.md gives what that moves), and the offset bench was shortened from 240 to 230 us. A 10 us clock cycle costs about 2.1 CPU seconds with the extracted core at tt (52 s for the 250 us step bench alone on one thread), and about 3.8 s when eight runs share the machine.
 
-Still open, and listed in signoff/pending: the real-number model and its two rows, the control logic with its bench and OpenROAD flow, the clock-loss timer, the planted faults that need the model and the logic, the datasheet, the core's own rise-time row, and the step bench at the crossing of the fast process with 1.62 V and 70 C, where the RANGE latch jumps state in the simulation (doc/crossings.md).
+Still open, and listed in signoff/pending: the real-number model and its two rows, the control logic with its bench and OpenROAD flow, the clock-loss timer, the planted faults that need the model and the logic, and the datasheet.
 
 ## Use
 

@@ -26,7 +26,7 @@ An offset Vos of the main amplifier reaches the input as Vos fs C1 (C2 + C3)/(C1
 | buffer, sigma | 6.4 pA | 6.4 pA |
 | both, root sum of squares | 9.2 pA | 7.5 pA |
 
-These are hand calculations from the block bench's sigma and the capacitor values, not simulations. The first cut measured 10.7 to 14.1 pA sigma over 30 samples, so about 8 pA came from other sources, mostly the mismatch of the switches' channel charge. The main amplifier's share is now the smaller one, and the buffer's offset gain is the remaining lever for the stretch row. The binding row (100 pA) is met with margin either way.
+These are hand calculations from the block bench's sigma and the capacitor values, not simulations. The first cut measured 10.7 to 14.1 pA sigma over 30 samples, so about 8 pA came from other sources, mostly the mismatch of the switches' channel charge. The main amplifier's share is now the smaller one, and the buffer's offset gain is the remaining lever for the stretch row. The binding row (100 pA) is met with margin either way. With this plan and the core extracted, 30 samples give 12 to 13 pA sigma with the hold tie in sixteen unit gates a side and 9.2 to 9.7 pA with the tie in wide fingers (CI runs of signoff/picoamp.toml), so the unit gates of the tie were one of those other sources.
 
 The same change divides C1's sampled kT/C noise by the square root of two. The noise bench reads C1 and C2 + C3 from the netlist at its corner and prints them.
 
