@@ -36,7 +36,7 @@ xmfn master_fb master_q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as
 xmfp master_fb master_q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak keeper, 0.8 to 2.2 uA over the corners
 xmtn master ck master_fb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
 xmtp master ck_b master_fb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
-xcm0 master VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 45 fF: the keeper needs over 10 ns to move the node, so no time step at a clock edge carries it to the other state
+xcm0 master VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 45 fF: the keeper needs 7 ns or more to swing the node half the supply, so no time step at a clock edge carries it across
 xcm1 master VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ unit, as xcm0
 
 * release flop, slave and held output set by PD

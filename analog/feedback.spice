@@ -25,7 +25,7 @@ xrfbpc rfb_p P2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.121
 xrfbn range_n range_q rfb_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrfbnc rfb_n P2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * gate capacitance on range_n, about 34 fF in either state (the pfet holds it low, the nfet high);
-* the input gates charge it in about a nanosecond of t2
+* the input gates charge it within a few nanoseconds of t2
 xrcp0 VDD range_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrcp1 VDD range_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrcn0 VSS range_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
