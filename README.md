@@ -75,7 +75,7 @@ Two planted faults show that the checks see a designer's slip. Each is a patch t
 
 The corner crossings that CI does not run are in doc/crossings.md, the layout and its drawn couplings in doc/layout.md, and the faults of the design review with their runs in doc/design_review.rst.
 
-`bash .ci/run` took 25.8 minutes on 8 cores in a fresh clone with an empty HOME (187 CPU minutes), within the 30-minute aim. The offset bench's 90 whole-circuit runs take 101 of the 183 CPU minutes spent in simulation. CI took 49.6 minutes before the hold tie was drawn with half its devices, KLU was set in the transient decks, trtol went from 1 to 2 with a 200 ns step ceiling in place of 100 ns (doc/failures.md gives what that moves), and the offset bench was shortened from 240 to 230 us. A 10 us clock cycle costs about 2.1 CPU seconds with the extracted core at tt (52 s for the 250 us step bench alone on one thread), and about 3.8 s when eight runs share the machine.
+`bash .ci/run` took 23.5 minutes on 8 cores in a fresh clone with an empty HOME (172 CPU minutes), within the 30-minute aim; an earlier run of the same design took 25.8 minutes. The offset bench's 90 whole-circuit runs take 93 of the 169 CPU minutes spent in simulation. CI took 49.6 minutes before the hold tie was drawn with half its devices, KLU was set in the transient decks, trtol went from 1 to 2 with a 200 ns step ceiling in place of 100 ns (doc/failures.md gives what that moves), and the offset bench was shortened from 240 to 230 us. A 10 us clock cycle costs about 2.1 CPU seconds with the extracted core at tt (52 s for the 250 us step bench alone on one thread), and 2.8 to 3.8 s when eight runs share the machine.
 
 Still open, and listed in signoff/pending: the real-number model and its two rows, the control logic with its bench and OpenROAD flow, the clock-loss timer, the planted faults that need the model and the logic, and the datasheet.
 
