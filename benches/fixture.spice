@@ -23,3 +23,7 @@ cshunt in 0 5p
 cload out 0 2p
 
 xdut vdd 0 in out vcm clk range pd picoamp
+
+* KLU factors the transient decks that share this fixture about 15% faster than the default
+* solver; the noise and pm decks do not include the fixture, and KLU breaks .noise
+.option klu

@@ -11,10 +11,6 @@ vrange range_source 0 0
 * 2.4 mV/us into 1.25 pF is 3 nA
 vdetector detector_source 0 pwl(0 0 250u 0.6 500u 0 750u 0.6 1000u 0)
 
-* KLU factors these decks about 15% faster than the default solver (.noise, which KLU breaks, is
-* not run here)
-.option klu
-
 .control
 set num_threads=1
 save v(out) v(vcm)

@@ -11,10 +11,6 @@ vrange range_source 0 {vdd}
 * 0.24 mV/us into 1.25 pF is 0.3 nA
 vdetector detector_source 0 pwl(0 0 1000u 0.24 2000u 0)
 
-* KLU factors these decks about 15% faster than the default solver (.noise, which KLU breaks, is
-* not run here)
-.option klu
-
 .control
 set num_threads=1
 save v(out) v(vcm)

@@ -7,10 +7,6 @@ vpd pd_source 0 {vdd}
 vrange range_source 0 0
 vdetector detector_source 0 0
 
-* KLU factors these decks about 15% faster than the default solver (.noise, which KLU breaks, is
-* not run here)
-.option klu
-
 .control
 set num_threads=1
 save i(vsupply)

@@ -13,10 +13,6 @@ vrange range_source 0 0
 * reads that much low, and input_pa that much high)
 vdetector detector_source 0 pwl(0 0 140u 0 230u 0.216)
 
-* KLU factors these decks about 15% faster than the default solver (.noise, which KLU breaks, is
-* not run here)
-.option klu
-
 .control
 set num_threads=1
 save v(out) v(vcm)

@@ -10,10 +10,6 @@ vrange range_source 0 pwl(0 0 104.5u 0 104.505u {vdd})
 * 0.3 nA throughout: 240 V/s into 1.25 pF
 vdetector detector_source 0 pwl(0 0 600u 0.144)
 
-* KLU factors these decks about 15% faster than the default solver (.noise, which KLU breaks, is
-* not run here)
-.option klu
-
 .control
 set num_threads=1
 save v(out) v(vcm)

@@ -10,10 +10,6 @@ vrange range_source 0 0
 * step lands a third into a t1 at 103.3 us
 vdetector detector_source 0 pwl(0 0 103.3u 0 250u 0.3528)
 
-* KLU factors these decks about 15% faster than the default solver (.noise, which KLU breaks, is
-* not run here)
-.option klu
-
 .control
 set num_threads=1
 save v(out) v(xdut.vo) i(vsupply)

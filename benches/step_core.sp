@@ -27,8 +27,7 @@ cshunt in 0 5p
 xdut vdd 0 in vo vcm vcmf ib p1 p1b p2 p2b range pd hold core
 
 * the output filter's network with ideal switches and capacitors (25 fF units, as the 3.4 um MIM
-* units of scf's schematic);
-* the buffer is a single-pole amplifier of gain 10^4 and 10 MHz unity gain, whose pole gives its
+* units of scf's schematic); the buffer is a single-pole amplifier of gain 10^4 and 10 MHz unity gain, whose pole gives its
 * output a state of its own (a gain with no pole there stalled the time step at ss_cold)
 .model phase_switch sw vt={vdd/2} vh=0 ron=1k roff=1e12
 s31 vo st p1 0 phase_switch

@@ -9,10 +9,6 @@ vrange range_source 0 0
 
 vdetector detector_source 0 pwl(0 0 300u 0.72)
 
-* KLU factors these decks about 15% faster than the default solver (.noise, which KLU breaks, is
-* not run here)
-.option klu
-
 .control
 set num_threads=1
 save v(out) v(vcm)

@@ -505,7 +505,8 @@ def draw_feedback(layout):
     ]
     x = tg["sr2"].right + WELL_GAP + 0.81
     for name, pdev, ndev, (pgn, ngn), ps, ns, pdn, ndn in logic:
-        pr = Pair(cell, x, yd, pdev, ndev, nf=2 if pdn == "VDD" else 1)
+        gate_cap = (pdn, ndn) == ("VDD", "VSS")
+        pr = Pair(cell, x, yd, pdev, ndev, nf=2 if gate_cap else 1)
         x = pr.right + WELL_GAP + 0.81 + 0.3
         for net, xd in pr.drops(lines, pgn, ngn):
             line_users[net].append(xd)
@@ -515,7 +516,7 @@ def draw_feedback(layout):
             else:
                 xs, ys = pr.exit_s(dev)
                 exits.append((net, xs, ys))
-        if (pdn, ndn) == ("VDD", "VSS"):
+        if gate_cap:
             pr.short_drain("p")
             pr.short_drain("n")
         elif pdn == ndn:
