@@ -2,12 +2,19 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit layout couplings signoff demo crossings clean
+.PHONY: all test unit layout ctrl-vvp couplings signoff demo crossings clean
 
 all: test
 
 layout:
 	$(KLAYOUT_PYTHON) layout/core.py build/gds/core.gds
+
+# ctrl's RTL for the d_cosim instance of the transient benches
+ctrl-vvp: build/ctrl/ctrl.vvp
+
+build/ctrl/ctrl.vvp: rtl/ctrl.sv
+	@mkdir -p build/ctrl
+	iverilog -g2012 -o $@ rtl/ctrl.sv
 
 # drawn coupling onto the core's floating nodes, from the C-only extraction
 couplings: layout
@@ -17,7 +24,7 @@ couplings: layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout ctrl-vvp
 	@echo "pending rows (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	@for config in $(CONFIGS); do \
@@ -27,13 +34,13 @@ signoff: layout
 
 test: layout unit signoff
 
-demo: layout
+demo: layout ctrl-vvp
 	signoff sim signoff/picoamp.toml gain100 --corner tt --samples 0 | grep -E "gain100|row gain_100m"
 
 # the specification's crossings beyond the CI corners, outside CI; each bench's log is kept in
 # build/crossings and its rows are printed at the end
 CROSSING_BENCHES ?= bias_startup ota_ac wake step pm
-crossings: layout
+crossings: layout ctrl-vvp
 	@mkdir -p build/crossings
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 		signoff sim benches/crossings.toml $$bench -j 3 --out build/crossings/$$bench \

@@ -1,4 +1,4 @@
-.subckt clkgen VDD VSS CLK PD P1 P1B P2 P2B HOLD
+.subckt clkgen VDD VSS CLK PD P1 P1B P2 P2B HOLD LOST
 
 * pfets are l=0.25 or longer because at l=0.15 they leak about 30 nA/um at ff and 70 C.
 
@@ -175,5 +175,8 @@ xd2n late2 delay2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.12
 xd2p late2 delay2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ long l limits crowbar on rc ramp
 cw_delay2 delay2 VSS 3f
 cw_late2 late2 VSS 2f
+
+* clock-loss flag, held low until the timer is built
+xlost LOST VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
 
 .ends clkgen

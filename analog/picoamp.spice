@@ -1,8 +1,9 @@
-.subckt picoamp VDD VSS IN OUT VCM CLK RANGE PD
+.subckt picoamp VDD VSS IN OUT VCM CLK RANGE PD READY
 xbias VDD VSS PD VCM vcmf vcmfb ibm ibb bias
-xclk VDD VSS CLK PD p1 p1b p2 p2b hold clkgen
+xclk VDD VSS CLK PD p1 p1b p2 p2b hold lost clkgen
 xcore VDD VSS IN vo VCM vcmf ibm p1 p1b p2 p2b RANGE PD hold core
 xscf VDD VSS vo OUT VCM vcmfb ibb p1 p1b p2 p2b PD hold scf
+xctrl VDD VSS CLK PD RANGE lost READY ctrl
 
 * estimated top-level routing
 cw_vo vo VSS 10f
@@ -15,4 +16,5 @@ cw_p1b p1b VSS 20f
 cw_p2 p2 VSS 20f
 cw_p2b p2b VSS 20f
 cw_hold hold VSS 10f
+cw_lost lost VSS 5f
 .ends picoamp

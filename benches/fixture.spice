@@ -19,10 +19,11 @@ rdetector detector_source detector 10k
 cdetector detector in 1.25p
 cshunt in 0 5p
 
-* output load
+* output loads
 cload out 0 2p
+cready ready 0 1p
 
-xdut vdd 0 in out vcm clk range pd picoamp
+xdut vdd 0 in out vcm clk range pd ready picoamp
 
 * KLU factors the transient decks that share this fixture about 15% faster than the default
 * solver; the noise and pm decks do not include the fixture, and KLU breaks .noise

@@ -1,5 +1,6 @@
 function: wake on 100 MOhm at +3 nA, then RANGE to 1 GOhm at +0.3 nA
 .include $ROOT/analog/picoamp.spice
+.include $ROOT/benches/ctrl_logic.spice
 .param period=10u duty=0.5 clock_start=2u vdd_start={vdd}
 .include $ROOT/benches/fixture.spice
 

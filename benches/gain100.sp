@@ -1,5 +1,6 @@
 gain100: +-3 nA square wave of 0.5 ms period on the 100 MOhm range
 .include $ROOT/analog/picoamp.spice
+.include $ROOT/benches/ctrl_logic.spice
 .param period=10u duty=0.5 clock_start=2u vdd_start={vdd}
 .include $ROOT/benches/fixture.spice
 

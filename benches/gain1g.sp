@@ -1,5 +1,6 @@
 gain1g: +-0.3 nA square wave of 2 ms period on the 1 GOhm range
 .include $ROOT/analog/picoamp.spice
+.include $ROOT/benches/ctrl_logic.spice
 .param period=10u duty=0.5 clock_start=2u vdd_start={vdd}
 .include $ROOT/benches/fixture.spice
 

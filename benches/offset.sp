@@ -1,5 +1,6 @@
 offset: output offset with no input current, divided by the transimpedance of the same run, 100 MOhm range
 .include $ROOT/analog/picoamp.spice
+.include $ROOT/benches/ctrl_logic.spice
 .param period=10u duty=0.5 clock_start=2u vdd_start={vdd}
 .include $ROOT/benches/fixture.spice
 

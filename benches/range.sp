@@ -1,5 +1,6 @@
 range: RANGE raised in the middle of a t1 with 0.3 nA applied, settling on 1 GOhm
 .include $ROOT/analog/picoamp.spice
+.include $ROOT/benches/ctrl_logic.spice
 .param period=10u duty=0.5 clock_start=2u vdd_start={vdd}
 .include $ROOT/benches/fixture.spice
 

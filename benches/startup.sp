@@ -1,5 +1,6 @@
 startup: bias start after a supply ramp and after PD release, clock stopped
 .include $ROOT/analog/picoamp.spice
+.include $ROOT/benches/ctrl_logic.spice
 .param period=10u duty=0.5 clock_start=1 vdd_start=0
 .include $ROOT/benches/fixture.spice
 

@@ -1,5 +1,6 @@
 step: 0 to 3 nA step on the 100 MOhm range, ripple and supply current at 3 nA
 .include $ROOT/analog/picoamp.spice
+.include $ROOT/benches/ctrl_logic.spice
 .param period=10u duty=0.5 clock_start=2u vdd_start={vdd}
 .include $ROOT/benches/fixture.spice
 

@@ -1,5 +1,6 @@
 wake: PD release with 3 nA applied on the 100 MOhm range
 .include $ROOT/analog/picoamp.spice
+.include $ROOT/benches/ctrl_logic.spice
 .param period=10u duty=0.5 clock_start=2u vdd_start={vdd} release=9u
 .include $ROOT/benches/fixture.spice
 
@@ -11,8 +12,8 @@ vdetector detector_source 0 pwl(0 0 300u 0.72)
 
 .control
 set num_threads=1
-save v(out) v(vcm)
+save v(out) v(vcm) v(ready)
 tran 20n 300u 0 200n
-wrdata wake.dat v(out) v(vcm)
+wrdata wake.dat v(out) v(vcm) v(ready)
 .endc
 .end

@@ -172,8 +172,24 @@ def bench_step(folder, args):
     _print("vo_max_v", high)
 
 
+def ready_time(time, ready, after):
+    """First rise of READY through half its high level after `after`; READY must start low."""
+    high = float(np.max(ready))
+    if not high > 0.5:
+        raise MeasureError(f"READY never rose (highest {high:.3g} V)")
+    level = 0.5 * high
+    at_event = np.interp(after, time, ready)
+    if at_event > level:
+        raise MeasureError(f"READY is already high at {after:g} s")
+    rise = crossing(time, ready, level, after, rising=True)
+    if np.any(ready[time > rise] < level):
+        raise MeasureError(f"READY fell again after rising at {rise:g} s")
+    return rise
+
+
 def bench_settle(folder, args):
-    time, wave = read_wrdata(os.path.join(folder, f"{args.bench}.dat"), ["out", "vcm"])
+    names = ["out", "vcm", "ready"] if args.ready else ["out", "vcm"]
+    time, wave = read_wrdata(os.path.join(folder, f"{args.bench}.dat"), names)
     end = time[-1]
     start = end - args.cycles * args.period
     final = window_mean(time, wave["out"], start, end)
@@ -182,7 +198,12 @@ def bench_settle(folder, args):
     # pin's source resistance are the bench's, and OUT holds through them
     band = 0.01 * abs(signal)
     _print("final_mv", 1e3 * signal)
-    _print("settle_us", 1e6 * settle_time(time, wave["out"], args.event, final, band))
+    settle = settle_time(time, wave["out"], args.event, final, band)
+    _print("settle_us", 1e6 * settle)
+    if args.ready:
+        ready = ready_time(time, wave["ready"], args.event) - args.event
+        _print("ready_us", 1e6 * ready)
+        _print("ready_margin_us", 1e6 * (ready - settle))
 
 
 def bench_startup(folder, args):
@@ -236,11 +257,13 @@ def main(argv=None):
     wake.add_argument("--release", dest="event", type=float, required=True, help="time of PD release")
     wake.add_argument("--period", type=float, required=True)
     wake.add_argument("--cycles", type=int, default=5)
+    wake.add_argument("--ready", action="store_true", help="the data holds READY as a third column")
 
     change = benches.add_parser("range")
     change.add_argument("--change", dest="event", type=float, required=True, help="time of the RANGE edge")
     change.add_argument("--period", type=float, required=True)
     change.add_argument("--cycles", type=int, default=5)
+    change.add_argument("--ready", action="store_true", help="the data holds READY as a third column")
 
     startup = benches.add_parser("startup")
     startup.add_argument("--ramp-end", type=float, required=True, help="time the supply reaches its value")

@@ -230,6 +230,59 @@ def test_range_bench(tmp_path):
     assert values["settle_us"] == pytest.approx(1e6 * tau * math.log(270 / 3.0), rel=0.02)
 
 
+def wake_with_ready(tmp_path, ready_at, vdd=1.8):
+    time = np.linspace(0, 300e-6, 30001)
+    tau = 15e-6
+    out = 0.9 + 0.3 * (1 - np.exp(-(time - 9e-6) / tau)) * (time > 9e-6)
+    ready = vdd * np.clip((time - ready_at) / 2e-9, 0, 1)
+    write_wrdata(tmp_path / "wake.dat", time, out, np.full_like(time, 0.9), ready)
+    return run(tmp_path, "wake", "--release", "9e-6", "--period", "10e-6", "--ready")
+
+
+@pytest.mark.parametrize("ready_at", [100e-6, 180e-6])
+def test_ready_time_and_margin(tmp_path, ready_at):
+    values = figures(wake_with_ready(tmp_path, ready_at).stdout)
+    settle = 1e6 * 15e-6 * math.log(100)
+    assert values["ready_us"] == pytest.approx(1e6 * (ready_at - 9e-6) + 0.001, abs=0.01)
+    assert values["ready_margin_us"] == pytest.approx(values["ready_us"] - settle, rel=0.01)
+
+
+def test_ready_before_settling_gives_a_negative_margin(tmp_path):
+    values = figures(wake_with_ready(tmp_path, 40e-6).stdout)
+    assert values["ready_margin_us"] < 0
+
+
+def test_ready_threshold_follows_the_supply(tmp_path):
+    values = figures(wake_with_ready(tmp_path, 150e-6, vdd=1.62).stdout)
+    assert values["ready_us"] == pytest.approx(141.0, abs=0.01)
+
+
+def test_ready_that_never_rises_fails(tmp_path):
+    result = wake_with_ready(tmp_path, 400e-6)
+    assert result.returncode != 0 and "READY never rose" in result.stderr
+
+
+def test_ready_high_at_release_fails(tmp_path):
+    result = wake_with_ready(tmp_path, 5e-6)
+    assert result.returncode != 0 and "already high" in result.stderr
+
+
+def test_ready_that_falls_again_fails(tmp_path):
+    time = np.linspace(0, 300e-6, 30001)
+    out = 0.9 + 0.3 * (1 - np.exp(-(time - 9e-6) / 15e-6)) * (time > 9e-6)
+    ready = 1.8 * ((time > 150e-6) & (time < 200e-6))
+    write_wrdata(tmp_path / "wake.dat", time, out, np.full_like(time, 0.9), ready)
+    result = run(tmp_path, "wake", "--release", "9e-6", "--period", "10e-6", "--ready")
+    assert result.returncode != 0 and "fell again" in result.stderr
+
+
+def test_ready_column_missing_fails(tmp_path):
+    time = np.linspace(0, 300e-6, 30001)
+    write_wrdata(tmp_path / "wake.dat", time, np.full_like(time, 1.2), np.full_like(time, 0.9))
+    result = run(tmp_path, "wake", "--release", "9e-6", "--period", "10e-6", "--ready")
+    assert result.returncode != 0 and "columns" in result.stderr
+
+
 @pytest.mark.parametrize("ramp_tau, release_tau", [(2e-6, 5e-6), (5e-6, 2e-6)])
 def test_startup_takes_the_later_of_the_two(tmp_path, ramp_tau, release_tau):
     time = np.linspace(0, 140e-6, 14001)

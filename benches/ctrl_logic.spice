@@ -1,0 +1,11 @@
+* ctrl as its RTL, run by Icarus inside ngspice (make ctrl-vvp builds the image)
+* the bridges read the pins at half the supply and drive READY rail to rail; an XSPICE
+* device makes ngspice lower trtol to 1 unless xtrtol is set, which signoff/picoamp.toml does
+.subckt ctrl VDD VSS CLK PD RANGE LOST READY
+aread [CLK PD RANGE LOST] [clk_d pd_d range_d lost_d] ctrl_read
+.model ctrl_read adc_bridge(in_low={vdd/2} in_high={vdd/2})
+alogic [clk_d pd_d range_d lost_d] [ready_d] ctrl_rtl
+.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/ctrl.vvp"]
+adrive [ready_d] [READY] ctrl_drive
+.model ctrl_drive dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+.ends ctrl
