@@ -1,0 +1,404 @@
+#!/usr/bin/env python3
+"""Characterisation of the real-number model from block benches at one corner or sample.
+
+Run by signoff as a command bench: the decks under benches/model include $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, run in $SIGNOFF_DIR, and their figures become the model's parameter file.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import measure  # noqa: E402
+
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+# timing of benches/model/core.sp: cycles 1 to 8 at 3 nA and 9 to 16 at zero on 100 MOhm, then
+# 1 GOhm at 0.3 nA from cycle 17; the current and RANGE change in the middle of a t2
+PERIOD = 10e-6
+T1 = 5e-6
+RELEASE = 12e-6
+NONOVERLAP = 30e-9
+FIRST_CURRENT = 3e-9
+THIRD_CURRENT = 0.3e-9
+INPUT_CAPACITANCE = 6.25e-12
+FIRST_CYCLES = 8
+SECOND_CYCLES = 8
+THIRD_CYCLES = 7
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+set xtrtol=2
+"""
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise CharacteriseError(f"{', '.join(missing)} not set: run this as a signoff command bench")
+    for name in names[:2]:
+        if not os.path.isfile(os.environ[name]):
+            raise CharacteriseError(f"{name} names {os.environ[name]}, which does not exist")
+    folder = os.environ["SIGNOFF_DIR"]
+    os.makedirs(folder, exist_ok=True)
+    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder
+
+
+# netlist capacitances
+
+def core_capacitances(netlist):
+    """MIM units and plain capacitors of the extracted core, as (node, node, kind, value) rows."""
+    rows = []
+    inside = False
+    with open(netlist) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            head = fields[0].lower()
+            if head == ".subckt":
+                inside = len(fields) > 1 and fields[1] == "core"
+                continue
+            if head == ".ends":
+                inside = False
+                continue
+            if not inside:
+                continue
+            if head.startswith("x") and MIM in fields:
+                values = dict(re.findall(r"(\w+)=([^\s]+)", line))
+                try:
+                    geometry = (float(values["w"]), float(values["l"]))
+                except (KeyError, ValueError):
+                    raise CharacteriseError(f"{netlist}: MIM without a readable w and l: {line.strip()}") from None
+                rows.append((fields[1], fields[2], "mim", geometry))
+            elif head.startswith("c"):
+                if len(fields) < 4:
+                    raise CharacteriseError(f"{netlist}: capacitor line too short: {line.strip()}")
+                try:
+                    value = float(fields[3])
+                except ValueError:
+                    raise CharacteriseError(f"{netlist}: capacitor value {fields[3]!r} is not a number") from None
+                rows.append((fields[1], fields[2], "c", value))
+    if not any(kind == "mim" for _, _, kind, _ in rows):
+        raise CharacteriseError(f"{netlist}: no MIM units found in subcircuit core")
+    return rows
+
+
+def group_capacitance(rows, units, first, second):
+    """Total capacitance between a node of `first` and a node of `second`."""
+    total = 0.0
+    for one, other, kind, value in rows:
+        if (one in first and other in second) or (one in second and other in first):
+            if kind == "mim":
+                if value not in units:
+                    raise CharacteriseError(f"no measured unit for MIM {value[0]} x {value[1]} um")
+                total += units[value]
+            else:
+                total += value
+    return total
+
+
+# decks
+
+def run_deck(name, folder, substitutions):
+    template = os.path.join(ROOT, "benches", "model", f"{name}.sp")
+    with open(template) as handle:
+        text = handle.read()
+    for key, value in substitutions.items():
+        text = text.replace(f"@{key}@", value)
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise CharacteriseError(f"{template}: {', '.join(sorted(set(left)))} not filled in")
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    log = os.path.join(folder, f"{name}.log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        output = handle.read()
+    errors = [line for line in output.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        detail = errors[0].strip() if errors else f"exit {result.returncode}"
+        raise CharacteriseError(f"ngspice {name}.sp failed ({detail}); see {log}")
+    values = {}
+    for line in output.splitlines():
+        match = re.match(r"^([a-z_0-9]+) = (\S+)$", line.strip())
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise CharacteriseError(f"{log}: {line.strip()!r} is not a number") from None
+    return values
+
+
+def need(values, names, deck):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise CharacteriseError(f"{deck}.sp printed no {', '.join(missing)}")
+    for name in names:
+        if not math.isfinite(values[name]):
+            raise CharacteriseError(f"{deck}.sp printed {name} = {values[name]}")
+    return [values[name] for name in names]
+
+
+def mim_lines(geometries):
+    units, measures = [], []
+    for index, (width, length) in enumerate(sorted(geometries)):
+        units.append(f"xmim{index} mim{index} 0 {MIM} w={width:g} l={length:g}")
+        units.append(f"vmim{index} mim{index} 0 dc 0 ac 1")
+        measures.append(f"let c_mim{index} = mag(i(vmim{index})) / (2 * pi * 1e6)")
+        measures.append(f'echo "c_mim{index} = $&c_mim{index}"')
+    measures.insert(0, "ac lin 1 1meg 1meg")
+    return "\n".join(units), "\n".join(measures)
+
+
+def static_bench(header, netlist, folder, geometries):
+    units, measures = mim_lines(geometries)
+    values = run_deck("static", folder, {"HEADER": header, "NETLIST": netlist,
+                                          "MIM_UNITS": units, "MIM_MEASURES": measures})
+    vos_main, vos_buffer, idd = need(values, ["vos_main", "vos_buffer", "idd"], "static")
+    if not idd > 10e-6:
+        raise CharacteriseError(f"static.sp: supply current {idd:.3g} A, the bias did not start")
+    capacitance = {}
+    for index, geometry in enumerate(sorted(geometries)):
+        (value,) = need(values, [f"c_mim{index}"], "static")
+        capacitance[geometry] = value
+    return vos_main, vos_buffer, capacitance
+
+
+def core_parameters():
+    return "\n".join([
+        f".param period={PERIOD:g} t1={T1:g} release={RELEASE:g}",
+        f".param first_current={FIRST_CURRENT:g} third_current={THIRD_CURRENT:g}",
+        f".param change_current={RELEASE + (FIRST_CYCLES - 0.25) * PERIOD:g}",
+        f".param change_range={RELEASE + (FIRST_CYCLES + SECOND_CYCLES - 0.25) * PERIOD:g}",
+        f".param input_capacitance={INPUT_CAPACITANCE:g}",
+    ])
+
+
+def core_stop():
+    return RELEASE + (FIRST_CYCLES + SECOND_CYCLES + THIRD_CYCLES - 1) * PERIOD + T1 + 0.1e-6
+
+
+# analysis of the core bench
+
+def t1_end(cycle):
+    """5 ns before P1 starts to fall in the given cycle (counted from 1)."""
+    return RELEASE + (cycle - 1) * PERIOD + T1
+
+
+def sample(time, value, at):
+    if not time[0] <= at <= time[-1]:
+        raise CharacteriseError(f"sample at {at:g} s lies outside the data")
+    return float(np.interp(at, time, value))
+
+
+def three_point_tau(time, value, start, spacing):
+    first, second, third = (sample(time, value, start + index * spacing) for index in range(3))
+    if (first - second) * (second - third) <= 0 or abs(first - second) <= abs(second - third):
+        raise CharacteriseError("t1 settling is not a decaying exponential at the sampled points")
+    return spacing / math.log((first - second) / (second - third))
+
+
+def analyse_core(path):
+    time, wave = measure.read_wrdata(path, ["in", "vo", "out", "vcm", "b"])
+    cycles = FIRST_CYCLES + SECOND_CYCLES + THIRD_CYCLES
+    vcm = np.array([sample(time, wave["vcm"], t1_end(n)) for n in range(1, cycles + 1)])
+    uo = np.array([sample(time, wave["vo"], t1_end(n)) for n in range(1, cycles + 1)]) - vcm
+    ui = np.array([sample(time, wave["in"], t1_end(n)) for n in range(1, cycles + 1)]) - vcm
+    ub = np.array([sample(time, wave["b"], t1_end(n)) for n in range(1, cycles + 1)]) - vcm
+    # out follows the buffer in the t1 after the sample it holds
+    last_filtered = FIRST_CYCLES + SECOND_CYCLES
+    y = np.array([sample(time, wave["out"], t1_end(n + 1) - T1 / 2) for n in range(1, last_filtered + 1)]) \
+        - vcm[:last_filtered]
+
+    loaded, empty = FIRST_CYCLES - 1, FIRST_CYCLES + SECOND_CYCLES - 1
+    step = uo[loaded] - uo[empty]
+    if not step < -0.1:
+        raise CharacteriseError(f"VO moved {step:.3g} V for +3 nA; the loop is not working")
+    fs = 1.0 / PERIOD
+    xc1_100 = -FIRST_CURRENT / (step * fs)
+    x_100 = ((ub[loaded] - ui[loaded]) - (ub[empty] - ui[empty])) / step
+    xb_100 = (ub[loaded] - ub[empty]) / step
+
+    errors = uo[FIRST_CYCLES:FIRST_CYCLES + 4] - uo[empty]
+    pole = float(np.sum(errors[1:] * errors[:-1]) / np.sum(errors[:-1] ** 2))
+    if not 0 < pole < 1:
+        raise CharacteriseError(f"loop pole {pole:.3g} read from the step is not between 0 and 1")
+    # cf from the sampled pole z = Cf/(Cf + x C1): in t2 the input node shares the charge with
+    # its 6 pF while the loop settles, so VO's t2 slope reads Cf about 50% high
+    cf = pole * xc1_100 / (1 - pole)
+
+    t1_start = RELEASE + (FIRST_CYCLES - 1) * PERIOD + NONOVERLAP + 6e-9
+    tau_t1 = three_point_tau(time, wave["vo"], t1_start + 0.3e-6, 1.0e-6)
+
+    third = slice(FIRST_CYCLES + SECOND_CYCLES, cycles)
+    x_1g = float(np.polyfit(uo[third], ub[third] - ui[third], 1)[0])
+    xb_1g = float(np.polyfit(uo[third], ub[third], 1)[0])
+    if np.ptp(uo[third]) < 0.05:
+        raise CharacteriseError(f"VO moved only {np.ptp(uo[third]):.3g} V on 1 GOhm; x can't be read")
+
+    # filter: y[n] = p y[n-1] + (1 - p) (G uo[n] + c), read from the steps of the first transition
+    gain = (y[loaded] - y[empty]) / step
+    error_out = y - y[empty]
+    error_in = uo[:last_filtered] - uo[empty]
+    index = np.arange(FIRST_CYCLES, FIRST_CYCLES + 4)
+    after = error_out[index] - gain * error_in[index]
+    before = error_out[index - 1] - gain * error_in[index]
+    filter_pole = float(np.sum(after * before) / np.sum(before ** 2))
+
+    return {
+        "xc1_100": xc1_100, "cf": cf, "x_100": x_100, "xb_100": xb_100, "x_1g": x_1g, "xb_1g": xb_1g,
+        "pole": pole, "tau_t1": tau_t1, "uo_zero": float(uo[empty]), "filter_gain": gain,
+        "filter_output_zero": float(y[empty]), "filter_pole": filter_pole,
+    }
+
+
+def model_parameters(core, vos_main, vos_buffer, k_main, swing, rows, units):
+    side_b = {"xnet_b", "xnet_c1b"}
+    side_in = {"xnet_c1a", "IN"}
+    nodes = {node for one, other, _, _ in rows for node in (one, other)}
+    for node in side_b | side_in:
+        if node not in nodes:
+            raise CharacteriseError(f"net {node} is not in the extracted core; were its labels lost?")
+    around_b = group_capacitance(rows, units, side_b, nodes - side_b - side_in)
+    c1_drawn = group_capacitance(rows, units, side_b, side_in)
+    c3_drawn = {"100m": group_capacitance(rows, units, side_b, {"VO", "xnet_t3", "xnet_r"}),
+                "1g": group_capacitance(rows, units, side_b, {"VO", "xnet_t3"})}
+
+    c1 = core["xc1_100"] / core["x_100"]
+    total = c1 + around_b
+    parameters = {"k": k_main, "c1": c1, "cf": core["cf"], "c_in": INPUT_CAPACITANCE}
+    for name, ratio in (("100m", core["xb_100"]), ("1g", core["xb_1g"])):
+        c3 = ratio * total
+        parameters[f"c3_{name}"] = c3
+        parameters[f"c2_{name}"] = total - c1 - c3
+    offset_share = c1 * (total - c1) / total
+    parameters.update({
+        "tau_t1": core["tau_t1"],
+        "q_inj": vos_main * offset_share - core["uo_zero"] * core["xc1_100"],
+        "vos_main": vos_main,
+        "vos_buffer": vos_buffer,
+        "filter_gain": core["filter_gain"],
+        "filter_pole": core["filter_pole"],
+        "filter_injection": core["filter_output_zero"] - core["filter_gain"] * core["uo_zero"]
+        - (1 - core["filter_gain"]) * vos_buffer,
+        "vo_low": swing[0],
+        "vo_high": swing[1],
+        "nonoverlap": NONOVERLAP,
+    })
+    drawn = {"c1_drawn": c1_drawn, "cf_drawn": group_capacitance(rows, units, {"IN"}, {"VO"}), "c3_100m_drawn": c3_drawn["100m"], "c3_1g_drawn": c3_drawn["1g"],
+             "around_b_drawn": around_b}
+    return parameters, drawn
+
+
+def divider(parameters, name):
+    k, c1 = parameters["k"], parameters["c1"]
+    c2, c3 = parameters[f"c2_{name}"], parameters[f"c3_{name}"]
+    return (k * c3 + c2 + c3) / (k * (c1 + c2 + c3))
+
+
+def write_parameters(path, parameters, corner):
+    with open(path, "w") as handle:
+        handle.write(f"# written by scripts/characterise.py from the block benches at {corner}\n")
+        for name, value in parameters.items():
+            handle.write(f"{name} = {value:.9g}\n")
+
+
+def characterise(header, netlist, folder):
+    rows = core_capacitances(netlist)
+    geometries = {value for _, _, kind, value in rows if kind == "mim"}
+    vos_main, vos_buffer, units = static_bench(header, netlist, folder, geometries)
+    k_main, vo_low, vo_high = need(run_deck("ota", folder, {"HEADER": header, "NETLIST": netlist}),
+                                   ["k_main", "vo_low", "vo_high"], "ota")
+    run_deck("core", folder, {"HEADER": header, "NETLIST": netlist, "PARAMS": core_parameters(),
+                              "STOP": f"{core_stop():g}"})
+    core = analyse_core(os.path.join(folder, "core.dat"))
+    return core, model_parameters(core, vos_main, vos_buffer, k_main, (vo_low, vo_high), rows, units)
+
+
+# the whole circuit at 3 nA DC, woken at 9 us, OUT averaged over whole cycles once settled
+WHOLE_CURRENT = 3e-9
+WHOLE_STOP = 200e-6
+WHOLE_WINDOW = (150e-6, 200e-6)
+
+
+def whole_circuit(header, netlist, folder):
+    with open(os.path.join(ROOT, "benches", "ctrl_logic.spice")) as handle:
+        logic = handle.read().replace("$ROOT", ROOT)
+    if not os.path.isfile(os.path.join(ROOT, "build", "ctrl", "ctrl.vvp")):
+        raise CharacteriseError("build/ctrl/ctrl.vvp is missing: run make ctrl-vvp")
+    with open(os.path.join(folder, "ctrl_logic.spice"), "w") as handle:
+        handle.write(logic)
+    ramp = WHOLE_CURRENT / 1.25e-12 * WHOLE_STOP
+    run_deck("whole", folder, {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT,
+                               "STOP": f"{WHOLE_STOP:g}", "RAMP_END": f"{ramp:g}"})
+    time, wave = measure.read_wrdata(os.path.join(folder, "whole.dat"), ["out", "vcm"])
+    return measure.window_mean(time, wave["out"] - wave["vcm"], *WHOLE_WINDOW)
+
+
+def show(name, value):
+    if not math.isfinite(value):
+        raise CharacteriseError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def command_model(args):
+    header, netlist, folder = environment()
+    core, (parameters, drawn) = characterise(header, netlist, folder)
+    corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
+    path = os.path.join(folder, "model.params")
+    write_parameters(path, parameters, corner)
+
+    show("k", parameters["k"])
+    show("x100", divider(parameters, "100m"))
+    show("x1g", divider(parameters, "1g"))
+    show("c1_ff", 1e15 * parameters["c1"])
+    show("c1_fs_ns", 1e9 * parameters["c1"] / PERIOD)
+    show("cf_ff", 1e15 * parameters["cf"])
+    show("c1_drawn_ff", 1e15 * drawn["c1_drawn"])
+    show("cf_drawn_ff", 1e15 * drawn["cf_drawn"])
+    show("pole", core["pole"])
+    show("tau_t1_us", 1e6 * parameters["tau_t1"])
+    show("q_inj_fc", 1e15 * parameters["q_inj"])
+    show("vos_main_mv", 1e3 * parameters["vos_main"])
+    show("vos_buffer_mv", 1e3 * parameters["vos_buffer"])
+    show("filter_gain", parameters["filter_gain"])
+    show("filter_pole", parameters["filter_pole"])
+    show("vo_low_v", parameters["vo_low"])
+    show("vo_high_v", parameters["vo_high"])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("model", help="parameters at the corner, and the model against the transistors")
+    args = parser.parse_args(argv)
+    try:
+        {"model": command_model}[args.command](args)
+    except (CharacteriseError, measure.MeasureError) as error:
+        print(f"characterise {args.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
