@@ -1,8 +1,10 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MODEL_PARAMS_DIR ?= build/model
+SWEEPS := sweep-duty sweep-fs sweep-linearity
 
-.PHONY: all test unit layout couplings signoff demo crossings clean
+.PHONY: all test unit layout couplings signoff demo crossings clean $(SWEEPS)
 
 all: test
 
@@ -41,6 +43,11 @@ crossings: layout
 	done; \
 	grep -h -E "^row|exited|not measured|ngspice:" $(addprefix build/crossings/,$(addsuffix .log,$(CROSSING_BENCHES))); \
 	exit $$status
+
+# sweeps of the real-number model at the corners that the characterisation wrote into
+# $(MODEL_PARAMS_DIR)/CORNER/model.params, outside CI; CSV and PNG in doc/
+$(SWEEPS):
+	$(PYTHON) scripts/sweep.py $(@:sweep-%=%) --params-dir $(MODEL_PARAMS_DIR) --out doc
 
 clean:
 	rm -rf build
