@@ -36,7 +36,7 @@ After PD falls, the amplifiers start at once but are held as followers, with Cf 
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/picoamp.toml` that `bash .ci/run` made in a fresh clone of this commit's design on this machine (signoff 1.6c, ngspice 45), which ends SIGNOFF OPEN, except where a row names another run. In that run the core (main OTA, feedback switches, C1, Cf and the C2/C3 array) is the drawn layout, extracted by Magic with its capacitances (`parasitics = "c"`), and bias, scf and clkgen are schematics with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". No figure comes from the model, which does not exist yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high), ff_hot (1.98 V, 70 C, res and cap low) and the same two extremes with nominal capacitors (_cnom).
+Every figure below comes from the run `signoff run signoff/picoamp.toml` that `bash .ci/run` made in a fresh clone of this commit's design on this machine (signoff 1.6c, ngspice 45), which ends SIGNOFF OPEN, except where a row names another run. In that run the core (main OTA, feedback switches, C1, Cf and the C2/C3 array) is the drawn layout, extracted by Magic with its capacitances (`parasitics = "c"`), and bias, scf and clkgen are schematics with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". No figure comes from the model (doc/model.md), whose corner parameters are not characterised yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high), ff_hot (1.98 V, 70 C, res and cap low) and the same two extremes with nominal capacitors (_cnom).
 
 | figure | limit | result, core extracted | corners |
 |---|---|---|---|
@@ -77,7 +77,7 @@ The corner crossings that CI does not run are in doc/crossings.md, the layout an
 
 `bash .ci/run` took 23.5 minutes on 8 cores in a fresh clone with an empty HOME (172 CPU minutes), within the 30-minute aim; an earlier run of the same design took 25.8 minutes. The offset bench's 90 whole-circuit runs take 93 of the 169 CPU minutes spent in simulation. CI took 49.6 minutes before the hold tie was drawn with half its devices, KLU was set in the transient decks, trtol went from 1 to 2 with a 200 ns step ceiling in place of 100 ns (doc/failures.md gives what that moves), and the offset bench was shortened from 240 to 230 us. A 10 us clock cycle costs about 2.1 CPU seconds with the extracted core at tt (52 s for the 250 us step bench alone on one thread), and 2.8 to 3.8 s when eight runs share the machine.
 
-Still open, and listed in signoff/pending: the real-number model and its two rows, the control logic with its bench and OpenROAD flow, the clock-loss timer, the planted faults that need the model and the logic, and the datasheet.
+Still open, and listed in signoff/pending: the model's characterisation bench and its two rows, the control logic with its bench and OpenROAD flow, the clock-loss timer, the planted faults that need the model and the logic, and the datasheet.
 
 ## Use
 
@@ -90,10 +90,11 @@ These commands are run from the repository's root:
 | `make layout` | draws the core with layout/core.py |
 | `make couplings` | extracts the core and prints its drawn couplings onto c1a, c1b and b |
 | `make crossings` | runs each block's shortest bench at the corner crossings, outside CI (doc/crossings.md) |
+| `make sweep-duty`, `make sweep-fs`, `make sweep-linearity` | run the model over T1 duty, clock frequency and input current at tt, ss_cold and ff_hot from $(MODEL_PARAMS_DIR)/CORNER/model.params (default build/model), outside CI; CSV and PNG in doc/ |
 
-`.ci/run` installs the Python packages (numpy, pytest, klayout) and make, then runs `make test`.
+`.ci/run` installs the Python packages (numpy, pytest, klayout, matplotlib) and make, then runs `make test`.
 
-The project needs `signoff`, the sign-off tool of this workplace, ngspice 45, Magic and netgen (which signoff runs), and the sky130A PDK under $PDK_ROOT. The layout scripts run in $PYTHON_EXE, or python3, with the klayout module. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off tool of this workplace, ngspice 45, Magic and netgen (which signoff runs), Icarus Verilog 13 for the model, and the sky130A PDK under $PDK_ROOT. The layout scripts run in $PYTHON_EXE, or python3, with the klayout module. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Files
 
@@ -104,6 +105,8 @@ The project needs `signoff`, the sign-off tool of this workplace, ngspice 45, Ma
 | benches/ | the whole-circuit decks that the rows name, fixture.spice (the detector, supply, reference, clock and load that every whole-circuit transient deck shares), and step_core.sp, the core alone in ideal surroundings |
 | benches/blocks/ | block testbenches of bias, ota and clkgen, run by hand with `ngspice -b` |
 | benches/crossings.toml | the corner crossings and the rows they are judged by, outside signoff/ so that CI does not run them |
+| model/ | the real-number model (picoamp.sv) and its testbench (picoamp_bench.sv), run in Icarus Verilog (doc/model.md) |
+| scripts/model_bench.py, scripts/sweep.py | the model's runner and steady-state mean, and its sweeps |
 | scripts/measure.py | the measurements of the transient benches, run by signoff after each deck |
 | scripts/couplings.py | the drawn couplings of the core, from its extraction |
 | scripts/plot_layout.py | doc/core_layout.png from the GDS |
