@@ -17,6 +17,7 @@ import numpy as np
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import measure  # noqa: E402
+import model_bench  # noqa: E402
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -184,6 +185,34 @@ def static_bench(header, netlist, folder, geometries):
     return vos_main, vos_buffer, capacitance
 
 
+# clkgen bench: rising edges every period from 2 us, the last falling edge at 97 us
+CLOCK_FIRST = 2e-6
+CLOCK_LAST_FALL = 97e-6
+CLOCK_EDGE = 5e-9
+
+
+def clock_points(vdd):
+    points = [(0.0, 0.0)]
+    rise = CLOCK_FIRST
+    while rise + T1 <= CLOCK_LAST_FALL + 1e-12:
+        fall = rise + T1
+        points += [(rise, 0.0), (rise + CLOCK_EDGE, vdd), (fall, vdd), (fall + CLOCK_EDGE, 0.0)]
+        rise += PERIOD
+    return " ".join(f"{time:.9g} {level:g}" for time, level in points)
+
+
+def clock_loss_bench(header, netlist, folder):
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not vdd > 0:
+        raise CharacteriseError("SIGNOFF_VDD is not set to a supply voltage")
+    values = run_deck("clkgen", folder, {"HEADER": header, "NETLIST": netlist, "CLOCK": clock_points(vdd),
+                                         "HALF_VDD": f"{vdd / 2:g}", "LAST_EDGE": f"{CLOCK_LAST_FALL + CLOCK_EDGE / 2:g}"})
+    (delay,) = need(values, ["clock_loss"], "clkgen")
+    if not 0 < delay < 100e-6:
+        raise CharacteriseError(f"clkgen.sp: the clock-loss flag rose {delay:.3g} s after the last edge")
+    return delay
+
+
 def core_parameters():
     return "\n".join([
         f".param period={PERIOD:g} t1={T1:g} release={RELEASE:g}",
@@ -332,7 +361,9 @@ def characterise(header, netlist, folder):
     run_deck("core", folder, {"HEADER": header, "NETLIST": netlist, "PARAMS": core_parameters(),
                               "STOP": f"{core_stop():g}"})
     core = analyse_core(os.path.join(folder, "core.dat"))
-    return core, model_parameters(core, vos_main, vos_buffer, k_main, (vo_low, vo_high), rows, units)
+    parameters, drawn = model_parameters(core, vos_main, vos_buffer, k_main, (vo_low, vo_high), rows, units)
+    parameters["clock_loss"] = clock_loss_bench(header, netlist, folder)
+    return core, (parameters, drawn)
 
 
 # the whole circuit at 3 nA DC, woken at 9 us, OUT averaged over whole cycles once settled
@@ -353,6 +384,13 @@ def whole_circuit(header, netlist, folder):
                                "STOP": f"{WHOLE_STOP:g}", "RAMP_END": f"{ramp:g}"})
     time, wave = measure.read_wrdata(os.path.join(folder, "whole.dat"), ["out", "vcm"])
     return measure.window_mean(time, wave["out"] - wave["vcm"], *WHOLE_WINDOW)
+
+
+def model_steady(folder, params, current, range_select, settle):
+    vvp = model_bench.build(os.path.join(folder, "model.vvp"))
+    trace = os.path.join(folder, f"model_{range_select}.trace")
+    return model_bench.steady_state(vvp, params, trace, current, settle=settle, average=5,
+                                    range_select=range_select)
 
 
 def show(name, value):
@@ -386,15 +424,39 @@ def command_model(args):
     show("vo_low_v", parameters["vo_low"])
     show("vo_high_v", parameters["vo_high"])
 
+    # the 1 GOhm loop settles by about 0.9 a cycle, so it is given 120 cycles
+    low = model_steady(folder, path, WHOLE_CURRENT, 0, settle=20)
+    high = model_steady(folder, path, THIRD_CURRENT, 1, settle=120)
+    show("tz100_mohm", low["out"] / WHOLE_CURRENT / 1e6)
+    show("tz1g_mohm", high["out"] / THIRD_CURRENT / 1e6)
+    transistors = whole_circuit(header, netlist, folder)
+    show("model_mv", 1e3 * low["out"])
+    show("transistor_mv", 1e3 * transistors)
+    show("agree_mv", 1e3 * abs(low["out"] - transistors))
+
+
+def command_offset(args):
+    header, netlist, folder = environment()
+    core, (parameters, drawn) = characterise(header, netlist, folder)
+    path = os.path.join(folder, "model.params")
+    write_parameters(path, parameters, os.environ.get("SIGNOFF_CORNER", "an unnamed corner"))
+    show("vos_main_mv", 1e3 * parameters["vos_main"])
+    show("vos_buffer_mv", 1e3 * parameters["vos_buffer"])
+    show("q_inj_fc", 1e15 * parameters["q_inj"])
+    zero = model_steady(folder, path, 0.0, 1, settle=120)
+    show("offset_mv", 1e3 * zero["out"])
+    show("input_pa", 1e12 * zero["out"] / 1e9)
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("model", help="parameters at the corner, and the model against the transistors")
+    commands.add_parser("offset", help="parameters of one mismatch sample, and the model's offset on 1 GOhm")
     args = parser.parse_args(argv)
     try:
-        {"model": command_model}[args.command](args)
-    except (CharacteriseError, measure.MeasureError) as error:
+        {"model": command_model, "offset": command_offset}[args.command](args)
+    except (CharacteriseError, measure.MeasureError, model_bench.ModelError) as error:
         print(f"characterise {args.command}: {error}", file=sys.stderr)
         return 1
     return 0
