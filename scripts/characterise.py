@@ -21,18 +21,19 @@ import model_bench  # noqa: E402
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
-# timing of benches/model/core.sp: cycles 1 to 8 at 3 nA and 9 to 16 at zero on 100 MOhm, then
-# 1 GOhm at 0.3 nA from cycle 17; the current and RANGE change in the middle of a t2
+# timing of benches/model/core.sp: cycles 1 to 6 at zero and 7 to 12 at 3 nA on 100 MOhm, then
+# 1 GOhm at -0.3 nA from cycle 13; the current and RANGE change in the middle of a t2
 PERIOD = 10e-6
 T1 = 5e-6
 RELEASE = 12e-6
 NONOVERLAP = 30e-9
-FIRST_CURRENT = 3e-9
-THIRD_CURRENT = 0.3e-9
+FIRST_CURRENT = 0.0
+SECOND_CURRENT = 3e-9
+THIRD_CURRENT = -0.3e-9
 INPUT_CAPACITANCE = 6.25e-12
-FIRST_CYCLES = 8
-SECOND_CYCLES = 8
-THIRD_CYCLES = 7
+FIRST_CYCLES = 6
+SECOND_CYCLES = 6
+THIRD_CYCLES = 5
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -216,7 +217,8 @@ def clock_loss_bench(header, netlist, folder):
 def core_parameters():
     return "\n".join([
         f".param period={PERIOD:g} t1={T1:g} release={RELEASE:g}",
-        f".param first_current={FIRST_CURRENT:g} third_current={THIRD_CURRENT:g}",
+        f".param first_current={FIRST_CURRENT:g} second_current={SECOND_CURRENT:g}",
+        f".param third_current={THIRD_CURRENT:g}",
         f".param change_current={RELEASE + (FIRST_CYCLES - 0.25) * PERIOD:g}",
         f".param change_range={RELEASE + (FIRST_CYCLES + SECOND_CYCLES - 0.25) * PERIOD:g}",
         f".param input_capacitance={INPUT_CAPACITANCE:g}",
@@ -247,57 +249,75 @@ def three_point_tau(time, value, start, spacing):
     return spacing / math.log((first - second) / (second - third))
 
 
+def aitken(values):
+    """Limit of a geometric sequence from its last three terms."""
+    first, second, third = values[-3:]
+    curvature = third - 2 * second + first
+    if abs(curvature) < 1e-12:
+        return float(third)
+    return float(third - (third - second) ** 2 / curvature)
+
+
 def analyse_core(path):
     time, wave = measure.read_wrdata(path, ["in", "vo", "out", "vcm", "b"])
     cycles = FIRST_CYCLES + SECOND_CYCLES + THIRD_CYCLES
-    vcm = np.array([sample(time, wave["vcm"], t1_end(n)) for n in range(1, cycles + 1)])
-    uo = np.array([sample(time, wave["vo"], t1_end(n)) for n in range(1, cycles + 1)]) - vcm
-    ui = np.array([sample(time, wave["in"], t1_end(n)) for n in range(1, cycles + 1)]) - vcm
-    ub = np.array([sample(time, wave["b"], t1_end(n)) for n in range(1, cycles + 1)]) - vcm
-    # out follows the buffer in the t1 after the sample it holds
-    last_filtered = FIRST_CYCLES + SECOND_CYCLES
-    y = np.array([sample(time, wave["out"], t1_end(n + 1) - T1 / 2) for n in range(1, last_filtered + 1)]) \
-        - vcm[:last_filtered]
+    ends = [t1_end(n) for n in range(1, cycles + 1)]
+    vcm = np.array([sample(time, wave["vcm"], moment) for moment in ends])
+    uo = np.array([sample(time, wave["vo"], moment) for moment in ends]) - vcm
+    ui = np.array([sample(time, wave["in"], moment) for moment in ends]) - vcm
+    ub = np.array([sample(time, wave["b"], moment) for moment in ends]) - vcm
+    # out follows the buffer in the t1 after the sample that it holds
+    filtered = FIRST_CYCLES + SECOND_CYCLES
+    y = np.array([sample(time, wave["out"], ends[n] + PERIOD - T1 / 2) for n in range(filtered)]) - vcm[:filtered]
 
-    loaded, empty = FIRST_CYCLES - 1, FIRST_CYCLES + SECOND_CYCLES - 1
-    step = uo[loaded] - uo[empty]
+    # 100 MOhm: zero input settles from the hold, the 3 nA step's limit is extrapolated
+    # the hold's release kick and the 3 nA step both decay geometrically, so each limit is
+    # extrapolated from the last three cycles of its segment
+    zero = FIRST_CYCLES - 1
+    loaded = slice(FIRST_CYCLES, filtered)
+    uo_zero = aitken(uo[:FIRST_CYCLES])
+    uo_loaded = aitken(uo[loaded])
+    step = uo_loaded - uo_zero
     if not step < -0.1:
         raise CharacteriseError(f"VO moved {step:.3g} V for +3 nA; the loop is not working")
     fs = 1.0 / PERIOD
-    xc1_100 = -FIRST_CURRENT / (step * fs)
-    x_100 = ((ub[loaded] - ui[loaded]) - (ub[empty] - ui[empty])) / step
-    xb_100 = (ub[loaded] - ub[empty]) / step
+    xc1_100 = -(SECOND_CURRENT - FIRST_CURRENT) / (step * fs)
 
-    errors = uo[FIRST_CYCLES:FIRST_CYCLES + 4] - uo[empty]
+    errors = uo[FIRST_CYCLES:FIRST_CYCLES + 4] - uo_loaded
     pole = float(np.sum(errors[1:] * errors[:-1]) / np.sum(errors[:-1] ** 2))
     if not 0 < pole < 1:
         raise CharacteriseError(f"loop pole {pole:.3g} read from the step is not between 0 and 1")
     # cf from the sampled pole z = Cf/(Cf + x C1): in t2 the input node shares the charge with
-    # its 6 pF while the loop settles, so VO's t2 slope reads Cf about 50% high
+    # its 6 pF while the loop settles, so VO's t2 slope would read Cf about 50% high
     cf = pole * xc1_100 / (1 - pole)
 
-    t1_start = RELEASE + (FIRST_CYCLES - 1) * PERIOD + NONOVERLAP + 6e-9
+    hundred = slice(zero, filtered)
+    x_100 = float(np.polyfit(uo[hundred], ub[hundred] - ui[hundred], 1)[0])
+    xb_100 = float(np.polyfit(uo[hundred], ub[hundred], 1)[0])
+
+    t1_start = RELEASE + (filtered - 1) * PERIOD + NONOVERLAP + 6e-9
     tau_t1 = three_point_tau(time, wave["vo"], t1_start + 0.3e-6, 1.0e-6)
 
-    third = slice(FIRST_CYCLES + SECOND_CYCLES, cycles)
-    x_1g = float(np.polyfit(uo[third], ub[third] - ui[third], 1)[0])
-    xb_1g = float(np.polyfit(uo[third], ub[third], 1)[0])
+    third = slice(filtered, cycles)
     if np.ptp(uo[third]) < 0.05:
         raise CharacteriseError(f"VO moved only {np.ptp(uo[third]):.3g} V on 1 GOhm; x can't be read")
+    x_1g = float(np.polyfit(uo[third], ub[third] - ui[third], 1)[0])
+    xb_1g = float(np.polyfit(uo[third], ub[third], 1)[0])
 
-    # filter: y[n] = p y[n-1] + (1 - p) (G uo[n] + c), read from the steps of the first transition
-    gain = (y[loaded] - y[empty]) / step
-    error_out = y - y[empty]
-    error_in = uo[:last_filtered] - uo[empty]
+    # filter: y[n] = p y[n-1] + (1 - p) (G uo[n] + c), G from the two limits, p from the step
+    y_zero = aitken(y[:FIRST_CYCLES])
+    gain = (aitken(y[loaded]) - y_zero) / step
+    offset = y_zero - gain * uo_zero
     index = np.arange(FIRST_CYCLES, FIRST_CYCLES + 4)
-    after = error_out[index] - gain * error_in[index]
-    before = error_out[index - 1] - gain * error_in[index]
+    target = gain * uo[index] + offset
+    after = y[index] - target
+    before = y[index - 1] - target
     filter_pole = float(np.sum(after * before) / np.sum(before ** 2))
 
     return {
         "xc1_100": xc1_100, "cf": cf, "x_100": x_100, "xb_100": xb_100, "x_1g": x_1g, "xb_1g": xb_1g,
-        "pole": pole, "tau_t1": tau_t1, "uo_zero": float(uo[empty]), "filter_gain": gain,
-        "filter_output_zero": float(y[empty]), "filter_pole": filter_pole,
+        "pole": pole, "tau_t1": tau_t1, "uo_zero": uo_zero, "filter_gain": gain,
+        "filter_output_zero": y_zero, "filter_pole": filter_pole,
     }
 
 
@@ -387,8 +407,10 @@ def whole_circuit(header, netlist, folder):
 
 
 def model_steady(folder, params, current, range_select, settle):
-    vvp = model_bench.build(os.path.join(folder, "model.vvp"))
-    trace = os.path.join(folder, f"model_{range_select}.trace")
+    vvp = os.path.join(folder, "model.vvp")
+    if not os.path.isfile(vvp):
+        model_bench.build(vvp)
+    trace = os.path.join(folder, "model.trace")
     return model_bench.steady_state(vvp, params, trace, current, settle=settle, average=5,
                                     range_select=range_select)
 
@@ -425,10 +447,13 @@ def command_model(args):
     show("vo_high_v", parameters["vo_high"])
 
     # the 1 GOhm loop settles by about 0.9 a cycle, so it is given 120 cycles
+    # transimpedance from +- full scale, so that the offset drops out
     low = model_steady(folder, path, WHOLE_CURRENT, 0, settle=20)
-    high = model_steady(folder, path, THIRD_CURRENT, 1, settle=120)
-    show("tz100_mohm", low["out"] / WHOLE_CURRENT / 1e6)
-    show("tz1g_mohm", high["out"] / THIRD_CURRENT / 1e6)
+    low_negative = model_steady(folder, path, -WHOLE_CURRENT, 0, settle=20)
+    high = model_steady(folder, path, 0.3e-9, 1, settle=120)
+    high_negative = model_steady(folder, path, -0.3e-9, 1, settle=120)
+    show("tz100_mohm", (low["out"] - low_negative["out"]) / (2 * WHOLE_CURRENT) / 1e6)
+    show("tz1g_mohm", (high["out"] - high_negative["out"]) / (2 * 0.3e-9) / 1e6)
     transistors = whole_circuit(header, netlist, folder)
     show("model_mv", 1e3 * low["out"])
     show("transistor_mv", 1e3 * transistors)

@@ -1,4 +1,4 @@
-core: the drawn core and the filter with ideal phases; 3 nA then zero on 100 MOhm, then 0.3 nA on 1 GOhm
+core: the drawn core and the filter with ideal phases; zero then 3 nA on 100 MOhm, then -0.3 nA on 1 GOhm
 .include @HEADER@
 .include @NETLIST@
 @PARAMS@
@@ -18,7 +18,8 @@ vp2b p2b 0 pulse(0 {vdd} {release + 5n} 1n 1n {t1 + 29n} {period})
 
 * the current and RANGE change in the middle of a t2; RANGE's latch is open then
 vrange range 0 pwl(0 0 {change_range} 0 {change_range + 1n} {vdd})
-iinput 0 in pwl(0 {first_current} {change_current} {first_current} {change_current + 1n} 0 {change_range} 0 {change_range + 1n} {third_current})
+iinput 0 in pwl(0 {first_current} {change_current} {first_current} {change_current + 1n} {second_current}
++ {change_range} {second_current} {change_range + 1n} {third_current})
 cinput in 0 {input_capacitance}
 
 xcore vdd 0 in vo vcm vcmf ibm p1 p1b p2 p2b range pd hold core

@@ -17,8 +17,8 @@ cl out 0 2.5p
 
 .control
 set num_threads=1
-let steps = 69
-let level = vector(steps)*0.025 - 0.85
+let steps = 35
+let level = vector(steps)*0.05 - 0.85
 let gain = vector(steps)
 let k = 0
 while k < steps
@@ -31,7 +31,7 @@ end
 
 * gain at vcmf, and the output range as in benches/blocks/ota_swing.sp: the outermost levels
 * with at least 70 dB
-let k_main = gain[34]
+let k_main = gain[17]
 let vo_low = 0
 let vo_high = 0
 let k = 0

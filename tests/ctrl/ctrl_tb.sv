@@ -7,7 +7,7 @@ module ctrl_tb;
 
     logic clk = 1'b0;
     logic clock_running = 1'b1;
-    logic pd = 1'b1;
+    logic pd = 1'bx;
     logic range_select = 1'b0;
     real input_current = 0.0;
     real out;
@@ -98,7 +98,8 @@ module ctrl_tb;
     real at_ready;
 
     initial begin
-        // powered down: ready known and low at once
+        // PD is unknown at power-up and then asserted: ready known and low at once
+        #1 pd = 1'b1;
         #1 check_known("power-down at start");
         if (ready !== 1'b0) fail("ready not low in power-down");
         #(3 * PERIOD);
