@@ -1,6 +1,6 @@
 .include reffilter.spice
 
-.subckt bias VDD VSS PD VCM VCMF VCMFB IBM IBB
+.subckt bias VDD VSS PD VCM VCMF VCMFB IBM IBB ITIM
 
 * pd inverse
 xpdp pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for low leakage
@@ -39,6 +39,20 @@ xmba IBB pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 xmbb IBB pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbc IBB pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbd IBB pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* clock-loss timer current, twelve units in series for a twelfth of a unit (about 45 nA at tt)
+xmt01 tim1 pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the mirror's own unit, so that the ratio holds over the corners
+xmt02 tim2 pgate tim1 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt03 tim3 pgate tim2 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt04 tim4 pgate tim3 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt05 tim5 pgate tim4 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt06 tim6 pgate tim5 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt07 tim7 pgate tim6 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt08 tim8 pgate tim7 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt09 tim9 pgate tim8 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt10 tim10 pgate tim9 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt11 tim11 pgate tim10 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt12 ITIM pgate tim11 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * start-up
 * the pull-up stays on while the loop runs. its current (about 0.1 ua at

@@ -1,6 +1,6 @@
 .subckt picoamp VDD VSS IN OUT VCM CLK RANGE PD READY
-xbias VDD VSS PD VCM vcmf vcmfb ibm ibb bias
-xclk VDD VSS CLK PD p1 p1b p2 p2b hold lost clkgen
+xbias VDD VSS PD VCM vcmf vcmfb ibm ibb itim bias
+xclk VDD VSS CLK PD itim p1 p1b p2 p2b hold lost clkgen
 xcore VDD VSS IN vo VCM vcmf ibm p1 p1b p2 p2b RANGE PD hold core
 xscf VDD VSS vo OUT VCM vcmfb ibb p1 p1b p2 p2b PD hold scf
 xctrl VDD VSS CLK PD RANGE lost READY ctrl
@@ -11,6 +11,7 @@ cw_vcmf vcmf VSS 10f
 cw_vcmfb vcmfb VSS 10f
 cw_ibm ibm VSS 5f
 cw_ibb ibb VSS 5f
+cw_itim itim VSS 5f
 cw_p1 p1 VSS 20f
 cw_p1b p1b VSS 20f
 cw_p2 p2 VSS 20f

@@ -19,7 +19,7 @@ vrange range 0 0
 vhold hold 0 0
 
 * main amplifier, series injection at its output (Middlebrook), loop gain -v(drive)/v(vo)
-xbias_main vdd 0 pd vcm vcmf_main vcmfb_main ibm_main ibb_main bias
+xbias_main vdd 0 pd vcm vcmf_main vcmfb_main ibm_main ibb_main 0 bias
 xota_main vdd 0 vcmf_main in drive_main ibm_main pd ota
 vinj_main drive_main vo ac 1
 xfeedback vdd 0 in vo vcm p1 p1b p2 p2b range pd hold feedback
@@ -41,7 +41,7 @@ cshunt in 0 5p
 vdetector detector 0 0
 
 * buffer amplifier of the filter, sampled node held at the reference
-xbias_buffer vdd 0 pd vcm vcmf_spare vcmf_buffer ibm_spare ibb_buffer bias
+xbias_buffer vdd 0 pd vcm vcmf_spare vcmf_buffer ibm_spare ibb_buffer 0 bias
 xspare ibm_spare ibm_spare 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xota_buffer vdd 0 vcmf_buffer g drive_buffer ibb_buffer pd ota
 vinj_buffer drive_buffer ob ac 1

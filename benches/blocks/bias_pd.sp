@@ -11,7 +11,7 @@ rcm vcmsrc vcm 1k
 * running at first, pd asserted at 2 us
 vpd pdsrc 0 pwl(0 0 2u 0 2.005u {vdd})
 rpd pdsrc pd 500
-xdut vdd 0 pd vcm vcmf vcmfb ibm ibb bias
+xdut vdd 0 pd vcm vcmf vcmfb ibm ibb 0 bias
 
 * ota bias inputs
 cw_ibm ibm 0 10f

@@ -10,7 +10,7 @@ vcma vcmsrca 0 {vdd/2}
 rcma vcmsrca vcma 1k
 vpda pdsrca 0 pwl(0 {vdd} 2u {vdd} 2.005u 0)
 rpda pdsrca pda 500
-xa vdda 0 pda vcma vcmfa vcmfba ibma ibba bias
+xa vdda 0 pda vcma vcmfa vcmfba ibma ibba 0 bias
 
 * supply ramp from 1 us to 11 us, pd held low
 vsupb supb 0 pwl(0 0 1u 0 11u {vdd})
@@ -19,7 +19,7 @@ vcmb vcmsrcb 0 pwl(0 0 1u 0 11u {vdd/2})
 rcmb vcmsrcb vcmb 1k
 vpdb pdsrcb 0 0
 rpdb pdsrcb pdb 500
-xb vddb 0 pdb vcmb vcmfb vcmfbb ibmb ibbb bias
+xb vddb 0 pdb vcmb vcmfb vcmfbb ibmb ibbb 0 bias
 
 * ota bias inputs
 cw_ibma ibma 0 10f

@@ -1,6 +1,7 @@
 clkgen phases at clock duty 0.1 and 0.6
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../analog/bias.spice
 .include ../../analog/clkgen.spice
 
 .param vdd=1.8
@@ -16,6 +17,10 @@ clkgen phases at clock duty 0.1 and 0.6
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
 
+* the bias block on its own supply, so that i(vsup) is clkgen's alone
+vbias vbias 0 {vdd}
+vcm vcm 0 {vdd/2}
+
 * clock rises at 2, 12, 22, 32 and 42 us
 vclk clk_src 0 pulse(0 {vdd} 2u 5n 5n {duty*period - 5n} {period})
 rclk clk_src clk 500
@@ -24,8 +29,14 @@ rclk clk_src clk 500
 vpd pd_src 0 pwl(0 {vdd} {pd_fall} {vdd} {pd_fall + 5n} 0)
 rpd pd_src pd 500
 
-xdut vdd 0 clk pd p1 p1b p2 p2b hold clkgen
+xbias vbias 0 pd vcm vcmf vcmfb ibm ibb itim bias
+xloadm ibm ibm 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadb ibb ibb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_itim itim 0 5f
+
+xdut vdd 0 clk pd itim p1 p1b p2 p2b hold lost clkgen
 chold hold 0 20f
+clost lost 0 5f
 cp1 p1 0 150f
 cp1b p1b 0 150f
 cp2 p2 0 150f
@@ -36,7 +47,7 @@ set num_threads=1
 foreach pct 10 60
   alterparam duty_pct=$pct
   reset
-  save v(clk) v(pd) v(p1) v(p2) v(vsup)
+  save v(clk) v(pd) v(p1) v(p2) v(lost) v(vsup)
   tran 1n 60u
 
   let half = 0.5*v(vsup)[0]
@@ -55,6 +66,7 @@ foreach pct 10 60
   meas tran p1_before max v(p1) from=0 to=$&t_edge
   meas tran t1_high trig v(p1) val=$&half rise=2 targ v(p1) val=$&half fall=2
   meas tran t2_high trig v(p2) val=$&half rise=1 targ v(p2) val=$&half fall=2
+  meas tran lost_max max v(lost) from=0 to=60u
   let both = 0.5*(v(p1) + v(p2) - abs(v(p1) - v(p2)))
 
   let nonoverlap_min_ns_d$pct = gap_min*1e9
@@ -64,8 +76,9 @@ foreach pct 10 60
   let t1_high_us_d$pct = t1_high*1e6
   let t2_high_us_d$pct = t2_high*1e6
   let overlap_max_v_d$pct = vecmax(both)
+  let lost_max_v_d$pct = lost_max
   print nonoverlap_min_ns_d$pct nonoverlap_max_ns_d$pct first_t1_delay_ns_d$pct early_t1_error_d$pct
-  print t1_high_us_d$pct t2_high_us_d$pct overlap_max_v_d$pct
+  print t1_high_us_d$pct t2_high_us_d$pct overlap_max_v_d$pct lost_max_v_d$pct
 end
 .endc
 

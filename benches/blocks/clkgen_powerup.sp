@@ -1,6 +1,7 @@
 clkgen power-up ramp with PD high and the clock running
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../analog/bias.spice
 .include ../../analog/clkgen.spice
 
 .param vdd=1.8
@@ -13,12 +14,19 @@ clkgen power-up ramp with PD high and the clock running
 vsup vsup 0 pwl(0 0 10u {vdd})
 rsup vsup vdd 1
 rpd vsup pd 500
+ecm vcm 0 vsup 0 0.5
 
 vclk clk_src 0 pulse(0 {vdd} 2u 5n 5n {0.5*period - 5n} {period})
 rclk clk_src clk 500
 
-xdut vdd 0 clk pd p1 p1b p2 p2b hold clkgen
+xbias vsup 0 pd vcm vcmf vcmfb ibm ibb itim bias
+xloadm ibm ibm 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadb ibb ibb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_itim itim 0 5f
+
+xdut vdd 0 clk pd itim p1 p1b p2 p2b hold lost clkgen
 chold hold 0 20f
+clost lost 0 5f
 cp1 p1 0 150f
 cp1b p1b 0 150f
 cp2 p2 0 150f

@@ -1,6 +1,7 @@
 clkgen phases, skew, edges and release from power-down
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../analog/bias.spice
 .include ../../analog/clkgen.spice
 
 .param vdd=1.8
@@ -16,6 +17,10 @@ clkgen phases, skew, edges and release from power-down
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
 
+* the bias block on its own supply, so that i(vsup) is clkgen's alone
+vbias vbias 0 {vdd}
+vcm vcm 0 {vdd/2}
+
 * clock rises every 10 us from 2 us
 vclk clk_src 0 pulse(0 {vdd} 2u 5n 5n {duty*period - 5n} {period})
 rclk clk_src clk 500
@@ -24,8 +29,14 @@ rclk clk_src clk 500
 vpd pd_src 0 pwl(0 {vdd} {pd_fall} {vdd} {pd_fall + 5n} 0 {pd_rise} 0 {pd_rise + 5n} {vdd})
 rpd pd_src pd 500
 
-xdut vdd 0 clk pd p1 p1b p2 p2b hold clkgen
+xbias vbias 0 pd vcm vcmf vcmfb ibm ibb itim bias
+xloadm ibm ibm 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadb ibb ibb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_itim itim 0 5f
+
+xdut vdd 0 clk pd itim p1 p1b p2 p2b hold lost clkgen
 chold hold 0 20f
+clost lost 0 5f
 cp1 p1 0 150f
 cp1b p1b 0 150f
 cp2 p2 0 150f
@@ -33,7 +44,7 @@ cp2b p2b 0 150f
 
 .control
 set num_threads=1
-save v(clk) v(pd) v(p1) v(p1b) v(p2) v(p2b) v(hold) v(vsup) i(vsup)
+save v(clk) v(pd) v(p1) v(p1b) v(p2) v(p2b) v(hold) v(lost) v(vsup) i(vsup)
 tran 1n 67u
 
 let supply = v(vsup)[0]
@@ -89,6 +100,7 @@ meas tran pd_entry trig v(pd) val=$&half rise=1 targ v(p1) val=$&half fall=4
 meas tran t1_high trig v(p1) val=$&half rise=2 targ v(p1) val=$&half fall=2
 meas tran t2_high trig v(p2) val=$&half rise=1 targ v(p2) val=$&half fall=2
 meas tran i_active avg i(vsup) from=32u to=62u
+meas tran lost_max max v(lost) from=0 to=67u
 let both = 0.5*(v(p1) + v(p2) - abs(v(p1) - v(p2)))
 let overlap_max_v = vecmax(both)
 
@@ -102,8 +114,9 @@ let t1_high_us = t1_high*1e6
 let t2_high_us = t2_high*1e6
 let release_us = t_release*1e6
 let active_ua = -i_active*1e6
+let lost_max_v = lost_max
 print supply release_us nonoverlap_min_ns nonoverlap_max_ns skew_max_ns rise_max_ns fall_max_ns
-print first_t1_delay_ns hold_release_ns early_t1_error pd_entry_ns t1_high_us t2_high_us overlap_max_v active_ua
+print first_t1_delay_ns hold_release_ns early_t1_error pd_entry_ns t1_high_us t2_high_us overlap_max_v active_ua lost_max_v
 .endc
 
 .end
