@@ -6,11 +6,8 @@ rsupply vdd_source vdd 1
 vreference vcm_source 0 {vdd/2}
 rreference vcm_source vcm 1k
 
-* bench clock, high time is t1
-vclock clk_source 0 pulse(0 {vdd} {clock_start} 5n 5n {duty*period-5n} {period})
+* clock, PD and RANGE through 500 ohm from sources in each deck; the clock's high time is t1
 rclock clk_source clk 500
-
-* control pins
 rpd pd_source pd 500
 rrange range_source range 500
 

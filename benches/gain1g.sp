@@ -4,6 +4,8 @@ gain1g: +-0.3 nA square wave of 2 ms period on the 1 GOhm range
 .param period=10u duty=0.5 clock_start=2u vdd_start={vdd}
 .include $ROOT/benches/fixture.spice
 
+vclock clk_source 0 pulse(0 {vdd} {clock_start} 5n 5n {duty*period-5n} {period})
+
 * awake from the start, 1 GOhm range
 * powered down until 1 us, so that every run wakes through the hold sequence
 vpd pd_source 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)

@@ -4,6 +4,8 @@ ipd: supply current powered down with the clock running
 .param period=10u duty=0.5 clock_start=2u vdd_start={vdd}
 .include $ROOT/benches/fixture.spice
 
+vclock clk_source 0 pulse(0 {vdd} {clock_start} 5n 5n {duty*period-5n} {period})
+
 vpd pd_source 0 {vdd}
 vrange range_source 0 0
 vdetector detector_source 0 0

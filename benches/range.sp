@@ -4,6 +4,8 @@ range: RANGE raised in the middle of a t1 with 0.3 nA applied, settling on 1 GOh
 .param period=10u duty=0.5 clock_start=2u vdd_start={vdd}
 .include $ROOT/benches/fixture.spice
 
+vclock clk_source 0 pulse(0 {vdd} {clock_start} 5n 5n {duty*period-5n} {period})
+
 * woken on 100 MOhm at 9 us, RANGE raised at 104.5 us, halfway through the t1 from 102 to 107 us
 vpd pd_source 0 pwl(0 {vdd} 9u {vdd} 9.005u 0)
 vrange range_source 0 pwl(0 0 104.5u 0 104.505u {vdd})

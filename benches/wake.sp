@@ -4,6 +4,8 @@ wake: PD release with 3 nA applied on the 100 MOhm range
 .param period=10u duty=0.5 clock_start=2u vdd_start={vdd} release=9u
 .include $ROOT/benches/fixture.spice
 
+vclock clk_source 0 pulse(0 {vdd} {clock_start} 5n 5n {duty*period-5n} {period})
+
 * released 3 us before a clock rising edge; the post script measures from 9 us
 vpd pd_source 0 pwl(0 {vdd} {release} {vdd} {release+5n} 0)
 vrange range_source 0 0
