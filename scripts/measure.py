@@ -206,6 +206,55 @@ def bench_settle(folder, args):
         _print("ready_margin_us", 1e6 * (ready - settle))
 
 
+def flag_rise(time, flag, after, name):
+    """First rise of a logic flag through half its high level after `after`; the flag must be low then."""
+    high = float(np.max(flag))
+    if not high > 0.5:
+        raise MeasureError(f"{name} never rose (highest {high:.3g} V)")
+    level = 0.5 * high
+    if np.interp(after, time, flag) > level:
+        raise MeasureError(f"{name} is already high at {after:g} s")
+    return crossing(time, flag, level, after, rising=True)
+
+
+def bench_clock_loss(folder, args):
+    if not args.restart > args.stop:
+        raise MeasureError(f"restart at {args.restart:g} s is not after the stop at {args.stop:g} s")
+    time, wave = read_wrdata(os.path.join(folder, "clock_loss.dat"), ["out", "vcm", "ready", "lost", "hold"])
+    end = time[-1]
+    start = end - args.cycles * args.period
+    final = window_mean(time, wave["out"], start, end)
+    signal = final - window_mean(time, wave["vcm"], start, end)
+    band = 0.01 * abs(signal)
+    _print("final_mv", 1e3 * signal)
+
+    lost = flag_rise(time, wave["lost"], args.stop, "LOST")
+    if lost > args.restart:
+        raise MeasureError(f"LOST rose at {lost:g} s, after the restart at {args.restart:g} s")
+    _print("lost_us", 1e6 * (lost - args.stop))
+
+    # READY must be high when the clock stops, or the stop shows nothing; ctrl is given
+    # args.clear to drop it after LOST rises
+    ready = wave["ready"]
+    ready_level = 0.5 * float(np.max(ready))
+    if not np.interp(args.stop, time, ready) > ready_level:
+        raise MeasureError(f"READY is not high at the stop at {args.stop:g} s")
+    _, highest = extremes(time, ready, lost + args.clear, args.restart)
+    _print("ready_during_stop_v", highest)
+
+    hold = wave["hold"]
+    if not np.interp(args.restart, time, hold) > 0.5 * float(np.max(hold)):
+        raise MeasureError(f"HOLD is not high at the restart at {args.restart:g} s")
+    release = crossing(time, hold, 0.5 * float(np.max(hold)), args.restart, rising=False)
+    _print("hold_release_us", 1e6 * (release - args.restart))
+
+    recovery = settle_time(time, wave["out"], args.restart, final, band)
+    _print("recovery_us", 1e6 * recovery)
+    rise = ready_time(time, ready, args.restart) - args.restart
+    _print("ready_us", 1e6 * rise)
+    _print("ready_margin_us", 1e6 * (rise - recovery))
+
+
 def bench_startup(folder, args):
     time, wave = read_wrdata(os.path.join(folder, "startup.dat"), ["idd"])
     current = wave["idd"]
@@ -265,6 +314,13 @@ def main(argv=None):
     change.add_argument("--cycles", type=int, default=5)
     change.add_argument("--ready", action="store_true", help="the data holds READY as a third column")
 
+    loss = benches.add_parser("clock_loss")
+    loss.add_argument("--stop", type=float, required=True, help="time of the last CLK edge before the stop")
+    loss.add_argument("--restart", type=float, required=True, help="time of the first CLK edge after the stop")
+    loss.add_argument("--period", type=float, required=True)
+    loss.add_argument("--cycles", type=int, default=5)
+    loss.add_argument("--clear", type=float, default=1e-6, help="time allowed for READY to fall after LOST rises")
+
     startup = benches.add_parser("startup")
     startup.add_argument("--ramp-end", type=float, required=True, help="time the supply reaches its value")
     startup.add_argument("--power-down", type=float, required=True, help="time PD is raised after the ramp")
@@ -277,7 +333,7 @@ def main(argv=None):
 
     args = parser.parse_args(argv)
     handlers = {"gain": bench_gain, "function": bench_function, "step": bench_step, "wake": bench_settle, "range": bench_settle,
-                "startup": bench_startup}
+                "clock_loss": bench_clock_loss, "startup": bench_startup}
     try:
         handlers[args.bench](args.dir, args)
     except MeasureError as error:

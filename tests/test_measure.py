@@ -333,3 +333,125 @@ def test_garbled_data_fails_the_bench(tmp_path):
     result = run(tmp_path, "gain", "--current", "3e-9", "--nominal", "100e6", "--period", "500e-6", "--first", "0")
     assert result.returncode != 0
     assert "not a number" in result.stderr
+
+
+# clock loss
+
+STOP = 187e-6
+RESTART = 1192e-6
+
+
+def edge(time, at, vdd=1.8):
+    # one sample step wide and centred on `at`, so that it crosses half at `at` on the 0.1 us grid
+    return vdd * np.clip((time - at) / 0.1e-6 + 0.5, 0, 1)
+
+
+def clock_loss_case(trip=20e-6, clear=5e-9, ready_back=170e-6, tau=15e-6, vdd=1.8):
+    time = np.concatenate((np.arange(0, 1400e-6, 0.1e-6), [1400e-6]))
+    tripped = STOP + trip
+    released = RESTART + 20e-6
+    woken = 0.9 + 0.3 * (1 - np.exp(-np.clip(time - 22e-6, 0, None) / tau))
+    recovered = 0.9 + 0.3 * (1 - np.exp(-np.clip(time - released, 0, None) / tau))
+    out = np.where(time < tripped, woken, recovered)
+    lost = edge(time, tripped, vdd) - edge(time, RESTART + 10e-9, vdd)
+    hold = vdd - edge(time, 22e-6, vdd) + edge(time, tripped, vdd) - edge(time, released, vdd)
+    ready = edge(time, 172e-6, vdd) - edge(time, tripped + clear, vdd) + edge(time, RESTART + ready_back, vdd)
+    return time, {"out": out, "vcm": np.full_like(time, 0.9), "ready": ready, "lost": lost, "hold": hold}
+
+
+def run_clock_loss(tmp_path, time, wave, names=("out", "vcm", "ready", "lost", "hold")):
+    write_wrdata(tmp_path / "clock_loss.dat", time, *(wave[name] for name in names))
+    return run(tmp_path, "clock_loss", "--stop", str(STOP), "--restart", str(RESTART), "--period", "10e-6")
+
+
+@pytest.mark.parametrize("trip", [12e-6, 24e-6])
+def test_clock_loss_figures(tmp_path, trip):
+    result = run_clock_loss(tmp_path, *clock_loss_case(trip=trip))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    recovery = 20 + 15 * math.log(100)
+    assert values["final_mv"] == pytest.approx(300, rel=1e-3)
+    assert values["lost_us"] == pytest.approx(1e6 * trip, abs=0.01)
+    assert values["ready_during_stop_v"] == pytest.approx(0, abs=1e-6)
+    assert values["hold_release_us"] == pytest.approx(20, abs=0.01)
+    assert values["recovery_us"] == pytest.approx(recovery, rel=1e-3)
+    assert values["ready_us"] == pytest.approx(170, abs=0.01)
+    assert values["ready_margin_us"] == pytest.approx(170 - recovery, rel=1e-3)
+
+
+def test_clock_loss_ready_before_recovery_gives_a_negative_margin(tmp_path):
+    values = figures(run_clock_loss(tmp_path, *clock_loss_case(ready_back=40e-6)).stdout)
+    assert values["ready_margin_us"] == pytest.approx(40 - 20 - 15 * math.log(100), rel=1e-3)
+
+
+def test_clock_loss_ready_that_stays_high_is_seen(tmp_path):
+    time, wave = clock_loss_case()
+    wave["ready"] = edge(time, 172e-6) - edge(time, RESTART - 1e-6) + edge(time, RESTART + 170e-6)
+    values = figures(run_clock_loss(tmp_path, time, wave).stdout)
+    assert values["ready_during_stop_v"] == pytest.approx(1.8, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.6), (0.6, 0.3)])
+def test_clock_loss_takes_the_highest_ready_during_the_stop(tmp_path, first, second):
+    time, wave = clock_loss_case()
+    wave["ready"] = wave["ready"] + np.where((time > 400e-6) & (time < 401e-6), first, 0) \
+        + np.where((time > 900e-6) & (time < 901e-6), second, 0)
+    values = figures(run_clock_loss(tmp_path, time, wave).stdout)
+    assert values["ready_during_stop_v"] == pytest.approx(0.6, rel=1e-6)
+
+
+def test_clock_loss_slow_clear_of_ready_is_seen(tmp_path):
+    values = figures(run_clock_loss(tmp_path, *clock_loss_case(clear=5e-6)).stdout)
+    assert values["ready_during_stop_v"] == pytest.approx(1.8, rel=1e-6)
+
+
+def test_clock_loss_lost_that_never_rises_fails(tmp_path):
+    time, wave = clock_loss_case()
+    wave["lost"] = np.zeros_like(time)
+    result = run_clock_loss(tmp_path, time, wave)
+    assert result.returncode != 0 and "LOST never rose" in result.stderr
+
+
+def test_clock_loss_inverted_lost_fails(tmp_path):
+    time, wave = clock_loss_case()
+    wave["lost"] = 1.8 - wave["lost"]
+    result = run_clock_loss(tmp_path, time, wave)
+    assert result.returncode != 0 and "already high" in result.stderr
+
+
+def test_clock_loss_ready_low_at_the_stop_fails(tmp_path):
+    time, wave = clock_loss_case()
+    wave["ready"] = edge(time, RESTART + 170e-6)
+    result = run_clock_loss(tmp_path, time, wave)
+    assert result.returncode != 0 and "not high at the stop" in result.stderr
+
+
+def test_clock_loss_hold_that_never_rises_fails(tmp_path):
+    time, wave = clock_loss_case()
+    wave["hold"] = 1.8 - edge(time, 22e-6)
+    result = run_clock_loss(tmp_path, time, wave)
+    assert result.returncode != 0 and "HOLD is not high" in result.stderr
+
+
+def test_clock_loss_ready_that_never_returns_fails(tmp_path):
+    result = run_clock_loss(tmp_path, *clock_loss_case(ready_back=300e-6))
+    assert result.returncode != 0 and "no rising crossing" in result.stderr
+
+
+def test_clock_loss_missing_column_fails(tmp_path):
+    result = run_clock_loss(tmp_path, *clock_loss_case(), names=("out", "vcm", "ready", "lost"))
+    assert result.returncode != 0 and "columns" in result.stderr
+    assert result.stdout == ""
+
+
+def test_clock_loss_garbled_data_fails(tmp_path):
+    (tmp_path / "clock_loss.dat").write_text(open(os.path.join(CASES, "garbled_clock_loss.dat")).read())
+    result = run(tmp_path, "clock_loss", "--stop", str(STOP), "--restart", str(RESTART), "--period", "10e-6")
+    assert result.returncode != 0 and "not a number" in result.stderr
+
+
+def test_clock_loss_restart_before_stop_fails(tmp_path):
+    time, wave = clock_loss_case()
+    write_wrdata(tmp_path / "clock_loss.dat", time, *wave.values())
+    result = run(tmp_path, "clock_loss", "--stop", str(RESTART), "--restart", str(STOP), "--period", "10e-6")
+    assert result.returncode != 0 and "not after the stop" in result.stderr
