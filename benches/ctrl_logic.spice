@@ -5,7 +5,11 @@
 aread [CLK PD RANGE LOST] [clk_d pd_d range_d lost_d] ctrl_read
 .model ctrl_read adc_bridge(in_low={vdd/2} in_high={vdd/2})
 alogic [clk_d pd_d range_d lost_d] [ready_d] ctrl_rtl
-.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/ctrl.vvp"]
+* READY is scheduled 200 ns after the input that moves it, as long as the decks' step ceiling, so
+* that d_cosim never cuts back a step that the analog solver has taken: with the default 1 ns, a cut
+* at the clock-loss flag failed to converge, the analog time fell behind Icarus's, and the run ended
+* in a time reversal error
+.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/ctrl.vvp"] delay=200n
 adrive [ready_d] [READY] ctrl_drive
 .model ctrl_drive dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 .ends ctrl
