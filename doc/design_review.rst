@@ -55,8 +55,8 @@ The plan was read for faults before design work began, and each fault that held 
    * - 9
      - CLK stopped for 1 ms at 3 nA: VO clips and READY stays high after the restart.
      - costs READY's meaning
-     - A clock-loss timer in clkgen resets the integrator and clears READY.
-     - Not built yet (pending): ctrl and the timer come with the logic.
+     - A timer in clkgen, a 0.85 pF capacitor charged by a twelfth of a bias mirror unit and emptied after each CLK edge, raises LOST through a Schmitt trigger after about two periods. LOST holds the core and the filter as at wake-up, with the phases in T2 and the amplifiers running, and ctrl clears READY while it is high. The first edge after the stop clears LOST and the hold opens at the second rise after it.
+     - clock_loss (``signoff sim signoff/picoamp.toml clock_loss`` at tt, ss_cold and ff_hot, core extracted): LOST 15.3 to 25.2 us after the last edge, READY 0 V during the stop, OUT within 1% 90.1 to 90.2 us after the restart, READY 80.0 to 80.1 us after that (met). No trip at T1 duty 0.10 and 0.60 in benches/blocks/clkgen_timer_*.sp, where the timing capacitor reaches at most 59% of its trip level at ff_hot.
    * - 10
      - The reset kicks through the reference pin's 1 kOhm reach the amplifiers' inputs.
      - costs ripple and gain margin

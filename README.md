@@ -17,7 +17,8 @@ A two-stage Miller OTA holds IN at a virtual ground. Its feedback is an integrat
                            T2            T2         S22 b to VCM in T2
                            VCM           VCM
 
-  CLK, PD --> clkgen --> P1, P1B, P2, P2B, HOLD        bias --> IBM, IBB, VCMF, VCMFB
+  CLK, PD --> clkgen --> P1, P1B, P2, P2B, HOLD, LOST --> ctrl --> READY
+  bias --> IBM, IBB, VCMF, VCMFB, ITIM (clkgen's timer current)
 ```
 
 ## Pins
@@ -31,8 +32,11 @@ A two-stage Miller OTA holds IN at a virtual ground. Its feedback is an integrat
 | CLK | digital in | 100 kHz, high time is T1 |
 | RANGE | digital in | 0 = 100 MOhm, 1 = 1 GOhm |
 | PD | digital in | 1 = powered down: bias and amplifiers off, clocks held in T2, IN tied to VCM |
+| READY | digital out | 1 = OUT has settled, 15 CLK cycles after the hold opens on 100 MOhm and 60 on 1 GOhm; 0 in power-down and while the clock is lost |
 
 After PD falls, the amplifiers start at once but are held as followers, with Cf and the filter empty, until the second CLK rising edge. The first T1 starts at that edge.
+
+A timer in clkgen detects a lost clock. A 0.85 pF capacitor is charged by a twelfth of a bias mirror unit (about 45 nA) and emptied for about 30 ns after every edge of CLK, and a Schmitt trigger raises LOST when it reaches about 1 V, 15.3 to 25.3 us after the last edge over the three corners (clkgen and bias schematics, benches/blocks/clkgen_timer_tt.sp, _ss_cold.sp and _ff_hot.sp). While LOST is high, the core and the filter are held as after PD release, with the phases in T2 and the bias and amplifiers running, and ctrl holds READY low. The first CLK edge after the stop clears LOST, and the hold opens at the second CLK rising edge after that edge, as after PD. In power-down the timer is held empty and draws no current.
 
 ## Results
 
@@ -57,12 +61,18 @@ Every figure below comes from the run `signoff run signoff/picoamp.toml` that `b
 | wake settling to 1%, 3 nA | at most 150 us | 83.1 to 83.2 us | tt, ss_cold, ff_hot |
 | settling to 1% on 1 GOhm after a RANGE edge in mid-T1, 0.3 nA (the design's own row) | at most 400 us | 368 to 378 us | tt, ss_cold, ff_hot |
 | power-down current, clock running | at most 200 nA | 4.1 nA (analog cells and clkgen only) | ff_hot |
+| clock-loss trip, last CLK edge to LOST, CLK stopped for 1 ms at 3 nA (the design's own row) | 9 to 30 us | 15.3 to 25.2 us | tt, ss_cold, ff_hot |
+| recovery to 1% from the first CLK edge after that stop (the design's own row) | at most 150 us | 90.1 to 90.2 us | tt, ss_cold, ff_hot |
+| READY from 1 us after LOST rises to the restart (the design's own row) | within 0.1 V of VSS | 0 V | tt, ss_cold, ff_hot |
+| READY's rise after the restart, less the recovery (the design's own row) | at least 0 | 80.0 to 80.1 us | tt, ss_cold, ff_hot |
 | input offset, 100 MOhm, mean +- 3 sigma, 30 samples | within +-100 pA | -23.5 to +37.8 pA | tt, ss_cold, ff_hot |
 | input offset, stretch | within +-30 pA | missed at all three (worst +37.8 pA at ff_hot) | tt, ss_cold, ff_hot |
 | input noise at 10 Hz, 1 GOhm, estimate from .noise | at most 30 fA/rtHz (stretch) | 16.8 to 17.8 fA/rtHz | tt, ss_cold, ff_hot |
 | core area, bounding box from LVS | at most 40,000 um2 (stretch) | 23,197 um2 (309.7 x 74.9 um) | |
 
 The offset is divided by the transimpedance measured in the same run and sample (zero input, then 3 nA). Its mean is +5.4 to +10.4 pA and its sigma 9.2 to 9.7 pA over the three corners. Without mismatch the extracted core reads +3.7 pA at tt (`signoff sim signoff/picoamp.toml offset --corner tt --samples 0`) against -0.1 pA for the schematic, mostly from the unequal clock coupling onto c1b and b (doc/layout.md). The power-down figure leaves out the control logic, which is not built yet. The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench adds the sampled kT/C charge of C1 to the amplifier noise from .noise, carried to the input through C1 fs (C2 + C3)/(C1 + C2 + C3), with C1 (149 fF at tt, with the drawn strays of its plates) and C2 + C3 measured on the extracted core at each corner. The phase-margin bench needs the amplifier and the network apart for its series injection, so it runs their schematics with the drawn core's port loads from the extraction.
+
+The four clock-loss rows are not from the CI run. They come from `signoff sim signoff/picoamp.toml clock_loss --corner tt` (and ss_cold, ff_hot) on this commit's design with the core extracted, and each such run takes 123 CPU seconds alone on one thread at tt (152 to 155 s with three runs at once). The same command on the same design reads wake settling 88.0 us at tt and 83.2 us at ss_cold and ff_hot, READY 163.2 us after PD release, step rise time 30.09 us, ripple 1.02 mV and supply current 55.25 uA at tt, and a power-down current of 4.49 nA at ff_hot. The wake figure at tt moved by half a period from 83.1 us because OUT's held level from 92 to 97 us lies within 0.04 mV of the 1% band's edge, and the final value moved by 0.05 mV with the timer and ctrl's output delay (doc/failures.md). Of the ripple's rise from 0.88 mV, about 0.06 mV a cycle is the timing capacitor's sawtooth coupled into the bias mirror, and the rest is OUT's residual drift across the 50 us window.
 
 `signoff run signoff/core.toml` ends SIGNOFF PASS: the kit's KLayout DRC deck and Magic's full rules find no error, LVS matches analog/core.spice, the planted layout fault is caught, and its one row, the rise time with the drawn core, is met at 30.0 us at tt, ss_cold and ff_hot. That row's bench (benches/step_core.sp) runs the extracted core alone, with an ideal 2 uA bias current, ideal non-overlapping phases and the output filter's switched-capacitor network built from ideal switches, capacitors and a gain of 10^4, so that no undrawn cell takes part.
 
@@ -77,7 +87,7 @@ The corner crossings that CI does not run are in doc/crossings.md, the layout an
 
 `bash .ci/run` took 23.5 minutes on 8 cores in a fresh clone with an empty HOME (172 CPU minutes), within the 30-minute aim; an earlier run of the same design took 25.8 minutes. The offset bench's 90 whole-circuit runs take 93 of the 169 CPU minutes spent in simulation. CI took 49.6 minutes before the hold tie was drawn with half its devices, KLU was set in the transient decks, trtol went from 1 to 2 with a 200 ns step ceiling in place of 100 ns (doc/failures.md gives what that moves), and the offset bench was shortened from 240 to 230 us. A 10 us clock cycle costs about 2.1 CPU seconds with the extracted core at tt (52 s for the 250 us step bench alone on one thread), and 2.8 to 3.8 s when eight runs share the machine.
 
-Still open, and listed in signoff/pending: the real-number model and its two rows, the control logic with its bench and OpenROAD flow, the clock-loss timer, the planted faults that need the model and the logic, and the datasheet.
+Still open, and listed in signoff/pending: the real-number model and its two rows, the control logic with its bench and OpenROAD flow, the planted faults that need the model and the logic, and the datasheet.
 
 ## Use
 
@@ -101,7 +111,7 @@ The project needs `signoff`, the sign-off tool of this workplace, ngspice 45, Ma
 |---|---|
 | analog/ | one subcircuit a file: bias, reffilter, ota, tgate, feedback, core, filter, scf, clkgen, and the top level picoamp |
 | layout/ | the core's layout script (core.py) with its OTA and feedback cells and drawing helpers |
-| benches/ | the whole-circuit decks that the rows name, fixture.spice (the detector, supply, reference, clock and load that every whole-circuit transient deck shares), and step_core.sp, the core alone in ideal surroundings |
+| benches/ | the whole-circuit decks that the rows name, fixture.spice (the detector, supply, reference, pin resistors and loads that every whole-circuit transient deck shares, while each deck drives CLK, PD and RANGE), and step_core.sp, the core alone in ideal surroundings |
 | benches/blocks/ | block testbenches of bias, ota and clkgen, run by hand with `ngspice -b` |
 | benches/crossings.toml | the corner crossings and the rows they are judged by, outside signoff/ so that CI does not run them |
 | scripts/measure.py | the measurements of the transient benches, run by signoff after each deck |
