@@ -54,7 +54,7 @@ The runs use a 200 ns ceiling and trtol = 2, which take 20% fewer Newton iterati
 
 ## Co-simulated READY ended the clock-loss run in a time reversal
 
-The first run of the clock-loss bench at tt ended with an error from the Icarus shim of d_cosim (time reversal of 0.53 ns) at the moment LOST rose, 20 us after the clock stopped. ctrl clears READY as soon as LOST rises, so d_cosim had an output to deliver within the same step. With its default delay of 1 ns it cut back the analog step, which had run more than 1 ns past the flag, and the shortened step failed to converge at the trip, so that the analog time fell behind Icarus's. The waveforms of that run were sound (recovery 90.1 us), but signoff voids a run with an ngspice error. d_cosim now schedules ctrl's output 200 ns after the input that moves it, as long as the decks' step ceiling, so that it never cuts back a step. READY rises 0.2 us later in every bench (wake ready_us 163.2 us at tt, ss_cold and ff_hot, `signoff sim signoff/picoamp.toml wake`, core extracted), and the clock-loss bench runs without the error at the same three corners. The changed step sequence also moves wake settle_us at tt from 83.1 to 88.0 us, since OUT's held level from 92 to 97 us lies within 0.04 mV of the 1% band's edge and the final value moved by 0.05 mV. The waveforms of the two runs agree within 0.07 mV.
+The first run of the clock-loss bench (`signoff sim signoff/picoamp.toml clock_loss --corner tt`, core extracted) ended with an error from the Icarus shim of d_cosim (time reversal of 0.53 ns) at the moment LOST rose, 20 us after the clock stopped. ctrl clears READY as soon as LOST rises, so d_cosim had an output to deliver within the same step. With its default delay of 1 ns it had to cut back the analog step, which had run more than 1 ns past the flag, and the solver's next accepted time point then lay before the time that Icarus had already reached. The waveforms of that run were sound (recovery 90.1 us), but signoff voids a run with an ngspice error. d_cosim now schedules ctrl's output 200 ns after the input that moves it, as long as the decks' step ceiling, so that it never cuts back a step. READY rises 0.2 us later in every bench (wake ready_us 163.2 us at tt, ss_cold and ff_hot, `signoff sim signoff/picoamp.toml wake`, core extracted), and the clock-loss bench runs without the error at the same three corners. The changed step sequence also moves wake settle_us at tt from 83.1 to 88.0 us, since OUT's held level from 92 to 97 us lies within 0.04 mV of the 1% band's edge and the final value moved by 0.05 mV. The waveforms of the two runs agree within 0.07 mV.
 
 ## Block bring-up
 
