@@ -2,7 +2,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit layout couplings signoff demo crossings clean
+.PHONY: all test unit layout couplings signoff demo crossings clean ctrl-netlist ctrl-flow
 
 all: test
 
@@ -41,6 +41,27 @@ crossings: layout
 	done; \
 	grep -h -E "^row|exited|not measured|ngspice:" $(addprefix build/crossings/,$(addsuffix .log,$(CROSSING_BENCHES))); \
 	exit $$status
+
+# ctrl's synthesised sky130_fd_sc_hd netlist as kit transistors, for the decks (pins VDD VSS CLK PD
+# RANGE LOST READY); constants are tied by conb_1 cells on the same supply, and one clkbuf_8 drives
+# the flops' clocks as the flow's clock tree does
+HD_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+ctrl-netlist: build/ctrl/ctrl.spice
+
+build/ctrl/ctrl.v: rtl/ctrl.sv scripts/ctrl_synth.tcl
+	@mkdir -p build/ctrl
+	CTRL_NETLIST=$@ yosys -q -l build/ctrl/yosys.log -c scripts/ctrl_synth.tcl
+
+build/ctrl/ctrl.spice: build/ctrl/ctrl.v scripts/ctrl_spice.py Makefile
+	$(PYTHON) scripts/ctrl_spice.py --verilog $< --cells $(HD_SPICE) --top ctrl \
+		--port clk=CLK --port pd=PD --port range_select=RANGE --port clock_lost=LOST --port ready=READY \
+		--open sky130_fd_sc_hd__conb_1:HI --open sky130_fd_sc_hd__conb_1:LO \
+		--wire-cap "clk_tree=22f:clock wire from the clkbuf_8 to the 12 flop CLK pins (their pin capacitance is in the transistors): the clock nets of the routed layout of flow/ctrl.sh (40 um core) carry 22 fF" \
+		--command "make ctrl-netlist" --out $@
+
+# the stock OpenROAD flow on ctrl; prints setup_slack_ns, hold_slack_ns and route_violations
+ctrl-flow:
+	bash flow/ctrl.sh
 
 clean:
 	rm -rf build
