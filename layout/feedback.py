@@ -251,11 +251,9 @@ def draw_array(cell, g, buses, top_via2_y):
         down("r", (2 * sign, 1))
         down("VSS", (2 * sign, 0))
         down("r", (2 * sign, -2))
-        # column 3
-        for j in (2, 0, -2):
-            down("r", (3 * sign, j))
-        for j in (1, -1):
-            down("t3", (3 * sign, j))
+        # column 3, each tab on its unit's group
+        for j in (2, 1, 0, -1, -2):
+            down("t3" if roles[(3 * sign, j)] == "c3" else "r", (3 * sign, j))
         # columns 4 and 5
         down("r", (4 * sign, -2))
         down("r", (5 * sign, 1))
