@@ -26,7 +26,7 @@ couplings: layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout ctrl-vvp
+signoff: layout ctrl-vvp ctrl-netlist
 	@echo "pending rows (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	@for config in $(CONFIGS); do \
@@ -42,11 +42,13 @@ demo: layout ctrl-vvp
 	@echo "square-wave plot: build/demo/square_wave.png"
 
 # the model's parameter files at the three corners, from the characterisation bench; the typical
-# one is also kept as model/params/tt.params for ctrl's testbench
+# one is also kept as model/params/tt.params for ctrl's testbench. signoff sim's exit status is not
+# used, because a row of the tt corner alone reads as missed at the others; the copy fails if the
+# bench wrote no parameter file
 MODEL_CORNERS := tt ss_cold ff_hot
 model-params: layout ctrl-vvp
 	@for corner in $(MODEL_CORNERS); do \
-		signoff sim signoff/picoamp.toml model --corner $$corner --out build/model/run_$$corner || exit 1; \
+		signoff sim signoff/picoamp.toml model --corner $$corner --out build/model/run_$$corner; \
 		mkdir -p $(MODEL_PARAMS_DIR)/$$corner; \
 		cp build/model/run_$$corner/spec/model/$$corner/model.params $(MODEL_PARAMS_DIR)/$$corner/model.params || exit 1; \
 	done

@@ -57,9 +57,11 @@ module ctrl (
             counted_range <= 1'b0;
             settled <= 1'b0;
         end else if (!run || range_sync != counted_range) begin
+            // settled falls one edge before counted_range follows, so that ready can't glitch
+            // high while both change
             count <= '0;
-            counted_range <= range_sync;
             settled <= 1'b0;
+            if (!settled) counted_range <= range_sync;
         end else if (count == target) begin
             settled <= 1'b1;
         end else begin

@@ -8,7 +8,9 @@ vpd pd 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
 * 100 kHz through the fixture's 500 ohm with 5 ns edges; the last falling edge is at 97 us
 vclock clk_source 0 pwl(@CLOCK@)
 rclock clk_source clk 500
-xclk vdd 0 clk pd p1 p1b p2 p2b hold lost clkgen
+vreference vcm 0 {vdd/2}
+xbias vdd 0 pd vcm vcmf vcmfb 0 0 itim bias
+xclk vdd 0 clk pd itim p1 p1b p2 p2b hold lost clkgen
 cw_p1 p1 0 150f
 cw_p1b p1b 0 150f
 cw_p2 p2 0 150f

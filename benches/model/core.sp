@@ -5,7 +5,7 @@ core: the drawn core and the filter with ideal phases; zero then 3 nA on 100 MOh
 
 vsupply vdd 0 {vdd}
 vreference vcm 0 {vdd/2}
-xbias vdd 0 pd vcm vcmf vcmfb ibm ibb bias
+xbias vdd 0 pd vcm vcmf vcmfb ibm ibb 0 bias
 
 * powered down until 1 us, hold released where clkgen's second release stage would open it;
 * the phases then run with 30 ns gaps and 1 ns edges, t1 from release + 35 ns

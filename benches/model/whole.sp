@@ -6,6 +6,7 @@ whole: the whole circuit at 3 nA DC on the 100 MOhm range, woken at 9 us, for th
 .param period=10u duty=0.5 clock_start=2u vdd_start={vdd}
 .include @ROOT@/benches/fixture.spice
 
+vclock clk_source 0 pulse(0 {vdd} {clock_start} 5n 5n {duty*period-5n} {period})
 vpd pd_source 0 pwl(0 {vdd} 9u {vdd} 9.005u 0)
 vrange range_source 0 0
 

@@ -116,7 +116,7 @@ module ctrl_tb;
         input_current = 0.3e-9;
         @(posedge clk) #(PERIOD / 4) range_select = 1'b1;
         #1 if (ready !== 1'b0) fail("ready did not drop at once on a RANGE change");
-        expect_ready(63, "RANGE to 1 GOhm", at_ready);
+        expect_ready(64, "RANGE to 1 GOhm", at_ready);
         #(80 * PERIOD);
         expect_settled(at_ready, "RANGE to 1 GOhm");
 
@@ -124,7 +124,7 @@ module ctrl_tb;
         input_current = -3e-9;
         @(negedge clk) #(PERIOD / 4) range_select = 1'b0;
         #1 if (ready !== 1'b0) fail("ready did not drop at once on a RANGE change");
-        expect_ready(18, "RANGE to 100 MOhm", at_ready);
+        expect_ready(19, "RANGE to 100 MOhm", at_ready);
         #(40 * PERIOD);
         expect_settled(at_ready, "RANGE to 100 MOhm");
 
