@@ -186,9 +186,9 @@ def static_bench(header, netlist, folder, geometries):
     return vos_main, vos_buffer, capacitance
 
 
-# clkgen bench: rising edges every period from 2 us, the last falling edge at 97 us
+# clkgen bench: rising edges every period from 2 us, the last falling edge at 27 us
 CLOCK_FIRST = 2e-6
-CLOCK_LAST_FALL = 97e-6
+CLOCK_LAST_FALL = 27e-6
 CLOCK_EDGE = 5e-9
 
 
@@ -304,9 +304,10 @@ def analyse_core(path):
     x_1g = float(np.polyfit(uo[third], ub[third] - ui[third], 1)[0])
     xb_1g = float(np.polyfit(uo[third], ub[third], 1)[0])
 
-    # filter: y[n] = p y[n-1] + (1 - p) (G uo[n] + c), G from the two limits, p from the step
+    # filter: y[n] = p y[n-1] + (1 - p) (G uo[n] + c), G from the two limits, p from the step; the
+    # sample of the last 100 MOhm cycle is read after the RANGE edge and is left out
     y_zero = aitken(y[:FIRST_CYCLES])
-    gain = (aitken(y[loaded]) - y_zero) / step
+    gain = (aitken(y[FIRST_CYCLES:filtered - 1]) - y_zero) / step
     offset = y_zero - gain * uo_zero
     index = np.arange(FIRST_CYCLES, FIRST_CYCLES + 4)
     target = gain * uo[index] + offset

@@ -1,11 +1,11 @@
-clkgen: the clock-loss flag's delay after the last CLK edge, CLK stopped low after 100 us
+clkgen: the clock-loss flag's delay after the last CLK edge, CLK stopped low after three cycles
 .include @HEADER@
 .include @NETLIST@
 
 vsupply vdd 0 {vdd}
 vpd pd 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
 
-* 100 kHz through the fixture's 500 ohm with 5 ns edges; the last falling edge is at 97 us
+* 100 kHz through the fixture's 500 ohm with 5 ns edges, three cycles
 vclock clk_source 0 pwl(@CLOCK@)
 rclock clk_source clk 500
 vreference vcm 0 {vdd/2}
@@ -21,7 +21,7 @@ cw_lost lost 0 10f
 .control
 set num_threads=1
 save v(lost) v(clk)
-tran 20n 160u 0 200n
+tran 20n 70u 0 200n
 meas tran lost_at when v(lost)=@HALF_VDD@ rise=1
 let clock_loss = lost_at - @LAST_EDGE@
 echo "clock_loss = $&clock_loss"
