@@ -53,12 +53,12 @@ xrpd ITIM PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd
 cw_itim ITIM VSS 3f
 
 * timer comparator, schmitt trigger, alive falls when the timer is full
-xtn1 tn ITIM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long l limits the current near the end of a long clock phase
-xtn2 alive ITIM tn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as xtn1
-xtn3 VDD alive tn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak feedback for hysteresis
-xtp1 tp ITIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as xtn1
-xtp2 alive ITIM tp VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as xtn1
-xtp3 VSS alive tp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak feedback for hysteresis
+xtn1 tn ITIM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ l=8 keeps the crowbar near 0.2 ua while ITIM ramps slowly through the threshold
+xtn2 alive ITIM tn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as xtn1
+xtn3 VDD alive tn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak feedback for hysteresis, l=15 as the longest nfet the ss models take
+xtp1 tp ITIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as xtn1
+xtp2 alive ITIM tp VDD sky130_fd_pr__pfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as xtn1
+xtp3 VSS alive tp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak feedback for hysteresis
 cw_alive alive VSS 1.5f
 
 * lost flag and the stop that stands for PD in the release chain and the phase enable

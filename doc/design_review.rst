@@ -41,7 +41,7 @@ The plan was read for faults before design work began, and each fault that held 
      - The specification's x read with C1 outside C2 gives 80 MOhm, 20% low.
      - blocks the model row
      - C1 counts in the specification's C2, with the strays at b.
-     - Not built yet: the model and its unit test are on the pending list.
+     - tests/test_model.py holds the model's equation at the paper's design point (100.24 MOhm) and at the project's (106.0 MOhm on 100 MOhm, against 96.0 MOhm for the literal reading, held to 1%). model_agreement (the model against the whole circuit at 3 nA on 100 MOhm): 0.48, 0.35 and 2.53 mV at tt, ss_cold and ff_hot against 6 mV (met).
    * - 7
      - The wake row's 1% band is 3 mV at 0.3 V, but the ripple budget allowed 7 mV.
      - blocks wake
@@ -66,7 +66,7 @@ The plan was read for faults before design work began, and each fault that held 
      - The power-down current row leaves out the control logic: four analog cells at 190 nA would pass while the product with ctrl's 80 nA misses 200 nA.
      - would hide a miss of powerdown_current
      - The ipd deck is to include ctrl's synthesised transistor netlist on VDD with CLK running.
-     - Not built yet: ctrl is on the pending list with this rule. The analog cells and clkgen draw 4.2 nA in ipd at ff_hot today.
+     - ipd includes ctrl's synthesised sky130_fd_sc_hd netlist as kit transistors (make ctrl-netlist), with a clock buffer and 22 fF of clock wire, CLK running and PD high, and integrates the supply's charge: 51.9 nA at ff_hot (``signoff sim signoff/picoamp.toml ipd --corner ff_hot``; met). About 47 nA of it is ctrl's flops clocked while held in reset.
    * - 12
      - c1a floats between S21 opening and S11 closing, and b and c1b between their switches. An unbalanced clock coupling onto c1a gives about 130 pA of input offset per fF (26 pA per fF onto b or c1b), which the schematic cannot show.
      - blocks offset_100m on the extracted core

@@ -173,30 +173,28 @@ def bench_step(folder, args):
 
 
 def ready_time(time, ready, after):
-    """First rise of READY through half its high level after `after`; READY must start low."""
-    high = float(np.max(ready))
-    if not high > 0.5:
-        raise MeasureError(f"READY never rose (highest {high:.3g} V)")
-    level = 0.5 * high
-    at_event = np.interp(after, time, ready)
-    if at_event > level:
-        raise MeasureError(f"READY is already high at {after:g} s")
-    rise = crossing(time, ready, level, after, rising=True)
-    if np.any(ready[time > rise] < level):
+    """First rise of READY after `after`; READY must start low and stay high once it rises."""
+    rise = flag_rise(time, ready, after, "READY")
+    if np.any(ready[time > rise] < 0.5 * float(np.max(ready))):
         raise MeasureError(f"READY fell again after rising at {rise:g} s")
     return rise
+
+
+def settled_level(time, wave, cycles, period):
+    """OUT's mean over the last whole cycles, the signal against VCM there, and the 1% band."""
+    end = time[-1]
+    start = end - cycles * period
+    final = window_mean(time, wave["out"], start, end)
+    signal = final - window_mean(time, wave["vcm"], start, end)
+    # the band is 1% of the signal, applied to OUT itself: the reset kicks on the reference
+    # pin's source resistance are the bench's, and OUT holds through them
+    return final, signal, 0.01 * abs(signal)
 
 
 def bench_settle(folder, args):
     names = ["out", "vcm", "ready"] if args.ready else ["out", "vcm"]
     time, wave = read_wrdata(os.path.join(folder, f"{args.bench}.dat"), names)
-    end = time[-1]
-    start = end - args.cycles * args.period
-    final = window_mean(time, wave["out"], start, end)
-    signal = final - window_mean(time, wave["vcm"], start, end)
-    # the band is 1% of the signal, applied to OUT itself: the reset kicks on the reference
-    # pin's source resistance are the bench's, and OUT holds through them
-    band = 0.01 * abs(signal)
+    final, signal, band = settled_level(time, wave, args.cycles, args.period)
     _print("final_mv", 1e3 * signal)
     settle = settle_time(time, wave["out"], args.event, final, band)
     _print("settle_us", 1e6 * settle)
@@ -221,11 +219,7 @@ def bench_clock_loss(folder, args):
     if not args.restart > args.stop:
         raise MeasureError(f"restart at {args.restart:g} s is not after the stop at {args.stop:g} s")
     time, wave = read_wrdata(os.path.join(folder, "clock_loss.dat"), ["out", "vcm", "ready", "lost", "hold"])
-    end = time[-1]
-    start = end - args.cycles * args.period
-    final = window_mean(time, wave["out"], start, end)
-    signal = final - window_mean(time, wave["vcm"], start, end)
-    band = 0.01 * abs(signal)
+    final, signal, band = settled_level(time, wave, args.cycles, args.period)
     _print("final_mv", 1e3 * signal)
 
     lost = flag_rise(time, wave["lost"], args.stop, "LOST")
@@ -255,9 +249,26 @@ def bench_clock_loss(folder, args):
     _print("ready_margin_us", 1e6 * (rise - recovery))
 
 
+def running_mean(time, value, width, step=10e-9):
+    """Mean of value over the `width` before each point of a uniform grid: an ammeter of that bandwidth."""
+    if not width > step:
+        raise MeasureError(f"averaging width {width:g} s is not longer than the {step:g} s grid")
+    grid = np.arange(time[0], time[-1], step)
+    sampled = np.interp(grid, time, value)
+    count = int(round(width / step))
+    total = np.concatenate(([0.0], np.cumsum(sampled)))
+    mean = np.empty_like(sampled)
+    mean[:count] = total[1:count + 1] / np.arange(1, count + 1)
+    mean[count:] = (total[count + 1:] - total[1:-count]) / count
+    return grid, mean
+
+
 def bench_startup(folder, args):
     time, wave = read_wrdata(os.path.join(folder, "startup.dat"), ["idd"])
-    current = wave["idd"]
+    # the supply current is read through a 1 us average, so that the nanosecond spikes of logic
+    # switching (clkgen's clock-loss timer trips in this bench, whose clock is stopped) are not
+    # taken for the bias settling
+    time, current = running_mean(time, wave["idd"], args.average)
     powered = window_mean(time, current, args.power_down - args.hold, args.power_down)
     asleep = window_mean(time, current, args.release - args.hold, args.release)
     woken = window_mean(time, current, time[-1] - args.hold, time[-1])
@@ -330,6 +341,7 @@ def main(argv=None):
                          help="least ratio of a running current to the power-down current")
     startup.add_argument("--agree", type=float, default=0.2,
                          help="largest relative difference of the two running currents")
+    startup.add_argument("--average", type=float, default=1e-6, help="ammeter averaging time")
 
     args = parser.parse_args(argv)
     handlers = {"gain": bench_gain, "function": bench_function, "step": bench_step, "wake": bench_settle, "range": bench_settle,

@@ -283,6 +283,21 @@ def test_ready_column_missing_fails(tmp_path):
     assert result.returncode != 0 and "columns" in result.stderr
 
 
+def test_startup_ignores_a_switching_spike_but_not_a_slow_start(tmp_path):
+    time = np.linspace(0, 140e-6, 140001)
+    final = 55e-6
+    ramp = final * (1 - np.exp(-(time - 10e-6) / 2e-6)) * (time > 10e-6)
+    release = final * (1 - np.exp(-(time - 80e-6) / 6e-6)) * (time > 80e-6)
+    idd = 4e-9 + np.where(time < 60e-6, ramp, np.where(time < 80e-6, 0.0, release))
+    spike = (time > 36e-6) & (time < 36.005e-6)
+    write_wrdata(tmp_path / "startup.dat", time, idd + 20e-6 * spike)
+    values = figures(run(tmp_path, "startup", "--ramp-end", "10e-6", "--power-down", "60e-6",
+                         "--release", "80e-6").stdout)
+    assert values["ramp_us"] == pytest.approx(2 * math.log(10), rel=0.15)
+    assert values["pd_release_us"] == pytest.approx(6 * math.log(10), rel=0.1)
+    assert values["bias_us"] == values["pd_release_us"]
+
+
 @pytest.mark.parametrize("ramp_tau, release_tau", [(2e-6, 5e-6), (5e-6, 2e-6)])
 def test_startup_takes_the_later_of_the_two(tmp_path, ramp_tau, release_tau):
     time = np.linspace(0, 140e-6, 14001)
@@ -294,9 +309,10 @@ def test_startup_takes_the_later_of_the_two(tmp_path, ramp_tau, release_tau):
     result = run(tmp_path, "startup", "--ramp-end", "10e-6", "--power-down", "60e-6", "--release", "80e-6")
     values = figures(result.stdout)
     assert values["pd_na"] == pytest.approx(4.0, rel=0.01)
-    assert values["ramp_us"] == pytest.approx(1e6 * ramp_tau * math.log(10), rel=0.01)
-    assert values["pd_release_us"] == pytest.approx(1e6 * release_tau * math.log(10), rel=0.01)
-    assert values["bias_us"] == pytest.approx(1e6 * max(ramp_tau, release_tau) * math.log(10), rel=0.01)
+    # the 1 us ammeter average lags a settling by half its width
+    assert values["ramp_us"] == pytest.approx(1e6 * ramp_tau * math.log(10) + 0.5, abs=0.05)
+    assert values["pd_release_us"] == pytest.approx(1e6 * release_tau * math.log(10) + 0.5, abs=0.05)
+    assert values["bias_us"] == pytest.approx(1e6 * max(ramp_tau, release_tau) * math.log(10) + 0.5, abs=0.05)
 
 
 def test_startup_fails_on_a_bias_that_never_starts(tmp_path):

@@ -56,6 +56,18 @@ The runs use a 200 ns ceiling and trtol = 2, which take 20% fewer Newton iterati
 
 The first run of the clock-loss bench (`signoff sim signoff/picoamp.toml clock_loss --corner tt`, core extracted) ended with an error from the Icarus shim of d_cosim (time reversal of 0.53 ns) at the moment LOST rose, 20 us after the clock stopped. ctrl clears READY as soon as LOST rises, so d_cosim had an output to deliver within the same step. With its default delay of 1 ns it had to cut back the analog step, which had run more than 1 ns past the flag, and the solver's next accepted time point then lay before the time that Icarus had already reached. The waveforms of that run were sound (recovery 90.1 us), but signoff voids a run with an ngspice error. d_cosim now schedules ctrl's output 200 ns after the input that moves it, as long as the decks' step ceiling, so that it never cuts back a step. READY rises 0.2 us later in every bench (wake ready_us 163.2 us at tt, ss_cold and ff_hot, `signoff sim signoff/picoamp.toml wake`, core extracted), and the clock-loss bench runs without the error at the same three corners. The changed step sequence also moves wake settle_us at tt from 83.1 to 88.0 us, since OUT's held level from 92 to 97 us lies within 0.04 mV of the 1% band's edge and the final value moved by 0.05 mV. The waveforms of the two runs agree within 0.07 mV.
 
+## Model characterisation read Cf 50% high from VO's T2 slope
+
+The first cut of the model bench (scripts/characterise.py, `signoff sim signoff/picoamp.toml model --corner tt`) took Cf from VO's ramp in T2, and read 124 fF against 83 fF drawn. In T2 the loop's only feedback is Cf against about 6 pF at IN, so IN moves by 0.3 to 0.8 mV while the loop settles, and part of the current waits on IN. Cf is now taken from the sampled loop pole, Cf = z x C1/(1 - z), which reads 83.4 fF at tt against 83.0 fF in the extraction.
+
+## Model agreement missed at ff_hot through a filter sample taken after the RANGE edge
+
+`make model-params` first gave agree_mv = 6.9 mV at ff_hot against the 6 mV limit (tt 0.8 mV). The filter's gain was extrapolated from the last three 100 MOhm samples of OUT, and the last of them is read in the T1 after the bench's RANGE edge, which disturbs it (the step ratio of the last sample was 0.61 against 0.46 for the others). Leaving that sample out gives a filter gain of -1.023 in place of -1.050 at ff_hot, and agreement of 0.48, 0.35 and 2.53 mV at tt, ss_cold and ff_hot.
+
+## A shorter offset bench was tried and dropped
+
+Starting the offset bench's zero-input window six cycles after the hold opens (72 to 102 us, a 192 us run) in place of ten (110 to 140 us, 230 us) moved the input offset at tt with no mismatch from +3.71 to -2.45 pA (`signoff sim signoff/picoamp.toml offset --corner tt --samples 0`). OUT still drifts by 0.6 mV between the two windows, slower than the loop's pole, which points to the filtered reference copies settling after the reference pin's reset kicks. The bench keeps its 230 us.
+
 ## Block bring-up
 
 These were met in the block testbenches under benches/blocks before the blocks were joined.

@@ -1,0 +1,127 @@
+# skarn-picoamp datasheet
+
+skarn-picoamp is a switched-capacitor DC current amplifier (electrometer) in SKY130 for the ion-current channel of a mass-spectrometer readout chip. It converts a current into IN to a voltage at OUT with a transimpedance of 100 MOhm (RANGE = 0) or 1 GOhm (RANGE = 1) at a 100 kHz clock. It is power-gated between scans by PD, and READY tells the host when OUT has settled.
+
+The feedback resistor is a switched capacitor C1 behind a C2/C3 divider on the main amplifier's output, as in H. Higa, R. Onaga and N. Nakamura, "A Very Low Level dc Current Amplifier Using SC Circuit: Effects of Parasitic Capacitances and Duty Ratio on Its Output", Open Journal of Applied Sciences 4 (2014), Section 2.2. A damped switched-capacitor integrator samples the main amplifier's output at the end of each T1 and drives OUT (Section 2.3 of the same paper).
+
+## Block diagram
+
+```
+                  +------------------ Cf (3 units) ------------------+
+                  |                                                  |
+  detector --> IN +--(-)\                                            |
+                  |       ota >--------------------------+--- VO --> scf --> OUT
+          VCMF -------(+)/                               |     (Cs 18, Cd 18, Ch 2 units,
+                  |                                     S12 T1      buffer ota, sout T1,
+                  +-- S11 --+-- C1 (5) ---+-- S13 --b----+ C3 group  hold 10 units)
+                     T1     |             |    T1   |  (4 + 36 range units)
+                           S21           S24        C2 group (8 units) to VSS
+                           T2            T2         S22 b to VCM in T2
+                           VCM           VCM
+
+  CLK, PD --> clkgen (phases, release latches, clock-loss timer) --> P1, P1B, P2, P2B, HOLD, LOST
+  bias --> IBM, IBB, ITIM, VCMF, VCMFB          CLK, PD, RANGE, LOST --> ctrl --> READY
+```
+
+| block | file | contents |
+|---|---|---|
+| core | analog/core.spice, drawn by layout/core.py | main amplifier, feedback switches, C1, Cf, the 48-unit C2/C3 array, RANGE latch, hold tie |
+| scf | analog/scf.spice | damped SC integrator with its buffer amplifier, output switch and hold capacitor |
+| bias | analog/bias.spice | beta multiplier with start-up, the amplifiers' currents, the timer current, filtered VCM copies |
+| clkgen | analog/clkgen.spice | Schmitt input, PD and clock-loss release latches, non-overlapping phases, clock-loss timer |
+| ctrl | rtl/ctrl.sv, synthesised onto sky130_fd_sc_hd | PD and RANGE synchronisers, cycle counter, READY |
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| IN | analog in | detector current, held at the virtual ground (VCM) |
+| OUT | analog out | VCM + R I(IN), driven in T1 and held in T2, load 2 pF |
+| VCM | analog in | reference, VDD/2 from the host's buffer |
+| CLK | digital in | 100 kHz, high time is T1 |
+| RANGE | digital in | 0 = 100 MOhm, 1 = 1 GOhm |
+| PD | digital in | 1 = powered down: bias and amplifiers off, clocks held in T2, IN tied to VCM |
+| READY | digital out | 1 once OUT has settled after wake-up, a RANGE change or a lost clock |
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | 0 to 70 C |
+| clock | 100 kHz, T1 duty 0.5 (0.10 to 0.60 shown on the model only) |
+| full scale | +-3 nA on 100 MOhm, +-0.3 nA on 1 GOhm (OUT = VCM +- 0.3 V) |
+| detector (bench) | a voltage ramp through 10 kOhm and 1.25 pF into IN, 5 pF from IN to VSS |
+| reference source | 1 kOhm |
+| OUT load | 2 pF |
+| CLK, PD, RANGE drive | through 500 Ohm with 5 ns edges |
+
+## Transfer
+
+In T1 (CLK high) C1 joins IN to the floating node b of the divider, whose C3 group sits on VO. In T2 both plates of C1, b and the C3 group return to VCM. Charge balance at b with the amplifier's finite gain K gives the attenuation and the feedback resistance
+
+    x = (K C3 + C2 + C3) / (K (C1 + C2 + C3)),    R = 1 / (x C1 fs).
+
+C1 returns to the virtual ground in T1, so it counts in the specification's C2 (C2' = C1 + C2). C2 holds every capacitance from b to the reference. Sampled at the end of each T1 the loop is first order with pole z = Cf/(Cf + x C1). An amplifier offset Vos adds Vos C1 fs (C2 + C3)/(C1 + C2 + C3) to the input current. The filter gives y[n] = p y[n-1] - (1 - p)(Cs/Cd) v[n] with p = Ch/(Ch + Cd), so OUT is inverted once more and V(OUT) - V(VCM) = +R I(IN).
+
+RANGE moves 36 of the 48 divider units between the C3 and C2 groups (x = 0.74 on 100 MOhm and 0.074 on 1 GOhm with the drawn strays, from the model's characterisation at tt). A latch passes RANGE to the divider only in T2.
+
+## Sequencing
+
+After PD falls the amplifiers start at once but are held as followers, with Cf and the filter empty, until the second CLK rising edge, where the first T1 starts. ctrl raises READY at the 17th CLK rising edge after PD falls on 100 MOhm (two synchroniser edges and 15 counted cycles). A RANGE change drops READY at once, and READY rises again 64 edges later on 1 GOhm and 19 edges later on 100 MOhm when READY was high at the change (two synchroniser edges, one edge that clears the count, one edge that takes the new range, then 60 or 15 cycles).
+
+A CLK stopped for about two periods trips a timer in clkgen. LOST then holds the core and the filter as after PD release, with the amplifiers running, and clears READY at once. The first CLK edge clears LOST, the circuit wakes as from PD, and READY follows 18 edges after the restart on 100 MOhm.
+
+## Characteristics
+
+@TABLE@
+
+## Real-number model
+
+model/picoamp.sv is a real-number SystemVerilog model run in Icarus Verilog (doc/model.md). Its parameter file is written at each corner by the command bench `model` (scripts/characterise.py), which simulates block benches under benches/model: the drawn core and the filter with ideal phases (x, C1, Cf, the loop pole, the T1 time constant, the injected charge and the filter's gain and pole), the amplifiers as followers (their offsets), the main amplifier's open-loop gain and output range, one unit of each MIM size, and clkgen's clock-loss delay. The same bench then compares the model's steady-state OUT at 3 nA on 100 MOhm with a transistor run of the whole circuit at the same corner.
+
+@MODEL@
+
+## Area and power
+
+The core's bounding box from LVS is 309.7 x 74.9 um = 23,197 um2 (`signoff run signoff/core.toml`, doc/core_layout.png). bias, scf and clkgen are not drawn. ctrl places in a 40 x 40 um core at 46% utilisation in the stock flow (flow/ctrl.sh). The active supply current is 55 uA at tt (the step bench), 0.1 mW at 1.8 V. The power-down current is @IPD@ at ff_hot with the clock running, of which ctrl's transistors, whose flops see every CLK edge while held in reset, draw about 47 nA.
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, and each must turn a passing row into a failing one.
+
+| fault | slip | caught by |
+|---|---|---|
+| tests/faults/output_switch_phase.patch | the filter's output switch driven by T2 instead of T1 | ripple row (signoff/picoamp.toml) |
+| tests/faults/range_unit_on_c2.patch | one range unit drawn as a C2 unit, its bottom plate on VSS | LVS of the core (signoff/core.toml) |
+| tests/faults/range_unit_on_c3.patch | one range unit listed with the fixed C3 group in both schematic and layout, so LVS matches | the model's 1 GOhm transimpedance row (807 MOhm at tt against 900 to 1100) |
+| tests/faults/ctrl_count_short.patch | ctrl's counter compares one cycle short on 1 GOhm | ctrl's self-checking testbench (ctrl_bench row) |
+
+## Plots
+
+All from the transistors with the core extracted at tt, `signoff run signoff/picoamp.toml` in CI, drawn by scripts/plot_datasheet.py (`make datasheet-plots`).
+
+![+-3 nA square wave](plots/square_wave.png)
+![3 nA step](plots/step.png)
+![wake-up](plots/wake.png)
+
+The model sweeps (`make sweep-duty`, `make sweep-fs`, `make sweep-linearity`, parameters from `make model-params`):
+
+![duty sweep](sweep_duty.png)
+![clock-rate sweep](sweep_fs.png)
+![linearity](sweep_linearity.png)
+
+The layout of the core: doc/core_layout.png.
+
+## Untested conditions
+
+- T1 duties other than 0.5 and clock rates other than 100 kHz are shown on the model, with four transistor points at tt only.
+- Linearity over full scale is shown on the model only.
+- A detector capacitance other than the bench's 1.25 pF plus 5 pF, and any detector leakage.
+- A VCM source impedance other than 1 kOhm, and noise on VCM.
+- Temperature outside 0 to 70 C, and supplies outside 1.62 to 1.98 V.
+- Mismatch in the corner crossings (doc/crossings.md runs none) and mismatch of the 1 GOhm offset on the transistors (the model carries it).
+- Noise beyond the .noise estimate: ngspice has no periodic noise analysis.
+- Layout of bias, scf, clkgen and ctrl: they are schematics with estimated wire loads, and ctrl's routed layout is not simulated.
+- Radiation, ESD, latch-up, ageing and packaging.
