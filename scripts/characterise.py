@@ -258,6 +258,14 @@ def aitken(values):
     return float(third - (third - second) ** 2 / curvature)
 
 
+def geometric_limit(values, ratio):
+    """Limit L of values[n] = L + A ratio^n, by least squares with the ratio known."""
+    values = np.asarray(values, dtype=float)
+    powers = ratio ** np.arange(len(values))
+    matrix = np.column_stack([np.ones_like(powers), powers])
+    return float(np.linalg.lstsq(matrix, values, rcond=None)[0][0])
+
+
 def analyse_core(path):
     time, wave = measure.read_wrdata(path, ["in", "vo", "out", "vcm", "b"])
     cycles = FIRST_CYCLES + SECOND_CYCLES + THIRD_CYCLES
@@ -271,22 +279,23 @@ def analyse_core(path):
     y = np.array([sample(time, wave["out"], ends[n] + PERIOD - T1 / 2) for n in range(filtered)]) - vcm[:filtered]
 
     # 100 MOhm: zero input settles from the hold, the 3 nA step's limit is extrapolated
-    # the hold's release kick and the 3 nA step both decay geometrically, so each limit is
-    # extrapolated from the last three cycles of its segment
+    # the 3 nA step decays by the loop's pole, so its limit is extrapolated from its last three
+    # cycles; the zero segment's millivolts are fitted with that pole instead, because three nearly
+    # settled samples make the extrapolation ill-conditioned
     zero = FIRST_CYCLES - 1
     loaded = slice(FIRST_CYCLES, filtered)
-    uo_zero = aitken(uo[:FIRST_CYCLES])
     uo_loaded = aitken(uo[loaded])
+    errors = uo[FIRST_CYCLES:FIRST_CYCLES + 4] - uo_loaded
+    pole = float(np.sum(errors[1:] * errors[:-1]) / np.sum(errors[:-1] ** 2))
+    if not 0 < pole < 1:
+        raise CharacteriseError(f"loop pole {pole:.3g} read from the step is not between 0 and 1")
+    uo_zero = geometric_limit(uo[1:FIRST_CYCLES], pole)
     step = uo_loaded - uo_zero
     if not step < -0.1:
         raise CharacteriseError(f"VO moved {step:.3g} V for +3 nA; the loop is not working")
     fs = 1.0 / PERIOD
     xc1_100 = -(SECOND_CURRENT - FIRST_CURRENT) / (step * fs)
 
-    errors = uo[FIRST_CYCLES:FIRST_CYCLES + 4] - uo_loaded
-    pole = float(np.sum(errors[1:] * errors[:-1]) / np.sum(errors[:-1] ** 2))
-    if not 0 < pole < 1:
-        raise CharacteriseError(f"loop pole {pole:.3g} read from the step is not between 0 and 1")
     # cf from the sampled pole z = Cf/(Cf + x C1): in t2 the input node shares the charge with
     # its 6 pF while the loop settles, so VO's t2 slope would read Cf about 50% high
     cf = pole * xc1_100 / (1 - pole)
@@ -306,8 +315,8 @@ def analyse_core(path):
 
     # filter: y[n] = p y[n-1] + (1 - p) (G uo[n] + c), G from the two limits, p from the step; the
     # sample of the last 100 MOhm cycle is read after the RANGE edge and is left out
-    y_zero = aitken(y[:FIRST_CYCLES])
-    gain = (aitken(y[FIRST_CYCLES:filtered - 1]) - y_zero) / step
+    y_zero = geometric_limit(y[2:FIRST_CYCLES], pole)
+    gain = (geometric_limit(y[FIRST_CYCLES + 2:filtered - 1], pole) - y_zero) / step
     offset = y_zero - gain * uo_zero
     index = np.arange(FIRST_CYCLES, FIRST_CYCLES + 4)
     target = gain * uo[index] + offset

@@ -81,7 +81,30 @@ A CLK stopped for about two periods trips a timer in clkgen. LOST then holds the
 
 model/picoamp.sv is a real-number SystemVerilog model run in Icarus Verilog (doc/model.md). Its parameter file is written at each corner by the command bench `model` (scripts/characterise.py), which simulates block benches under benches/model: the drawn core and the filter with ideal phases (x, C1, Cf, the loop pole, the T1 time constant, the injected charge and the filter's gain and pole), the amplifiers as followers (their offsets), the main amplifier's open-loop gain and output range, one unit of each MIM size, and clkgen's clock-loss delay. The same bench then compares the model's steady-state OUT at 3 nA on 100 MOhm with a transistor run of the whole circuit at the same corner.
 
-@MODEL@
+Characterised figures at the three corners (`make model-params`, which runs `signoff sim signoff/picoamp.toml model --corner CORNER`; core extracted, bias, scf and clkgen schematics):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| main amplifier gain K | 18,517 | 17,036 | 19,114 |
+| C1 measured (drawn, from the extraction) | 137.0 fF (136.6) | 159.3 fF (159.2) | 117.6 fF (116.5) |
+| Cf measured (drawn) | 83.9 fF (83.0) | 96.6 fF (96.3) | 72.5 fF (71.1) |
+| x on 100 MOhm / 1 GOhm | 0.738 / 0.0737 | 0.741 / 0.0740 | 0.736 / 0.0732 |
+| T1 charge-transfer time constant | 0.96 us | 1.07 us | 0.82 us |
+| VO range (70 dB of gain) | +-0.70 V | +-0.65 V | +-0.80 V |
+| model transimpedance, +-full scale, 100 MOhm / 1 GOhm | 100.6 / 1008 MOhm | 85.8 / 859 MOhm | 118.1 / 1187 MOhm |
+| model_agreement: OUT at 3 nA, model against transistors (limit 6 mV) | 0.48 mV | 0.35 mV | 2.53 mV |
+
+At tt and 3 nA the model reads 302.37 mV and the whole circuit 301.89 mV. The model's own rows at tt, model_tz_100m and model_tz_1g (the specification's typical limits of 90 to 110 and 900 to 1100 MOhm), are met with 100.6 and 1008 MOhm. The model's offset on 1 GOhm over 30 fixed-seed samples (offset_1g_model, limit +-100 pA as |mean| + 3 sigma) is given in the table of characteristics.
+
+The sweeps run the model at the three corners, each against the nameplate:
+
+| sweep | result (model) | transistor check at tt, +-3 nA square wave, core extracted | model at the same point |
+|---|---|---|---|
+| T1 duty 0.10 to 0.60, 3 nA, 100 kHz (doc/sweep_duty.csv) | at tt within 0.3% of its duty-0.5 error (+0.56%) from duty 0.25 up, and +2.85% at duty 0.10; the other corners follow their capacitor corners | duty 0.10: 101.42 MOhm; duty 0.30: 100.66 MOhm | 102.85 MOhm; 100.71 MOhm |
+| fs 50 to 200 kHz (doc/sweep_fs.csv) | follows 1/(x C1 fs) | 150 kHz: 67.03 MOhm; 200 kHz: 50.28 MOhm | 67.03 MOhm; 50.31 MOhm |
+| linearity, +-full scale on both ranges, 11 or more points (doc/sweep_linearity.csv) | deviation from the best line below 1e-10 % of full scale at every corner: the model holds no nonlinear term inside VO's range | not run on the transistors | |
+
+The transistor checks are one-off runs of the gain100 bench with the duty or the clock period changed (`signoff sim signoff/picoamp.toml gain100 --corner tt --samples 0 --at duty=0.1`, and `duty=0.3`, `period=6.6667u`, `period=5u`). The model and the transistors agree within 0.1% at duty 0.30 and at 150 and 200 kHz. At duty 0.10 the model reads 1.4% higher than the transistors: T1 is then 1 us, about one charge-transfer time constant, and the model leaves the charge not transferred by the end of T1 on the input node until the next T1, while the real amplifier settles part of it during T2. VO does not reach its range limit at duty 0.10 at tt in either.
 
 ## Area and power
 
