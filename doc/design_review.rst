@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read for faults before design work began, and each fault that held is kept here with the test or run that shows its fix. A second reading of the plan added row 11. Rows 12 to 19 come from a reading of the first schematic, device by device and waveform by waveform, before the core was drawn. Status is as of the last run of ``signoff run signoff/picoamp.toml`` with the core extracted (see README.md), unless a row names another run.
+The plan was read for faults before design work began, and each fault that held is kept here with the test or run that shows its fix. A second reading of the plan added row 11. Rows 12 to 19 come from a reading of the first schematic, device by device and waveform by waveform, before the core was drawn. Status is as of ``signoff run signoff/picoamp.toml`` in the CI run of commit 758e1f5, with the core extracted (README.md), unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was read for faults before design work began, and each fault that held 
      - 3 nA DC on 100 MOhm. The empty Cd takes about 120 fC from OUT at each T2 edge, a 50 mV dip into 2 pF, so ripple fails and OUT never holds a 1% band.
      - blocks ripple and wake
      - OUT is joined to the buffer in T1 only (switch sout) and holds on its load and ten hold units in T2.
-     - step.ripple_mv over whole cycles at full time resolution (0.83 to 0.87 mV, met at three corners); wake.settle_us (met).
+     - step.ripple_mv over whole cycles at full time resolution (0.90 to 1.02 mV, met at three corners); wake.settle_us (met).
    * - 2
      - The stray-insensitive filter does not invert, so +3 nA would read -100 MOhm. Inverting by the moved plate adds its parasitic to Cs.
      - blocks function and model rows
      - Cs's top plate moves onto the buffer's summing node in T2. C1 is sized to centre the product of the core's x C1 and the filter's gain of 1.008.
-     - function.tz100_mohm positive (met, typical and all corners); gain rows met. The model row is not built yet.
+     - function.tz100_mohm positive (met, typical and all corners); gain rows met; the model's transimpedance rows met at tt (100.32 and 1005.1 MOhm) and model_agreement met at three corners.
    * - 3
      - ss_cold_cnom, d = 0.5: with Cf = 2 units VO reaches VCM - 0.61 V at the end of T2, beyond the output range.
      - blocks gain at low duty
@@ -31,7 +31,7 @@ The plan was read for faults before design work began, and each fault that held 
      - Offset: random 57 pA plus 40 pA systematic would miss 100 pA for about 30% of seed sets.
      - blocks offset_100m
      - Input pairs 400 um2 a side and mirrors 800 um2 a side in both amplifiers; the switch charge on the filter's summing node is cancelled by a shorted gate.
-     - offset, 30 samples at three corners; the systematic part without mismatch is +3.7 pA at tt on the extracted core (-0.1 pA on the schematic); see row 12.
+     - offset, 30 samples at three corners (met, -36.4 to +43.7 pA); the systematic part without mismatch is +2.3 pA at tt on the extracted core (``signoff sim signoff/picoamp.toml offset --corner tt --samples 0`` at commit e45248b); see row 12.
    * - 5
      - ff_hot with low MIM capacitance reads near 119 MOhm, at the edge of a 120 MOhm bound.
      - blocked a row of the plan
@@ -41,22 +41,22 @@ The plan was read for faults before design work began, and each fault that held 
      - The specification's x read with C1 outside C2 gives 80 MOhm, 20% low.
      - blocks the model row
      - C1 counts in the specification's C2, with the strays at b.
-     - tests/test_model.py holds the model's equation at the paper's design point (100.24 MOhm) and at the project's (106.0 MOhm on 100 MOhm, against 96.0 MOhm for the literal reading, held to 1%). model_agreement (the model against the whole circuit at 3 nA on 100 MOhm): 0.48, 0.35 and 2.53 mV at tt, ss_cold and ff_hot against 6 mV (met).
+     - tests/test_model.py holds the model's equation at the paper's design point (100.24 MOhm) and at the project's (106.0 MOhm on 100 MOhm, against 96.0 MOhm for the literal reading, held to 1%). model_agreement (the model against the whole circuit at 3 nA on 100 MOhm): 0.30, 0.29 and 2.92 mV at tt, ss_cold and ff_hot against 6 mV (met; `make model-params` at commit e45248b, core extracted, other blocks schematic).
    * - 7
      - The wake row's 1% band is 3 mV at 0.3 V, but the ripple budget allowed 7 mV.
      - blocks wake
-     - Ripple budget 3 mV; 0.83 to 0.87 mV reached.
+     - Ripple budget 3 mV; 0.90 to 1.02 mV reached.
      - wake at three corners (met).
    * - 8
      - CI needs at most 3 CPU seconds a clock cycle for about 210 runs.
      - costs CI time
      - Seconds per cycle measured and recorded in the README; planted faults aim at short benches.
-     - Recorded in README.md: 3.7 CPU seconds a cycle with the extracted core, and 49.6 minutes for the whole of CI on 8 cores, above the aim. The two planted faults built so far aim at the step bench's ripple row and at LVS.
+     - Recorded in README.md: the whole of CI took 18.0 minutes on 8 cores (129 CPU minutes) in the run of commit 758e1f5, and 36.3 and 40.8 minutes in two earlier runs of nearly the same design, so the machine's speed under load varies. The offset run at tt takes 27 s alone (about 1.2 CPU seconds a cycle). The four planted faults aim at the step bench's ripple row, LVS, the model bench at tt and ctrl's Icarus bench.
    * - 9
      - CLK stopped for 1 ms at 3 nA: VO clips and READY stays high after the restart.
      - costs READY's meaning
      - A timer in clkgen, a 0.85 pF capacitor charged by a twelfth of a bias mirror unit and emptied after each CLK edge, raises LOST through a Schmitt trigger after about two periods. LOST holds the core and the filter as at wake-up, with the phases in T2 and the amplifiers running, and ctrl clears READY while it is high. The first edge after the stop clears LOST and the hold opens at the second rise after it.
-     - clock_loss (``signoff sim signoff/picoamp.toml clock_loss`` at tt, ss_cold and ff_hot, core extracted): LOST 15.3 to 25.2 us after the last edge, READY 0 V during the stop, OUT within 1% 90.1 to 90.2 us after the restart, READY 80.0 to 80.1 us after that (met). No trip at T1 duty 0.10 and 0.60 in benches/blocks/clkgen_timer_*.sp, where the timing capacitor reaches at most 59% of its trip level at ff_hot.
+     - clock_loss at tt, ss_cold and ff_hot, core extracted: LOST 17.6 to 27.2 us after the last edge, READY 0 V during the stop, OUT within 1% 90.14 to 90.18 us after the restart, READY 80.02 to 80.07 us after that (met). No trip at T1 duty 0.10 and 0.60 in benches/blocks/clkgen_timer_*.sp, where the timing capacitor reaches at most 59% of its trip level at ff_hot.
    * - 10
      - The reset kicks through the reference pin's 1 kOhm reach the amplifiers' inputs.
      - costs ripple and gain margin
@@ -71,17 +71,17 @@ The plan was read for faults before design work began, and each fault that held 
      - c1a floats between S21 opening and S11 closing, and b and c1b between their switches. An unbalanced clock coupling onto c1a gives about 130 pA of input offset per fF (26 pA per fF onto b or c1b), which the schematic cannot show.
      - blocks offset_100m on the extracted core
      - Each clock pair runs side by side to S11, S21, S13, S24 and S22, and a VSS strap separates the switch row from the channel that carries c1a, c1b, b and IN.
-     - The extraction gives every clock onto c1a below 0.11 fF, with each clock and its complement within 0.02 fF (doc/layout.md). offset at samples 0 on the extracted core: +3.7 pA at tt (schematic -0.1 pA); the other corners were not run without mismatch. Over 30 samples, mean plus and minus 3 sigma lie within -23.5 and +37.8 pA at three corners (met).
+     - The extraction gives every clock onto c1a below 0.11 fF, with each clock and its complement within 0.02 fF (doc/layout.md). offset at samples 0 on the extracted core: +3.7 pA at tt (schematic -0.1 pA); the other corners were not run without mismatch. Over 30 samples, mean plus and minus 3 sigma lie within -36.4 and +43.7 pA at three corners (met).
    * - 13
      - On 1 GOhm x C1 is 10 fF, so a capacitance from c1a to t3 adds 10% per fF and one from b to t3 or VO 2% per fF.
      - blocks gain_1g on the extracted core
      - C1 is the centre plus of the array, ringed by the eight C2 units, whose bottom plates are on VSS. C3 has four units (1% per fF from b to t3). t3 and r run under their own or grounded plates.
-     - Extraction: C(c1a,t3) 0.00 fF, C(c1a,r) 0.07 fF, C(b,VO) 0.02 fF, C(b,t3) 5.0 fF of which about 4.3 fF is the four units' own edge. gain1g on the extracted core: +0.64 to +0.76% at tt, ss_cold_cnom and ff_hot_cnom (met).
+     - Extraction: C(c1a,t3) 0.00 fF, C(c1a,r) 0.07 fF, C(b,VO) 0.02 fF, C(b,t3) 5.0 fF of which about 4.3 fF is the four units' own edge. gain1g on the extracted core: +0.63 to +0.75% at tt, ss_cold_cnom and ff_hot_cnom (met).
    * - 14
      - During HOLD the main amplifier is a follower through two series gates of about 35 kOhm into 7.5 pF at IN: 14 to 19 degrees of phase margin at ss, and pm never analysed it.
      - breaks the 55 degree rule at every wake
      - Sixteen switch units' widths a side (about 4.4 kOhm in all at ss and 1.62 V as unit gates), drawn as eight 1 um nfet and seven 0.96 um pfet fingers a side; eight units gave 59 degrees at ss_cold. pm now analyses HOLD.
-     - pm.hold_deg (row phase_margin_hold): 84.2 degrees at ss_cold to 101.4 at tt (met; the amplifier and network schematics with the drawn core's port loads, since the series injection needs them apart). A wake at ss_cold with PD released 10 ns before a CLK edge settles in 83.1 us (schematic, ``signoff sim signoff/picoamp.toml wake --corner ss_cold --at release=11.99u``, measured from 9 us).
+     - pm.hold_deg (row phase_margin_hold): 84.1 degrees at ss_cold to 101.4 at tt (met; the amplifier and network schematics with the drawn core's port loads, since the series injection needs them apart). A wake at ss_cold with PD released 10 ns before a CLK edge settles in 83.1 us (schematic, ``signoff sim signoff/picoamp.toml wake --corner ss_cold --at release=11.99u``, measured from 9 us).
    * - 15
      - The start-up measurement judged the supply current against its own final value, so a bias that never starts passed with bias_us = 0.
      - bias_startup proved nothing
@@ -91,7 +91,7 @@ The plan was read for faults before design work began, and each fault that held 
      - Nothing retimed RANGE, so a RANGE edge in T1 stepped the range plates while C1 was on the input (at 3 nA VO jumped 0.72 V) and the 1 GOhm loop took about 44 cycles to 1%.
      - costs READY's margin, clips VO
      - A latch in the feedback network passes RANGE only in T2 (clocked inverters on P2 and P2B); the clocks sit in T2 during power-down. Its state node carries about 34 fF of gate capacitance behind a long-channel keeper, so that no time step of the simulator carries it across (doc/failures.md).
-     - range bench (row range_settle, 400 us, the project's own): 368 to 378 us at tt, ss_cold and ff_hot (met). Without the latch the same bench gave 428 us at tt (schematic).
+     - range bench (row range_settle, 400 us, the project's own): 367.6 to 377.6 us at tt, ss_cold and ff_hot (met). Without the latch the same bench gave 428 us at tt (schematic).
    * - 17
      - The offset bench divided by the nameplate 100 MOhm, which reads 16% low where the MIM corner moves the transimpedance.
      - offset rows read low at the capacitor extremes
@@ -106,4 +106,4 @@ The plan was read for faults before design work began, and each fault that held 
      - offset_100m_stretch: 43 pA against 30 pA. The main amplifier and the buffer each gave about 8 pA sigma.
      - stretch row missed
      - x on 100 MOhm raised from 0.4 to 0.75 with C1 halved to five units, so the main amplifier's share falls to about 4 pA sigma (doc/capacitor_plan.md). The buffer's share is unchanged.
-     - offset, 30 samples at three corners: -23.5 to +37.8 pA (sigma 9.2 to 9.7 pA), missed at all three corners; the stretch row gates nothing. The sigma was 12 to 13 pA with the hold tie in sixteen unit gates a side; on the schematic at tt five samples give 6.2 pA with the wide-finger tie and 9.8 pA with unit gates (``signoff sim signoff/picoamp.toml offset --corner tt --samples 5 --schematic``). The cause in the tie was not isolated further.
+     - offset, 30 samples at three corners: -36.4 to +43.7 pA (sigma 10.8 to 12.9 pA), missed at all three corners; the stretch row gates nothing and stands in signoff/pending. The CI run of the design before clkgen's timer and ctrl's transistors were added gave -23.5 to +37.8 pA (sigma 9.2 to 9.7 pA). The cause of the rise was not isolated; added devices can also move a sample's random draws onto other devices. The sigma was 12 to 13 pA with the hold tie in sixteen unit gates a side; on the schematic at tt five samples give 6.2 pA with the wide-finger tie and 9.8 pA with unit gates (``signoff sim signoff/picoamp.toml offset --corner tt --samples 5 --schematic``). The cause in the tie was not isolated further.

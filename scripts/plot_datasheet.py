@@ -29,8 +29,15 @@ def plot(kind, folder, png, label):
     name, columns, title = PLOTS[kind]
     time, wave = measure.read_wrdata(os.path.join(folder, name), columns)
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
-    reference = wave["vcm"] if "vcm" in wave else 0.9
-    axes.plot(1e6 * time, 1e3 * (wave["out"] - reference), linewidth=0.8, label="OUT - VCM")
+    # VCM's pin dips by tens of millivolts for a few nanoseconds as the T2 switches return their
+    # charge through the bench's 1 kOhm source, so OUT is drawn against VCM's mean
+    if "vcm" in wave:
+        reference = measure.window_mean(time, wave["vcm"], time[0], time[-1])
+        label_out = "OUT - mean of VCM"
+    else:
+        reference = 0.9
+        label_out = "OUT - 0.9 V"
+    axes.plot(1e6 * time, 1e3 * (wave["out"] - reference), linewidth=0.8, label=label_out)
     if kind == "step":
         axes.plot(1e6 * time, 1e3 * (wave["vo"] - 0.9), linewidth=0.6, label="VO - 0.9 V")
     if kind == "wake":

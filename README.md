@@ -32,63 +32,77 @@ A two-stage Miller OTA holds IN at a virtual ground. Its feedback is an integrat
 | CLK | digital in | 100 kHz, high time is T1 |
 | RANGE | digital in | 0 = 100 MOhm, 1 = 1 GOhm |
 | PD | digital in | 1 = powered down: bias and amplifiers off, clocks held in T2, IN tied to VCM |
-| READY | digital out | 1 once OUT has settled after wake-up, a RANGE change or a lost clock (ctrl) |
 | READY | digital out | 1 = OUT has settled, 15 CLK cycles after the hold opens on 100 MOhm and 60 on 1 GOhm; 0 in power-down and while the clock is lost |
 
 After PD falls, the amplifiers start at once but are held as followers, with Cf and the filter empty, until the second CLK rising edge. The first T1 starts at that edge.
 
-A timer in clkgen detects a lost clock. A 0.85 pF capacitor is charged by a twelfth of a bias mirror unit (about 45 nA) and emptied for about 30 ns after every edge of CLK, and a Schmitt trigger raises LOST when it reaches about 1 V, 15.3 to 25.3 us after the last edge over the three corners (clkgen and bias schematics, benches/blocks/clkgen_timer_tt.sp, _ss_cold.sp and _ff_hot.sp). While LOST is high, the core and the filter are held as after PD release, with the phases in T2 and the bias and amplifiers running, and ctrl holds READY low. The first CLK edge after the stop clears LOST, and the hold opens at the second CLK rising edge after that edge, as after PD. In power-down the timer is held empty and draws no current.
+A timer in clkgen detects a lost clock. A 0.85 pF capacitor is charged by a twelfth of a bias mirror unit (about 45 nA) and emptied for about 30 ns after every edge of CLK, and a Schmitt trigger raises LOST when it reaches about 1 V, 17.6 to 27.3 us after the last edge over the three corners (clkgen and bias schematics, benches/blocks/clkgen_timer_tt.sp, _ss_cold.sp and _ff_hot.sp, and 17.6 to 27.2 us in the whole circuit's clock_loss bench). While LOST is high, the core and the filter are held as after PD release, with the phases in T2 and the bias and amplifiers running, and ctrl holds READY low. The first CLK edge after the stop clears LOST, and the hold opens at the second CLK rising edge after that edge, as after PD. In power-down the timer is held empty and draws no current.
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/picoamp.toml` that `bash .ci/run` made in a fresh clone of this commit's design on this machine (signoff 1.6c, ngspice 45), which ends SIGNOFF OPEN, except where a row names another run. In that run the core (main OTA, feedback switches, C1, Cf and the C2/C3 array) is the drawn layout, extracted by Magic with its capacitances (`parasitics = "c"`), and bias, scf and clkgen are schematics with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". No figure comes from the model (doc/model.md), whose corner parameters are not characterised yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high), ff_hot (1.98 V, 70 C, res and cap low) and the same two extremes with nominal capacitors (_cnom).
+doc/datasheet.md is the reference manual, with the transfer, the sequencing, the model's characterisation and sweeps, the plots and the conditions left untested. Its table of characteristics is repeated here.
 
-| figure | limit | result, core extracted | corners |
-|---|---|---|---|
-| gain error, 100 MOhm, +-3 nA, 0.5 ms | within +-3% | +0.52 to +0.59% | tt, ss_cold_cnom, ff_hot_cnom |
-| gain error, 1 GOhm, +-0.3 nA, 2 ms | within +-6% | +0.64 to +0.76% | tt, ss_cold_cnom, ff_hot_cnom |
-| transimpedance, 100 MOhm range, after wake | 90 to 110 MOhm at tt | 100.7 MOhm | tt |
-| transimpedance, 1 GOhm range, after a RANGE change | 900 to 1100 MOhm at tt | 1030 MOhm | tt |
-| absolute transimpedance, 100 MOhm range | 70 to 130 MOhm | 85.9 to 119.1 MOhm | all five |
-| absolute transimpedance, 1 GOhm range | 700 to 1300 MOhm | 879 to 1210 MOhm | all five |
-| rise time 10-90%, 3 nA step | at most 40 us | 30.0 to 30.1 us | tt, ss_cold, ff_hot |
-| ripple at OUT, 3 nA | at most 10 mV | 0.83 to 0.87 mV | tt, ss_cold, ff_hot |
-| active supply current | at most 150 uA | 55.2 uA | tt |
-| phase margin, main OTA, T1 (both ranges) | at least 55 deg | 84.4 to 85.1 deg | tt, ss_cold, ff_hot |
-| phase margin, main OTA, T2 | at least 55 deg | 84.4 to 85.1 deg | tt, ss_cold, ff_hot |
-| phase margin, main OTA, wake-up hold | at least 55 deg | 84.2 to 101.4 deg | tt, ss_cold, ff_hot |
-| phase margin, buffer OTA (worse phase) | at least 55 deg | 82.5 to 85.7 deg | tt, ss_cold, ff_hot |
-| bias start-up (PD release and supply ramp) | at most 20 us | 1.1 to 2.1 us | tt, ss_cold, ff_hot |
-| wake settling to 1%, 3 nA | at most 150 us | 83.1 to 83.2 us | tt, ss_cold, ff_hot |
-| settling to 1% on 1 GOhm after a RANGE edge in mid-T1, 0.3 nA (the design's own row) | at most 400 us | 368 to 378 us | tt, ss_cold, ff_hot |
-| power-down current, clock running | at most 200 nA | 4.1 nA (analog cells and clkgen only) | ff_hot |
-| clock-loss trip, last CLK edge to LOST, CLK stopped for 1 ms at 3 nA (the design's own row) | 9 to 30 us | 15.3 to 25.2 us | tt, ss_cold, ff_hot |
-| recovery to 1% from the first CLK edge after that stop (the design's own row) | at most 150 us | 90.1 to 90.2 us | tt, ss_cold, ff_hot |
-| READY from 1 us after LOST rises to the restart (the design's own row) | within 0.1 V of VSS | 0 V | tt, ss_cold, ff_hot |
-| READY's rise after the restart, less the recovery (the design's own row) | at least 0 | 80.0 to 80.1 us | tt, ss_cold, ff_hot |
-| input offset, 100 MOhm, mean +- 3 sigma, 30 samples | within +-100 pA | -23.5 to +37.8 pA | tt, ss_cold, ff_hot |
-| input offset, stretch | within +-30 pA | missed at all three (worst +37.8 pA at ff_hot) | tt, ss_cold, ff_hot |
-| input noise at 10 Hz, 1 GOhm, estimate from .noise | at most 30 fA/rtHz (stretch) | 16.8 to 17.8 fA/rtHz | tt, ss_cold, ff_hot |
-| core area, bounding box from LVS | at most 40,000 um2 (stretch) | 23,197 um2 (309.7 x 74.9 um) | |
+Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by `bash .ci/run` in a fresh clone of commit 758e1f5 with an empty HOME, unless its row says otherwise. In that run the core is the drawn layout, extracted by Magic with its capacitances, and bias, scf and clkgen are schematics with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The model rows come from the real-number model, whose parameters that run characterised from the same transistors. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high), ff_hot (1.98 V, 70 C, resistors and capacitors low), and the two extremes with nominal capacitors (_cnom).
 
-The offset is divided by the transimpedance measured in the same run and sample (zero input, then 3 nA). Its mean is +5.4 to +10.4 pA and its sigma 9.2 to 9.7 pA over the three corners. Without mismatch the extracted core reads +3.7 pA at tt (`signoff sim signoff/picoamp.toml offset --corner tt --samples 0`) against -0.1 pA for the schematic, mostly from the unequal clock coupling onto c1b and b (doc/layout.md). The power-down figure leaves out the control logic, which is not built yet. The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench adds the sampled kT/C charge of C1 to the amplifier noise from .noise, carried to the input through C1 fs (C2 + C3)/(C1 + C2 + C3), with C1 (149 fF at tt, with the drawn strays of its plates) and C2 + C3 measured on the extracted core at each corner. The phase-margin bench needs the amplifier and the network apart for its series injection, so it runs their schematics with the drawn core's port loads from the extraction.
+| figure | limit | result | worst corner | source |
+|---|---|---|---|---|
+| gain error, 100 MOhm, +-3 nA square wave of 0.5 ms | within +-3% | +0.51 to +0.58% | ff_hot_cnom | transistors, core extracted |
+| gain error, 1 GOhm, +-0.3 nA square wave of 2 ms | within +-6% | +0.63 to +0.75% | ff_hot_cnom | transistors, core extracted |
+| transimpedance, 100 MOhm, after wake, 3 nA | 90 to 110 MOhm at tt | 100.66 MOhm | tt | transistors, core extracted |
+| transimpedance, 1 GOhm, after a RANGE change, 0.3 nA | 900 to 1100 MOhm at tt | 1027.4 MOhm | tt | transistors, core extracted |
+| absolute transimpedance, 100 MOhm, capacitor corners | 70 to 130 MOhm | 85.8 to 119.1 MOhm | ff_hot | transistors, core extracted, five corners |
+| absolute transimpedance, 1 GOhm, capacitor corners | 700 to 1300 MOhm | 878 to 1211 MOhm | ff_hot | transistors, core extracted, five corners |
+| rise time 10 to 90%, 0 to 3 nA step | at most 40 us | 30.04 to 30.09 us | tt | transistors, core extracted |
+| ripple at OUT, peak to peak, 3 nA | at most 10 mV | 0.90 to 1.02 mV | tt | transistors, core extracted |
+| active supply current, 3 nA | at most 150 uA | 55.2 uA (0.10 mW) | tt | transistors, core extracted |
+| power-down current, CLK running, ctrl's transistors included | at most 200 nA | 51.9 nA | ff_hot | transistors, core extracted, ctrl synthesised |
+| phase margin, main OTA, T1 network, worse range | at least 55 deg | 84.4 to 85.1 deg | ff_hot | schematic OTA, extracted port loads |
+| phase margin, main OTA, T2 network | at least 55 deg | 84.4 to 85.1 deg | ff_hot | schematic OTA, extracted port loads |
+| phase margin, main OTA, wake-up hold | at least 55 deg | 84.1 to 101.4 deg | ss_cold | schematic OTA, extracted port loads |
+| phase margin, buffer OTA, worse phase | at least 55 deg | 82.5 to 85.7 deg | ss_cold | schematic |
+| bias start-up after PD release and after a supply ramp | at most 20 us | 1.13 to 1.80 us | ss_cold | transistors, core extracted |
+| wake settling to 1%, 3 nA, 100 MOhm | at most 150 us | 83.14 to 83.18 us | ss_cold | transistors, core extracted |
+| settling to 1% on 1 GOhm after a RANGE edge in mid-T1, 0.3 nA (project row) | at most 400 us | 367.6 to 377.6 us | ff_hot | transistors, core extracted |
+| input offset, 100 MOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -36.4 to +43.7 pA | ff_hot | transistors, core extracted, mismatch |
+| input offset, 100 MOhm, stretch | within +-30 pA | missed at all three corners, worst +43.7 pA | ff_hot | transistors, core extracted, mismatch |
+| offset on 1 GOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -14.1 to +22.4 pA | ff_hot | model, each sample's parameters from its block benches |
+| input noise at 10 Hz, 1 GOhm (stretch) | at most 30 fA/rtHz | 16.8 to 17.8 fA/rtHz | ss_cold | estimate from .noise with the sampled kT/C of C1 |
+| model against transistors, OUT at 3 nA DC on 100 MOhm | at most 6 mV | 0.29 to 2.92 mV | ff_hot | model and transistors at the same corner |
+| model transimpedance, 100 MOhm (project row) | 90 to 110 MOhm at tt | 100.32 MOhm | tt | model |
+| model transimpedance, 1 GOhm (project row) | 900 to 1100 MOhm at tt | 1005.1 MOhm | tt | model |
+| READY after PD release, less the 1% settling time (project row) | at least 0 | 80.03 to 80.07 us | ss_cold | transistors, ctrl's RTL co-simulated |
+| clock-loss trip, last CLK edge to LOST (project row) | 9 to 30 us | 17.6 to 27.2 us | ss_cold | transistors, core extracted |
+| recovery to 1% after a 1 ms clock stop, 3 nA (project row) | at most 150 us | 90.14 to 90.18 us | ss_cold | transistors, core extracted |
+| READY while the clock is lost (project row) | within 0.1 V of VSS | 0 V | all three | transistors, ctrl's RTL co-simulated |
+| READY after the restart, less the 1% recovery (project row) | at least 0 | 80.02 to 80.07 us | ss_cold | transistors, ctrl's RTL co-simulated |
+| ctrl's self-checking testbench, failures | 0 | 0 | | RTL and model in Icarus |
+| ctrl's outputs unknown after reset | 0 | 0 | | RTL in Icarus |
+| ctrl setup slack, slow and fast corners, 5% derate | at least 0 | 5998.3 ns | | OpenROAD, routed sky130_fd_sc_hd |
+| ctrl hold slack, slow and fast corners, 5% derate | at least 0 | 0.156 ns | | OpenROAD, routed sky130_fd_sc_hd |
+| ctrl routing violations | 0 | 0 | | OpenROAD |
+| core area, bounding box from LVS (stretch) | at most 40,000 um2 | 23,197 um2 (309.7 x 74.9 um) | | extracted layout |
+| rise time with the drawn core alone in ideal surroundings (`signoff run signoff/core.toml`) | at most 40 us | 30.00 us | tt, ss_cold, ff_hot | extracted layout |
 
-The four clock-loss rows are not from the CI run. They come from `signoff sim signoff/picoamp.toml clock_loss --corner tt` (and ss_cold, ff_hot) on this commit's design with the core extracted, and each such run takes 123 CPU seconds alone on one thread at tt (152 to 155 s with three runs at once). The same command on the same design reads wake settling 88.0 us at tt and 83.2 us at ss_cold and ff_hot, READY 163.2 us after PD release, step rise time 30.09 us, ripple 1.02 mV and supply current 55.25 uA at tt, and a power-down current of 4.49 nA at ff_hot. The wake figure at tt moved by half a period from 83.1 us because OUT's held level from 92 to 97 us lies within 0.04 mV of the 1% band's edge, and the final value moved by 0.05 mV with the timer and ctrl's output delay (doc/failures.md). Of the ripple's rise from 0.88 mV, about 0.06 mV a cycle is the timing capacitor's sawtooth coupled into the bias mirror, and the rest is OUT's residual drift across the 50 us window.
+The offset's mean and sigma are +2.1 and 12.9 pA at tt, +2.2 and 10.8 pA at ss_cold and +6.3 and 12.4 pA at ff_hot. Without mismatch the offset bench reads +2.3 pA at tt. The model's 1 GOhm offset has a mean of +3.7 to +4.7 pA and a sigma of 5.0 to 6.1 pA over the three corners. It leaves out the switch charge that the drawn layout couples unequally onto c1b and b (doc/layout.md), which the 100 MOhm transistor figure includes. The noise figure is an estimate, because ngspice has no periodic noise analysis: the bench adds the sampled kT/C charge of C1 to the amplifier noise from .noise, carried to the input.
 
-`signoff run signoff/core.toml` ends SIGNOFF PASS: the kit's KLayout DRC deck and Magic's full rules find no error, LVS matches analog/core.spice, the planted layout fault is caught, and its one row, the rise time with the drawn core, is met at 30.0 us at tt, ss_cold and ff_hot. That row's bench (benches/step_core.sp) runs the extracted core alone, with an ideal 2 uA bias current, ideal non-overlapping phases and the output filter's switched-capacitor network built from ideal switches, capacitors and a gain of 10^4, so that no undrawn cell takes part.
+The offset's stretch row is missed. The offset is mismatch of the main amplifier and of the switches' charge, with a sigma near 12 pA, and meeting +-30 pA as |mean| + 3 sigma needs a sigma below about 8 pA. No trim or chopping is built. The row gates nothing, and it is printed in every CI run.
 
-Two planted faults show that the checks see a designer's slip. Each is a patch that signoff applies to a copy of the project:
+`signoff run signoff/core.toml` ends SIGNOFF PASS: the kit's KLayout DRC deck and Magic's full rules find no error, LVS matches analog/core.spice, the planted layout fault is caught, and its one row, the rise time with the drawn core, is met. That row's bench (benches/step_core.sp) runs the extracted core alone, with an ideal 2 uA bias current, ideal non-overlapping phases and the output filter's switched-capacitor network built from ideal switches, capacitors and a gain of 10^4, so that no undrawn cell takes part. `signoff run signoff/picoamp.toml` ends SIGNOFF PASS in the same CI run.
+
+Four planted faults show that the checks see a designer's slip. Each is a patch that signoff applies to a copy of the project, and each turns a passing row into a failing one in that run:
 
 | fault | slip | caught by |
 |---|---|---|
 | tests/faults/output_switch_phase.patch | the filter's output switch driven by T2 instead of T1 | the ripple row (signoff/picoamp.toml) |
 | tests/faults/range_unit_on_c2.patch | one range unit of the array drawn as a C2 unit, its bottom plate on VSS | LVS of the core (signoff/core.toml); DRC passes |
+| tests/faults/range_unit_on_c3.patch | one range unit listed with the fixed C3 group in both schematic and layout, so LVS matches | model_tz_1g, the model's 1 GOhm transimpedance (807 MOhm at tt) |
+| tests/faults/ctrl_count_short.patch | ctrl's counter compares one cycle short on 1 GOhm | ctrl_bench, ctrl's self-checking testbench |
 
-The corner crossings that CI does not run are in doc/crossings.md, the layout and its drawn couplings in doc/layout.md, and the faults of the design review with their runs in doc/design_review.rst.
+The corner crossings that CI does not run are in doc/crossings.md, the layout and its drawn couplings in doc/layout.md, the design failures with their causes and fixes in doc/failures.md, and the faults of the design review with their runs in doc/design_review.rst.
 
-`bash .ci/run` took 23.5 minutes on 8 cores in a fresh clone with an empty HOME (172 CPU minutes), within the 30-minute aim; an earlier run of the same design took 25.8 minutes. The offset bench's 90 whole-circuit runs take 93 of the 169 CPU minutes spent in simulation. CI took 49.6 minutes before the hold tie was drawn with half its devices, KLU was set in the transient decks, trtol went from 1 to 2 with a 200 ns step ceiling in place of 100 ns (doc/failures.md gives what that moves), and the offset bench was shortened from 240 to 230 us. A 10 us clock cycle costs about 2.1 CPU seconds with the extracted core at tt (52 s for the 250 us step bench alone on one thread), and 2.8 to 3.8 s when eight runs share the machine.
+`bash .ci/run` took 18.0 minutes on 8 cores in a fresh clone of commit 758e1f5 with an empty HOME (129 CPU minutes, user and system), within the 30-minute aim. Summed over their runs, the offset bench's 90 whole-circuit runs took 57 minutes and the model's offset bench 18, of 125 minutes in all benches. Two earlier CI runs of nearly the same design on this machine took 36.3 and 40.8 minutes, the second with another simulation running beside it. In the first of those each offset run took about twice as long as in this one, so the machine's speed under a full load varies from run to run, and the 30-minute aim is not held with a margin that covers that.
 
-Still open, and listed in signoff/pending: the real-number model and its two rows, the control logic with its bench and OpenROAD flow, the planted faults that need the model and the logic, and the datasheet.
+The stretch rows are printed in every run and gate nothing. The noise and area stretch rows are met. The offset's stretch row (+-30 pA) is missed, and it is the one row in signoff/pending, with its best figure. One attempt to lower the offset's spread is recorded (doc/design_review.rst row 19), so the row is open, not shown out of reach.
 
 ## Use
 

@@ -38,7 +38,7 @@ The feedback resistor is a switched capacitor C1 behind a C2/C3 divider on the m
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | IN | analog in | detector current, held at the virtual ground (VCM) |
 | OUT | analog out | VCM + R I(IN), driven in T1 and held in T2, load 2 pF |
-| VCM | analog in | reference, VDD/2 from the host's buffer |
+| VCM | analog in | reference, VDD/2 from the host's buffer; the T2 switches return their charge to it at each CLK fall, which dips the pin by up to 64 mV for about 2 ns through the bench's 1 kOhm source (gain100 at tt) |
 | CLK | digital in | 100 kHz, high time is T1 |
 | RANGE | digital in | 0 = 100 MOhm, 1 = 1 GOhm |
 | PD | digital in | 1 = powered down: bias and amplifiers off, clocks held in T2, IN tied to VCM |
@@ -75,7 +75,50 @@ A CLK stopped for about two periods trips a timer in clkgen. LOST then holds the
 
 ## Characteristics
 
-@TABLE@
+Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by `bash .ci/run` in a fresh clone of commit 758e1f5 with an empty HOME, unless its row says otherwise. In that run the core is the drawn layout, extracted by Magic with its capacitances, and bias, scf and clkgen are schematics with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The model rows come from the real-number model, whose parameters that run characterised from the same transistors. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high), ff_hot (1.98 V, 70 C, resistors and capacitors low), and the two extremes with nominal capacitors (_cnom).
+
+| figure | limit | result | worst corner | source |
+|---|---|---|---|---|
+| gain error, 100 MOhm, +-3 nA square wave of 0.5 ms | within +-3% | +0.51 to +0.58% | ff_hot_cnom | transistors, core extracted |
+| gain error, 1 GOhm, +-0.3 nA square wave of 2 ms | within +-6% | +0.63 to +0.75% | ff_hot_cnom | transistors, core extracted |
+| transimpedance, 100 MOhm, after wake, 3 nA | 90 to 110 MOhm at tt | 100.66 MOhm | tt | transistors, core extracted |
+| transimpedance, 1 GOhm, after a RANGE change, 0.3 nA | 900 to 1100 MOhm at tt | 1027.4 MOhm | tt | transistors, core extracted |
+| absolute transimpedance, 100 MOhm, capacitor corners | 70 to 130 MOhm | 85.8 to 119.1 MOhm | ff_hot | transistors, core extracted, five corners |
+| absolute transimpedance, 1 GOhm, capacitor corners | 700 to 1300 MOhm | 878 to 1211 MOhm | ff_hot | transistors, core extracted, five corners |
+| rise time 10 to 90%, 0 to 3 nA step | at most 40 us | 30.04 to 30.09 us | tt | transistors, core extracted |
+| ripple at OUT, peak to peak, 3 nA | at most 10 mV | 0.90 to 1.02 mV | tt | transistors, core extracted |
+| active supply current, 3 nA | at most 150 uA | 55.2 uA (0.10 mW) | tt | transistors, core extracted |
+| power-down current, CLK running, ctrl's transistors included | at most 200 nA | 51.9 nA | ff_hot | transistors, core extracted, ctrl synthesised |
+| phase margin, main OTA, T1 network, worse range | at least 55 deg | 84.4 to 85.1 deg | ff_hot | schematic OTA, extracted port loads |
+| phase margin, main OTA, T2 network | at least 55 deg | 84.4 to 85.1 deg | ff_hot | schematic OTA, extracted port loads |
+| phase margin, main OTA, wake-up hold | at least 55 deg | 84.1 to 101.4 deg | ss_cold | schematic OTA, extracted port loads |
+| phase margin, buffer OTA, worse phase | at least 55 deg | 82.5 to 85.7 deg | ss_cold | schematic |
+| bias start-up after PD release and after a supply ramp | at most 20 us | 1.13 to 1.80 us | ss_cold | transistors, core extracted |
+| wake settling to 1%, 3 nA, 100 MOhm | at most 150 us | 83.14 to 83.18 us | ss_cold | transistors, core extracted |
+| settling to 1% on 1 GOhm after a RANGE edge in mid-T1, 0.3 nA (project row) | at most 400 us | 367.6 to 377.6 us | ff_hot | transistors, core extracted |
+| input offset, 100 MOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -36.4 to +43.7 pA | ff_hot | transistors, core extracted, mismatch |
+| input offset, 100 MOhm, stretch | within +-30 pA | missed at all three corners, worst +43.7 pA | ff_hot | transistors, core extracted, mismatch |
+| offset on 1 GOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -14.1 to +22.4 pA | ff_hot | model, each sample's parameters from its block benches |
+| input noise at 10 Hz, 1 GOhm (stretch) | at most 30 fA/rtHz | 16.8 to 17.8 fA/rtHz | ss_cold | estimate from .noise with the sampled kT/C of C1 |
+| model against transistors, OUT at 3 nA DC on 100 MOhm | at most 6 mV | 0.29 to 2.92 mV | ff_hot | model and transistors at the same corner |
+| model transimpedance, 100 MOhm (project row) | 90 to 110 MOhm at tt | 100.32 MOhm | tt | model |
+| model transimpedance, 1 GOhm (project row) | 900 to 1100 MOhm at tt | 1005.1 MOhm | tt | model |
+| READY after PD release, less the 1% settling time (project row) | at least 0 | 80.03 to 80.07 us | ss_cold | transistors, ctrl's RTL co-simulated |
+| clock-loss trip, last CLK edge to LOST (project row) | 9 to 30 us | 17.6 to 27.2 us | ss_cold | transistors, core extracted |
+| recovery to 1% after a 1 ms clock stop, 3 nA (project row) | at most 150 us | 90.14 to 90.18 us | ss_cold | transistors, core extracted |
+| READY while the clock is lost (project row) | within 0.1 V of VSS | 0 V | all three | transistors, ctrl's RTL co-simulated |
+| READY after the restart, less the 1% recovery (project row) | at least 0 | 80.02 to 80.07 us | ss_cold | transistors, ctrl's RTL co-simulated |
+| ctrl's self-checking testbench, failures | 0 | 0 | | RTL and model in Icarus |
+| ctrl's outputs unknown after reset | 0 | 0 | | RTL in Icarus |
+| ctrl setup slack, slow and fast corners, 5% derate | at least 0 | 5998.3 ns | | OpenROAD, routed sky130_fd_sc_hd |
+| ctrl hold slack, slow and fast corners, 5% derate | at least 0 | 0.156 ns | | OpenROAD, routed sky130_fd_sc_hd |
+| ctrl routing violations | 0 | 0 | | OpenROAD |
+| core area, bounding box from LVS (stretch) | at most 40,000 um2 | 23,197 um2 (309.7 x 74.9 um) | | extracted layout |
+| rise time with the drawn core alone in ideal surroundings (`signoff run signoff/core.toml`) | at most 40 us | 30.00 us | tt, ss_cold, ff_hot | extracted layout |
+
+The offset's mean and sigma are +2.1 and 12.9 pA at tt, +2.2 and 10.8 pA at ss_cold and +6.3 and 12.4 pA at ff_hot. Without mismatch the offset bench reads +2.3 pA at tt (`signoff sim signoff/picoamp.toml offset --corner tt --samples 0` at commit e45248b, the same design). The model's 1 GOhm offset has a mean of +3.7 to +4.7 pA and a sigma of 5.0 to 6.1 pA over the three corners. The noise figure is an estimate, because ngspice has no periodic noise analysis: the bench adds the sampled kT/C charge of C1 to the amplifier noise from .noise, carried to the input.
+
+The offset's stretch row is missed. Its spread is mismatch, with a sigma of 10.8 to 12.9 pA, and at these means +-30 pA as |mean| + 3 sigma needs a sigma below about 8 pA. No trim or chopping is built. The stretch row gates nothing, and every CI run prints it.
 
 ## Real-number model
 
@@ -86,29 +129,30 @@ Characterised figures at the three corners (`make model-params`, which runs `sig
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | main amplifier gain K | 18,517 | 17,036 | 19,114 |
-| C1 measured (drawn, from the extraction) | 137.0 fF (136.6) | 159.3 fF (159.2) | 117.6 fF (116.5) |
-| Cf measured (drawn) | 83.9 fF (83.0) | 96.6 fF (96.3) | 72.5 fF (71.1) |
+| C1 measured (drawn, from the extraction) | 136.9 fF (136.6) | 159.3 fF (159.2) | 116.8 fF (116.5) |
+| Cf measured (drawn) | 83.8 fF (83.0) | 96.6 fF (96.3) | 72.0 fF (71.1) |
 | x on 100 MOhm / 1 GOhm | 0.738 / 0.0737 | 0.741 / 0.0740 | 0.736 / 0.0732 |
 | T1 charge-transfer time constant | 0.96 us | 1.07 us | 0.82 us |
 | VO range (70 dB of gain) | +-0.70 V | +-0.65 V | +-0.80 V |
-| model transimpedance, +-full scale, 100 MOhm / 1 GOhm | 100.6 / 1008 MOhm | 85.8 / 859 MOhm | 118.1 / 1187 MOhm |
-| model_agreement: OUT at 3 nA, model against transistors (limit 6 mV) | 0.48 mV | 0.35 mV | 2.53 mV |
+| loop pole on 100 MOhm, filter pole, filter gain | 0.453, 0.101, -1.016 | 0.450, 0.100, -1.014 | 0.456, 0.106, -1.014 |
+| model transimpedance, +-full scale, 100 MOhm / 1 GOhm | 100.32 / 1005.1 MOhm | 85.80 / 859.1 MOhm | 117.78 / 1183.4 MOhm |
+| model_agreement: OUT at 3 nA, model against transistors (limit 6 mV) | 0.30 mV | 0.29 mV | 2.92 mV |
 
-At tt and 3 nA the model reads 302.37 mV and the whole circuit 301.89 mV. The model's own rows at tt, model_tz_100m and model_tz_1g (the specification's typical limits of 90 to 110 and 900 to 1100 MOhm), are met with 100.6 and 1008 MOhm. The model's offset on 1 GOhm over 30 fixed-seed samples (offset_1g_model, limit +-100 pA as |mean| + 3 sigma) is given in the table of characteristics.
+At tt and 3 nA the model reads 301.60 mV and the whole circuit 301.90 mV; at ff_hot 354.30 and 357.22 mV, where the model's 2.9 mV shortfall is the largest of the three corners and stays inside the 6 mV limit. The model's own rows at tt, model_tz_100m and model_tz_1g (the specification's typical limits of 90 to 110 and 900 to 1100 MOhm), are met with 100.32 and 1005.1 MOhm. The loop pole and the filter's gain and pole are least-squares limits of several cycles of the ideal-phase bench, with the loop pole as the known ratio (scripts/characterise.py, `geometric_limit`). The model's offset on 1 GOhm over 30 fixed-seed samples (offset_1g_model, limit +-100 pA as |mean| + 3 sigma) is given in the table of characteristics.
 
 The sweeps run the model at the three corners, each against the nameplate:
 
 | sweep | result (model) | transistor check at tt, +-3 nA square wave, core extracted | model at the same point |
 |---|---|---|---|
-| T1 duty 0.10 to 0.60, 3 nA, 100 kHz (doc/sweep_duty.csv) | at tt within 0.3% of its duty-0.5 error (+0.56%) from duty 0.25 up, and +2.85% at duty 0.10; the other corners follow their capacitor corners | duty 0.10: 101.42 MOhm; duty 0.30: 100.66 MOhm | 102.85 MOhm; 100.71 MOhm |
-| fs 50 to 200 kHz (doc/sweep_fs.csv) | follows 1/(x C1 fs) | 150 kHz: 67.03 MOhm; 200 kHz: 50.28 MOhm | 67.03 MOhm; 50.31 MOhm |
+| T1 duty 0.10 to 0.60, 3 nA, 100 kHz (doc/sweep_duty.csv) | at tt within 0.3% of its duty-0.5 error (+0.32%) from duty 0.25 up, and +2.60% at duty 0.10; the other corners follow their capacitor corners | duty 0.10: 101.41 MOhm; duty 0.30: 100.65 MOhm; duty 0.50: 100.56 MOhm | 102.60 MOhm; 100.47 MOhm; 100.32 MOhm |
+| fs 50 to 200 kHz (doc/sweep_fs.csv) | follows 1/(x C1 fs) | 150 kHz: 67.02 MOhm; 200 kHz: 50.28 MOhm | 66.88 MOhm; 50.19 MOhm |
 | linearity, +-full scale on both ranges, 11 or more points (doc/sweep_linearity.csv) | deviation from the best line below 1e-10 % of full scale at every corner: the model holds no nonlinear term inside VO's range | not run on the transistors | |
 
-The transistor checks are one-off runs of the gain100 bench with the duty or the clock period changed (`signoff sim signoff/picoamp.toml gain100 --corner tt --samples 0 --at duty=0.1`, and `duty=0.3`, `period=6.6667u`, `period=5u`). The model and the transistors agree within 0.1% at duty 0.30 and at 150 and 200 kHz. At duty 0.10 the model reads 1.4% higher than the transistors: T1 is then 1 us, about one charge-transfer time constant, and the model leaves the charge not transferred by the end of T1 on the input node until the next T1, while the real amplifier settles part of it during T2. VO does not reach its range limit at duty 0.10 at tt in either.
+The transistor checks are one-off runs of the gain100 bench with the duty or the clock period changed (`signoff sim signoff/picoamp.toml gain100 --corner tt --samples 0 --at duty=0.1`, and `duty=0.3`, `duty=0.5`, `period=6.6667u`, `period=5u`, run at commit 758e1f5). The model reads 0.18 to 0.24% below the transistors at duty 0.30 and 0.50 and at 150 and 200 kHz; the model's point is its steady state at 3 nA DC, the transistors' a +-3 nA square wave. At duty 0.10 the model reads 1.2% higher than the transistors: T1 is then 1 us, about one charge-transfer time constant, and the model leaves the charge not transferred by the end of T1 on the input node until the next T1, while the real amplifier settles part of it during T2. VO does not reach its range limit at duty 0.10 at tt in either.
 
 ## Area and power
 
-The core's bounding box from LVS is 309.7 x 74.9 um = 23,197 um2 (`signoff run signoff/core.toml`, doc/core_layout.png). bias, scf and clkgen are not drawn. ctrl places in a 40 x 40 um core at 46% utilisation in the stock flow (flow/ctrl.sh). The active supply current is 55 uA at tt (the step bench), 0.1 mW at 1.8 V. The power-down current is @IPD@ at ff_hot with the clock running, of which ctrl's transistors, whose flops see every CLK edge while held in reset, draw about 47 nA.
+The core's bounding box from LVS is 309.7 x 74.9 um = 23,197 um2 (`signoff run signoff/core.toml`, doc/core_layout.png). bias, scf and clkgen are not drawn. ctrl places in a 40 x 40 um core at 46% utilisation in the stock flow (flow/ctrl.sh). The active supply current is 55 uA at tt (the step bench), 0.1 mW at 1.8 V. The power-down current is 51.9 nA at ff_hot with the clock running (the ipd bench of the same CI run, which integrates the supply's charge on 10 pF from 50 to 100 us), of which ctrl's transistors, whose flops see every CLK edge while held in reset, draw about 47 nA.
 
 ## Planted faults
 
@@ -123,7 +167,7 @@ Each fault is a patch that signoff applies to a copy of the project, and each mu
 
 ## Plots
 
-All from the transistors with the core extracted at tt, `signoff run signoff/picoamp.toml` in CI, drawn by scripts/plot_datasheet.py (`make datasheet-plots`).
+All three are from the transistors with the core extracted at tt, in the CI run of commit 758e1f5 named above, drawn by scripts/plot_datasheet.py (`make datasheet-plots PLOT_RUNS=...`). OUT is drawn against the mean of VCM, because VCM's pin dips for a few nanoseconds at each CLK fall.
 
 ![+-3 nA square wave](plots/square_wave.png)
 ![3 nA step](plots/step.png)
@@ -135,7 +179,9 @@ The model sweeps (`make sweep-duty`, `make sweep-fs`, `make sweep-linearity`, pa
 ![clock-rate sweep](sweep_fs.png)
 ![linearity](sweep_linearity.png)
 
-The layout of the core: doc/core_layout.png.
+The layout of the core (layout/core.py, drawn by `make layout`):
+
+![core layout](core_layout.png)
 
 ## Untested conditions
 

@@ -66,7 +66,15 @@ The first cut of the model bench (scripts/characterise.py, `signoff sim signoff/
 
 ## A shorter offset bench was tried and dropped
 
-Starting the offset bench's zero-input window six cycles after the hold opens (72 to 102 us, a 192 us run) in place of ten (110 to 140 us, 230 us) moved the input offset at tt with no mismatch from +3.71 to -2.45 pA (`signoff sim signoff/picoamp.toml offset --corner tt --samples 0`). OUT still drifts by 0.6 mV between the two windows, slower than the loop's pole, which points to the filtered reference copies settling after the reference pin's reset kicks. The bench keeps its 230 us.
+Starting the offset bench's zero-input window six cycles after the hold opens (72 to 102 us, a 192 us run) in place of ten (110 to 140 us, 230 us) moved the input offset at tt with no mismatch from +3.71 to -2.45 pA (`signoff sim signoff/picoamp.toml offset --corner tt --samples 0`). The cause was first put on the filtered reference copies. A later run of the same deck at tt that wrote every cycle's mean (commit 758e1f5) shows otherwise: VCMF and VCMFB stay within 1 uV of VCM from 20 us on, while OUT - VCM rises from -35 mV in the cycle at 20 us to -1.09, -0.36, -0.02, +0.14, +0.21, +0.24, +0.25 and +0.26 mV in the cycles from 70 to 140 us, closing on its final value by 0.45 a cycle, the loop's own pole. OUT leaves the hold about 35 mV from its final value, so ten cycles are needed before a plain mean reads the offset within 0.3 pA. The bench keeps its 230 us.
+
+## Negative filter pole in four mismatch samples of the model's offset bench
+
+The second full CI run ended in an error of offset_1g_model: four of its 90 samples wrote a filter pole below zero, which the model refuses. The characterisation took the limit of the ideal-phase bench's cycle samples by Aitken's formula on three samples, which divides by the second difference; where the samples had all but settled, that difference was a few microvolts and mismatch tipped the result. scripts/characterise.py now fits the limit by least squares over five or more cycles with the loop pole as the known ratio (`geometric_limit`). Read again from the 90 saved sample logs, every pole lies between 0.098 and 0.107 and every filter gain between -1.019 and -1.013, and the model rows moved by under 0.2% (`make model-params`: agree_mv 0.30, 0.29 and 2.92 mV at tt, ss_cold and ff_hot).
+
+## Clock-loss timer's comparator moved the start-up current at ss_cold
+
+The first full CI run after the clock-loss timer was added failed the bias start-up row at ss_cold. The start-up bench runs with the clock stopped, so the timer's capacitor ramps on its 45 nA and trips at about 26 us at ss_cold. The comparator's devices were l=1 and its feedback l=2, and its crowbar current while the slow ramp crossed the threshold moved the supply current late enough to read as start-up current. The comparator's input devices are now l=8 and its feedback devices l=15, so its crowbar stays near 0.2 uA while the timer ramps. The start-up row is read through a 1 us running mean of the supply current, an ammeter of that bandwidth (scripts/measure.py `startup --average`), so that the nanosecond edges of the digital cells do not read as start-up current. The amplitude of the first run's excursion is not recorded here; that run's folder is gone.
 
 ## Block bring-up
 

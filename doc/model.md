@@ -95,7 +95,7 @@ model/picoamp_bench.sv drives the model for the unit tests and the sweeps. It ta
 | sweep-fs | fs from 50 to 200 kHz, d = 0.5, 100 MOhm, 3 nA x fs/100 kHz so that the nameplate output stays at 0.3 V | transimpedance, its error against 1/(x C1 fs) at that fs and against 100 MOhm x 100 kHz/fs |
 | sweep-linearity | 13 points from -3 to +3 nA on 100 MOhm and from -0.3 to +0.3 nA on 1 GOhm | deviation from the best-fit and the end-point lines in % of full scale, and the largest of each per corner and range |
 
-No sweep result is recorded yet, because the characterisation bench that writes the corners' parameter files is not built.
+The recorded sweeps in doc/ come from the parameter files that `make model-params` wrote at commit e45248b (core extracted, other blocks schematic). Every point of the three sweeps at the three corners has status ok. At tt the duty sweep reads 102.60 MOhm at d = 0.10 and 100.32 MOhm at d = 0.5, the fs sweep stays within 0.4% of 100 MOhm x 100 kHz/fs, and the linearity sweep's deviation from the best line is below 1e-10 % of full scale, since the model holds no nonlinear term inside VO's range. doc/datasheet.md sets five of these points beside transistor runs.
 
 ## Limits
 
