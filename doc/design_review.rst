@@ -95,7 +95,7 @@ The plan was read for faults before design work began, and each fault that held 
    * - 17
      - The offset bench divided by the nameplate 100 MOhm, which reads 16% low where the MIM corner moves the transimpedance.
      - offset rows read low at the capacitor extremes
-     - The bench measures its own transimpedance in the same run and sample (zero input to 140 us, then 3 nA) and divides by it.
+     - The bench measures its own transimpedance in the same run and sample (zero input to 112 us, then 3 nA, each level the limit of its window's settling cycles) and divides by it.
      - offset prints tz_mohm and input_pa at every corner and sample.
    * - 18
      - The noise estimate typed C1 and C2 + C3, which neither matched the units nor followed the capacitor corner.

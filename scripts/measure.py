@@ -290,6 +290,70 @@ def bench_startup(folder, args):
     _print("bias_us", 1e6 * max(ramp, release))
 
 
+def cycle_means(time, value, start, stop, period):
+    """Mean of value over each whole period from start to stop."""
+    count = int(round((stop - start) / period))
+    if count < 1 or abs(start + count * period - stop) > 1e-3 * period:
+        raise MeasureError(f"{start:g} to {stop:g} s is not a whole number of {period:g} s periods")
+    return np.array([window_mean(time, value, start + index * period, start + (index + 1) * period)
+                     for index in range(count)])
+
+
+def settling_ratio(values):
+    """The ratio by which successive steps of a first-order settling shrink, fitted to their logarithms."""
+    steps = np.diff(values)
+    if len(steps) < 3:
+        raise MeasureError(f"{len(values)} cycles are too few to fit a settling ratio")
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise MeasureError("the cycles do not settle in one direction, so no settling ratio can be fitted")
+    slope = np.polyfit(np.arange(len(steps)), np.log(np.abs(steps)), 1)[0]
+    ratio = float(np.exp(slope))
+    if not 0 < ratio < 1:
+        raise MeasureError(f"the cycles grow by {ratio:.3g} a cycle instead of settling")
+    return ratio
+
+
+def settled_limit(values, ratio):
+    """Least-squares limit of values[n] = limit + amplitude * ratio**n, and the fit's largest residual."""
+    powers = ratio ** np.arange(len(values))
+    basis = np.column_stack((np.ones(len(values)), powers))
+    (limit, amplitude), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    residual = float(np.max(np.abs(values - basis @ np.array([limit, amplitude]))))
+    return float(limit), residual
+
+
+def bench_offset(folder, args):
+    """Offset at zero input over the transimpedance of the same run, each from its settling cycles.
+
+    The loop settles by a fixed ratio a cycle. The ratio is fitted to the cycles after the current
+    step, where the signal is large, and both levels are their windows' least-squares limits with
+    that ratio, so that neither window has to wait for the loop to settle in full.
+    """
+    if not args.zero[1] <= args.step <= args.signal[0]:
+        raise MeasureError("the zero window must end before the step and the signal window start after it")
+    time, wave = read_wrdata(os.path.join(folder, "offset.dat"), ["out", "vcm"])
+    difference = wave["out"] - wave["vcm"]
+    zero = cycle_means(time, difference, args.zero[0], args.zero[1], args.period)
+    signal = cycle_means(time, difference, args.signal[0], args.signal[1], args.period)
+    ratio = settling_ratio(signal)
+    offset, zero_residual = settled_limit(zero, ratio)
+    level, signal_residual = settled_limit(signal, ratio)
+    # a residual above a twentieth of the span shows a window that is not first-order settling
+    for name, values, residual in (("zero", zero, zero_residual), ("signal", signal, signal_residual)):
+        allowed = args.residual + 0.05 * float(np.ptp(values))
+        if residual > allowed:
+            raise MeasureError(f"the {name} window departs by {residual:.3g} V from first-order settling "
+                               f"(allowed {allowed:.3g} V)")
+    transimpedance = (level - offset) / args.current
+    if not transimpedance > 0:
+        raise MeasureError(f"the transimpedance is {transimpedance:.3g} ohm, not positive")
+    _print("ratio", ratio)
+    _print("offset_mv", 1e3 * offset)
+    _print("signal_mv", 1e3 * level)
+    _print("tz_mohm", transimpedance / 1e6)
+    _print("input_pa", 1e12 * offset / transimpedance)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder holding the data")
@@ -343,8 +407,16 @@ def main(argv=None):
                          help="largest relative difference of the two running currents")
     startup.add_argument("--average", type=float, default=1e-6, help="ammeter averaging time")
 
+    offset = benches.add_parser("offset")
+    offset.add_argument("--period", type=float, required=True)
+    offset.add_argument("--zero", type=float, nargs=2, required=True, help="whole cycles at zero input")
+    offset.add_argument("--step", type=float, required=True, help="time the current steps up")
+    offset.add_argument("--signal", type=float, nargs=2, required=True, help="whole cycles after the step")
+    offset.add_argument("--current", type=float, required=True)
+    offset.add_argument("--residual", type=float, default=20e-6, help="fit residual allowed beside 5%% of the span")
+
     args = parser.parse_args(argv)
-    handlers = {"gain": bench_gain, "function": bench_function, "step": bench_step, "wake": bench_settle, "range": bench_settle,
+    handlers = {"offset": bench_offset, "gain": bench_gain, "function": bench_function, "step": bench_step, "wake": bench_settle, "range": bench_settle,
                 "clock_loss": bench_clock_loss, "startup": bench_startup}
     try:
         handlers[args.bench](args.dir, args)

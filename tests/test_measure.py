@@ -471,3 +471,111 @@ def test_clock_loss_restart_before_stop_fails(tmp_path):
     write_wrdata(tmp_path / "clock_loss.dat", time, *wave.values())
     result = run(tmp_path, "clock_loss", "--stop", str(RESTART), "--restart", str(STOP), "--period", "10e-6")
     assert result.returncode != 0 and "not after the stop" in result.stderr
+
+
+# offset: each level is the limit of its window's settling cycles
+
+OFFSET_ARGS = ["offset", "--period", "10e-6", "--zero", "52e-6", "102e-6", "--step", "102e-6",
+               "--signal", "122e-6", "172e-6", "--current", "3e-9"]
+
+
+def offset_record(path, offset=1.5e-3, signal=0.3015, ratio=0.46, kick=-35e-3, vcm=0.9):
+    """OUT settling by `ratio` a cycle from a kick after wake and from a step at 102 us, with a
+    zero-mean ripple in every cycle and a reference that is not exactly 0.9 V. Each cycle's level
+    changes at its clock edge, written as two points at the same time."""
+    times, outs = [0.0], [vcm]
+    for cycle in range(17):
+        start = 2e-6 + cycle * 10e-6
+        if start < 102e-6:
+            level = offset + kick * ratio ** max(cycle - 1, 0)
+        else:
+            level = signal + (offset - signal) * ratio ** (cycle - 10)
+        phase = np.linspace(0, 1, 201)
+        times.extend(start + 10e-6 * phase)
+        outs.extend(vcm + level + 0.4e-3 * np.sin(2 * np.pi * phase))
+    time = np.array(times)
+    write_wrdata(path / "offset.dat", time, np.array(outs), np.full_like(time, vcm))
+
+
+def test_offset_known_levels(tmp_path):
+    offset_record(tmp_path)
+    result = run(tmp_path, *OFFSET_ARGS)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["ratio"] == pytest.approx(0.46, rel=1e-3)
+    assert values["offset_mv"] == pytest.approx(1.5, abs=2e-3)
+    tz = (0.3015 - 1.5e-3) / 3e-9
+    assert values["tz_mohm"] == pytest.approx(tz / 1e6, rel=1e-4)
+    assert values["input_pa"] == pytest.approx(1e12 * 1.5e-3 / tz, rel=2e-3)
+
+
+@pytest.mark.parametrize("offset", [4e-3, -2e-3])
+def test_offset_sign_and_size_follow_the_record(tmp_path, offset):
+    offset_record(tmp_path, offset=offset, signal=0.3 + offset)
+    values = figures(run(tmp_path, *OFFSET_ARGS).stdout)
+    assert values["input_pa"] == pytest.approx(1e12 * offset / 100e6, rel=2e-3)
+
+
+def test_offset_does_not_wait_for_the_zero_window_to_settle(tmp_path):
+    # a plain mean of the zero window would read this kick's tail as offset
+    offset_record(tmp_path, offset=0.0, kick=-200e-3)
+    values = figures(run(tmp_path, *OFFSET_ARGS).stdout)
+    assert abs(values["input_pa"]) < 0.05
+
+
+def test_offset_current_scales_the_transimpedance(tmp_path):
+    offset_record(tmp_path)
+    doubled = [value if value != "3e-9" else "6e-9" for value in OFFSET_ARGS]
+    single = figures(run(tmp_path, *OFFSET_ARGS).stdout)
+    double = figures(run(tmp_path, *doubled).stdout)
+    assert double["tz_mohm"] == pytest.approx(single["tz_mohm"] / 2, rel=2e-5)
+    assert double["input_pa"] == pytest.approx(2 * single["input_pa"], rel=2e-5)
+
+
+def test_offset_negative_step_fails(tmp_path):
+    offset_record(tmp_path, signal=-0.3)
+    result = run(tmp_path, *OFFSET_ARGS)
+    assert result.returncode == 1 and "not positive" in result.stderr
+
+
+def test_offset_signal_that_does_not_settle_fails(tmp_path):
+    offset_record(tmp_path, ratio=1.2, kick=0.0)
+    result = run(tmp_path, *OFFSET_ARGS)
+    assert result.returncode == 1
+
+
+def test_offset_window_that_is_not_first_order_fails(tmp_path):
+    offset_record(tmp_path)
+    time, wave = measure.read_wrdata(str(tmp_path / "offset.dat"), ["out", "vcm"])
+    out = wave["out"] + np.where((time > 72e-6) & (time < 82e-6), 5e-3, 0.0)
+    write_wrdata(tmp_path / "offset.dat", time, out, wave["vcm"])
+    result = run(tmp_path, *OFFSET_ARGS)
+    assert result.returncode == 1 and "first-order" in result.stderr
+
+
+def test_offset_windows_out_of_order_fail(tmp_path):
+    offset_record(tmp_path)
+    swapped = ["offset", "--period", "10e-6", "--zero", "122e-6", "172e-6", "--step", "102e-6",
+               "--signal", "52e-6", "102e-6", "--current", "3e-9"]
+    assert run(tmp_path, *swapped).returncode == 1
+
+
+def test_offset_part_cycle_window_fails(tmp_path):
+    offset_record(tmp_path)
+    odd = [value if value != "52e-6" else "55e-6" for value in OFFSET_ARGS]
+    result = run(tmp_path, *odd)
+    assert result.returncode == 1 and "whole number" in result.stderr
+
+
+def test_offset_missing_and_garbled_data_fail(tmp_path):
+    assert run(tmp_path, *OFFSET_ARGS).returncode == 1
+    (tmp_path / "offset.dat").write_text("0 0.9 0 0.9\n1e-6 x 1e-6 0.9\n2e-6 0.9 2e-6 0.9\n")
+    assert run(tmp_path, *OFFSET_ARGS).returncode == 1
+
+
+@pytest.mark.parametrize("ratio", [0.3, 0.6])
+def test_settling_ratio_known_answer(ratio):
+    values = 2.0 - 0.5 * ratio ** np.arange(6)
+    assert measure.settling_ratio(values) == pytest.approx(ratio, rel=1e-9)
+    limit, residual = measure.settled_limit(values, ratio)
+    assert limit == pytest.approx(2.0, abs=1e-12) and residual < 1e-12

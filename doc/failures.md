@@ -64,9 +64,11 @@ The first cut of the model bench (scripts/characterise.py, `signoff sim signoff/
 
 `make model-params` first gave agree_mv = 6.9 mV at ff_hot against the 6 mV limit (tt 0.8 mV). The filter's gain was extrapolated from the last three 100 MOhm samples of OUT, and the last of them is read in the T1 after the bench's RANGE edge, which disturbs it (the step ratio of the last sample was 0.61 against 0.46 for the others). Leaving that sample out gives a filter gain of -1.023 in place of -1.050 at ff_hot, and agreement of 0.48, 0.35 and 2.53 mV at tt, ss_cold and ff_hot.
 
-## A shorter offset bench was tried and dropped
+## Offset bench shortened: plain means first, then limits of the settling cycles
 
-Starting the offset bench's zero-input window six cycles after the hold opens (72 to 102 us, a 192 us run) in place of ten (110 to 140 us, 230 us) moved the input offset at tt with no mismatch from +3.71 to -2.45 pA (`signoff sim signoff/picoamp.toml offset --corner tt --samples 0`). The cause was first put on the filtered reference copies. A later run of the same deck at tt that wrote every cycle's mean (commit 758e1f5) shows otherwise: VCMF and VCMFB stay within 1 uV of VCM from 20 us on, while OUT - VCM rises from -35 mV in the cycle at 20 us to -1.09, -0.36, -0.02, +0.14, +0.21, +0.24, +0.25 and +0.26 mV in the cycles from 70 to 140 us, closing on its final value by 0.45 a cycle, the loop's own pole. OUT leaves the hold about 35 mV from its final value, so ten cycles are needed before a plain mean reads the offset within 0.3 pA. The bench keeps its 230 us.
+Starting the offset bench's zero-input window six cycles after the hold opens (72 to 102 us, a 192 us run) in place of ten (110 to 140 us, 230 us) moved the input offset at tt with no mismatch from +3.71 to -2.45 pA (`signoff sim signoff/picoamp.toml offset --corner tt --samples 0`). The cause was first put on the filtered reference copies. A later run of the same deck at tt that wrote every cycle's mean (commit 758e1f5) shows otherwise: VCMF and VCMFB stay within 1 uV of VCM from 20 us on, while OUT - VCM rises from -35 mV in the cycle at 20 us to -1.09, -0.36, -0.02, +0.14, +0.21, +0.24, +0.25 and +0.26 mV in the cycles from 70 to 140 us, closing on its final value by 0.45 a cycle, the loop's own pole. OUT leaves the hold about 35 mV from its final value, so ten cycles are needed before a plain mean reads the offset within 0.3 pA.
+
+The bench now runs 182 us and takes each level as the least-squares limit of its window's cycle means, with the settling ratio fitted to the five cycles after the 3 nA step (scripts/measure.py `offset`). A first cut with the zero window at 52 to 102 us failed one of eight samples at ss_cold on its own check of first-order settling, since that sample's first cycle in the window still fell faster than the loop's pole. The zero window is now 62 to 112 us and the signal window 132 to 182 us. On the same 16 samples at tt and ss_cold, the fitted offsets lie within -0.25 and +0.58 pA of the 230 us bench's plain means and the transimpedance reads 0.4% higher, by the step's tail that the plain mean left out (`signoff sim signoff/picoamp.toml offset --corner ss_cold,tt --samples 8`, against the CI run of commit 1bec46f). A run at tt held at zero input to 302 us settled at 1.528 mV, which the fit to 52 to 102 us read as 1.536 mV and the old window as 1.474 mV. Each run is a fifth shorter (182 in place of 230 us), about a tenth of the simulation time in CI.
 
 ## Negative filter pole in four mismatch samples of the model's offset bench
 
