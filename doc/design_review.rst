@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read for faults before design work began, and each fault that held is kept here with the test or run that shows its fix. A second reading of the plan added row 11. Rows 12 to 19 come from a reading of the first schematic, device by device and waveform by waveform, before the core was drawn. Status is as of ``signoff run signoff/picoamp.toml`` in the CI run of commit 758e1f5, with the core extracted (README.md), unless a row names another run.
+The plan was read for faults before design work began, and each fault that held is kept here with the test or run that shows its fix. A second reading of the plan added row 11. Rows 12 to 19 come from a reading of the first schematic, device by device and waveform by waveform, before the core was drawn. Status is as of ``signoff run signoff/picoamp.toml`` in the CI run of commit 50d6234, with the core extracted (README.md), unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was read for faults before design work began, and each fault that held 
      - Offset: random 57 pA plus 40 pA systematic would miss 100 pA for about 30% of seed sets.
      - blocks offset_100m
      - Input pairs 400 um2 a side and mirrors 800 um2 a side in both amplifiers; the switch charge on the filter's summing node is cancelled by a shorted gate.
-     - offset, 30 samples at three corners (met, -36.4 to +43.7 pA); the systematic part without mismatch is +2.3 pA at tt on the extracted core (``signoff sim signoff/picoamp.toml offset --corner tt --samples 0`` at commit e45248b); see row 12.
+     - offset, 30 samples at three corners (met, -36.1 to +43.9 pA); the systematic part without mismatch is +2.7 pA at tt on the extracted core (``signoff sim signoff/picoamp.toml offset --corner tt --samples 0`` at commit 50d6234); see row 12.
    * - 5
      - ff_hot with low MIM capacitance reads near 119 MOhm, at the edge of a 120 MOhm bound.
      - blocked a row of the plan
@@ -51,7 +51,7 @@ The plan was read for faults before design work began, and each fault that held 
      - CI needs at most 3 CPU seconds a clock cycle for about 210 runs.
      - costs CI time
      - Seconds per cycle measured and recorded in the README; planted faults aim at short benches.
-     - Recorded in README.md: the whole of CI took 18.0 minutes on 8 cores (129 CPU minutes) in the run of commit 758e1f5, and 36.3 and 40.8 minutes in two earlier runs of nearly the same design, so the machine's speed under load varies. The offset run at tt takes 27 s alone (about 1.2 CPU seconds a cycle). The four planted faults aim at the step bench's ripple row, LVS, the model bench at tt and ctrl's Icarus bench.
+     - Recorded in README.md: the whole of CI took 17.6 minutes on 8 cores (124 CPU minutes) in the run of commit 50d6234, and 36.3 and 40.8 minutes in two earlier runs of nearly the same design, so the machine's speed under load varies. The offset bench now runs 182 us in place of 230 us, and a run at tt takes 26.5 s alone with signoff's set-up (``signoff sim signoff/picoamp.toml offset --corner tt --samples 0``), about 1.5 s a cycle. The four planted faults aim at the step bench's ripple row, LVS, the model bench at tt and ctrl's Icarus bench.
    * - 9
      - CLK stopped for 1 ms at 3 nA: VO clips and READY stays high after the restart.
      - costs READY's meaning
@@ -71,7 +71,7 @@ The plan was read for faults before design work began, and each fault that held 
      - c1a floats between S21 opening and S11 closing, and b and c1b between their switches. An unbalanced clock coupling onto c1a gives about 130 pA of input offset per fF (26 pA per fF onto b or c1b), which the schematic cannot show.
      - blocks offset_100m on the extracted core
      - Each clock pair runs side by side to S11, S21, S13, S24 and S22, and a VSS strap separates the switch row from the channel that carries c1a, c1b, b and IN.
-     - The extraction gives every clock onto c1a below 0.11 fF, with each clock and its complement within 0.02 fF (doc/layout.md). offset at samples 0 on the extracted core: +3.7 pA at tt (schematic -0.1 pA); the other corners were not run without mismatch. Over 30 samples, mean plus and minus 3 sigma lie within -36.4 and +43.7 pA at three corners (met).
+     - The extraction gives every clock onto c1a below 0.11 fF, with each clock and its complement within 0.02 fF (doc/layout.md). offset at samples 0 on the extracted core: +3.7 pA at tt (schematic -0.1 pA); the other corners were not run without mismatch. Over 30 samples, mean plus and minus 3 sigma lie within -36.1 and +43.9 pA at three corners (met).
    * - 13
      - On 1 GOhm x C1 is 10 fF, so a capacitance from c1a to t3 adds 10% per fF and one from b to t3 or VO 2% per fF.
      - blocks gain_1g on the extracted core
@@ -106,4 +106,4 @@ The plan was read for faults before design work began, and each fault that held 
      - offset_100m_stretch: 43 pA against 30 pA. The main amplifier and the buffer each gave about 8 pA sigma.
      - stretch row missed
      - x on 100 MOhm raised from 0.4 to 0.75 with C1 halved to five units, so the main amplifier's share falls to about 4 pA sigma (doc/capacitor_plan.md). The buffer's share is unchanged.
-     - offset, 30 samples at three corners: -36.4 to +43.7 pA (sigma 10.8 to 12.9 pA), missed at all three corners; the stretch row gates nothing and stands in signoff/pending. The CI run of the design before clkgen's timer and ctrl's transistors were added gave -23.5 to +37.8 pA (sigma 9.2 to 9.7 pA). The cause of the rise was not isolated; added devices can also move a sample's random draws onto other devices. The sigma was 12 to 13 pA with the hold tie in sixteen unit gates a side; on the schematic at tt five samples give 6.2 pA with the wide-finger tie and 9.8 pA with unit gates (``signoff sim signoff/picoamp.toml offset --corner tt --samples 5 --schematic``). The cause in the tie was not isolated further.
+     - offset, 30 samples at three corners: -36.1 to +43.9 pA (sigma 10.8 to 12.8 pA), missed at all three corners; the stretch row gates nothing and stands in signoff/pending. The CI run of the design before clkgen's timer and ctrl's transistors were added gave -23.5 to +37.8 pA (sigma 9.2 to 9.7 pA). The cause of the rise was not isolated; added devices can also move a sample's random draws onto other devices. The sigma was 12 to 13 pA with the hold tie in sixteen unit gates a side; on the schematic at tt five samples give 6.2 pA with the wide-finger tie and 9.8 pA with unit gates (``signoff sim signoff/picoamp.toml offset --corner tt --samples 5 --schematic``). The cause in the tie was not isolated further.

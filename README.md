@@ -42,7 +42,7 @@ A timer in clkgen detects a lost clock. A 0.85 pF capacitor is charged by a twel
 
 doc/datasheet.md is the reference manual, with the transfer, the sequencing, the model's characterisation and sweeps, the plots and the conditions left untested. Its table of characteristics is repeated here.
 
-Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by `bash .ci/run` in a fresh clone of commit 758e1f5 with an empty HOME, unless its row says otherwise. In that run the core is the drawn layout, extracted by Magic with its capacitances, and bias, scf and clkgen are schematics with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The model rows come from the real-number model, whose parameters that run characterised from the same transistors. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high), ff_hot (1.98 V, 70 C, resistors and capacitors low), and the two extremes with nominal capacitors (_cnom).
+Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by `bash .ci/run` in a fresh clone of commit 50d6234 with an empty HOME, unless its row says otherwise. In that run the core is the drawn layout, extracted by Magic with its capacitances, and bias, scf and clkgen are schematics with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The model rows come from the real-number model, whose parameters that run characterised from the same transistors. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high), ff_hot (1.98 V, 70 C, resistors and capacitors low), and the two extremes with nominal capacitors (_cnom).
 
 | figure | limit | result | worst corner | source |
 |---|---|---|---|---|
@@ -63,8 +63,8 @@ Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by
 | bias start-up after PD release and after a supply ramp | at most 20 us | 1.13 to 1.80 us | ss_cold | transistors, core extracted |
 | wake settling to 1%, 3 nA, 100 MOhm | at most 150 us | 83.14 to 83.18 us | ss_cold | transistors, core extracted |
 | settling to 1% on 1 GOhm after a RANGE edge in mid-T1, 0.3 nA (project row) | at most 400 us | 367.6 to 377.6 us | ff_hot | transistors, core extracted |
-| input offset, 100 MOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -36.4 to +43.7 pA | ff_hot | transistors, core extracted, mismatch |
-| input offset, 100 MOhm, stretch | within +-30 pA | missed at all three corners, worst +43.7 pA | ff_hot | transistors, core extracted, mismatch |
+| input offset, 100 MOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -36.1 to +43.9 pA | ff_hot | transistors, core extracted, mismatch |
+| input offset, 100 MOhm, stretch | within +-30 pA | missed at all three corners, worst +43.9 pA | ff_hot | transistors, core extracted, mismatch |
 | offset on 1 GOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -14.1 to +22.4 pA | ff_hot | model, each sample's parameters from its block benches |
 | input noise at 10 Hz, 1 GOhm (stretch) | at most 30 fA/rtHz | 16.8 to 17.8 fA/rtHz | ss_cold | estimate from .noise with the sampled kT/C of C1 |
 | model against transistors, OUT at 3 nA DC on 100 MOhm | at most 6 mV | 0.29 to 2.92 mV | ff_hot | model and transistors at the same corner |
@@ -83,9 +83,9 @@ Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by
 | core area, bounding box from LVS (stretch) | at most 40,000 um2 | 23,197 um2 (309.7 x 74.9 um) | | extracted layout |
 | rise time with the drawn core alone in ideal surroundings (`signoff run signoff/core.toml`) | at most 40 us | 30.00 us | tt, ss_cold, ff_hot | extracted layout |
 
-The offset's mean and sigma are +2.1 and 12.9 pA at tt, +2.2 and 10.8 pA at ss_cold and +6.3 and 12.4 pA at ff_hot. Without mismatch the offset bench reads +2.3 pA at tt. The model's 1 GOhm offset has a mean of +3.7 to +4.7 pA and a sigma of 5.0 to 6.1 pA over the three corners. It leaves out the switch charge that the drawn layout couples unequally onto c1b and b (doc/layout.md), which the 100 MOhm transistor figure includes. The noise figure is an estimate, because ngspice has no periodic noise analysis: the bench adds the sampled kT/C charge of C1 to the amplifier noise from .noise, carried to the input.
+The offset's mean and sigma are +2.5 and 12.8 pA at tt, +2.6 and 10.8 pA at ss_cold and +6.7 and 12.4 pA at ff_hot. Without mismatch the offset bench reads +2.7 pA at tt (`signoff sim signoff/picoamp.toml offset --corner tt --samples 0` at commit 50d6234). The bench takes the offset and the signal as the least-squares limits of their windows' settling cycles (doc/failures.md). The model's 1 GOhm offset has a mean of +3.7 to +4.7 pA and a sigma of 5.0 to 6.1 pA over the three corners. The noise figure is an estimate, because ngspice has no periodic noise analysis: the bench adds the sampled kT/C charge of C1 to the amplifier noise from .noise, carried to the input.
 
-The offset's stretch row is missed. The offset is mismatch of the main amplifier and of the switches' charge, with a sigma near 12 pA, and meeting +-30 pA as |mean| + 3 sigma needs a sigma below about 8 pA. No trim or chopping is built. The row gates nothing, and it is printed in every CI run.
+The offset's stretch row is missed. Its spread is mismatch, with a sigma of 10.8 to 12.8 pA, and at these means +-30 pA as |mean| + 3 sigma needs a sigma below about 8 pA. No trim or chopping is built. The stretch row gates nothing, and every CI run prints it.
 
 `signoff run signoff/core.toml` ends SIGNOFF PASS: the kit's KLayout DRC deck and Magic's full rules find no error, LVS matches analog/core.spice, the planted layout fault is caught, and its one row, the rise time with the drawn core, is met. That row's bench (benches/step_core.sp) runs the extracted core alone, with an ideal 2 uA bias current, ideal non-overlapping phases and the output filter's switched-capacitor network built from ideal switches, capacitors and a gain of 10^4, so that no undrawn cell takes part. `signoff run signoff/picoamp.toml` ends SIGNOFF PASS in the same CI run.
 
@@ -100,7 +100,7 @@ Four planted faults show that the checks see a designer's slip. Each is a patch 
 
 The corner crossings that CI does not run are in doc/crossings.md, the layout and its drawn couplings in doc/layout.md, the design failures with their causes and fixes in doc/failures.md, and the faults of the design review with their runs in doc/design_review.rst.
 
-`bash .ci/run` took 18.0 minutes on 8 cores in a fresh clone of commit 758e1f5 with an empty HOME (129 CPU minutes, user and system), within the 30-minute aim. Summed over their runs, the offset bench's 90 whole-circuit runs took 57 minutes and the model's offset bench 18, of 125 minutes in all benches. Two earlier CI runs of nearly the same design on this machine took 36.3 and 40.8 minutes, the second with another simulation running beside it. In the first of those each offset run took about twice as long as in this one, so the machine's speed under a full load varies from run to run, and the 30-minute aim is not held with a margin that covers that.
+`bash .ci/run` took 17.6 minutes on 8 cores in a fresh clone of commit 50d6234 with an empty HOME (124 CPU minutes, user and system), within the 30-minute aim. Summed over their runs, the offset bench's 90 whole-circuit runs took 48 minutes and the model's offset bench 20, of 120 minutes in all benches. The machine's speed under a full load varies from run to run: the same commit's benches ran about 30% slower in this run than those of commit 1bec46f, whose CI took 13.7 minutes, and two CI runs of nearly the same design took 36.3 and 40.8 minutes on this machine a day earlier, the second with another simulation running beside it. The 30-minute aim is therefore not held with a margin that covers the slowest of those runs. Before the offset bench was shortened from 230 to 182 us (doc/failures.md), the CI of commit 758e1f5 took 18.0 minutes.
 
 The stretch rows are printed in every run and gate nothing. The noise and area stretch rows are met. The offset's stretch row (+-30 pA) is missed, and it is the one row in signoff/pending, with its best figure. One attempt to lower the offset's spread is recorded (doc/design_review.rst row 19), so the row is open, not shown out of reach.
 

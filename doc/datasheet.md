@@ -75,7 +75,7 @@ A CLK stopped for about two periods trips a timer in clkgen. LOST then holds the
 
 ## Characteristics
 
-Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by `bash .ci/run` in a fresh clone of commit 758e1f5 with an empty HOME, unless its row says otherwise. In that run the core is the drawn layout, extracted by Magic with its capacitances, and bias, scf and clkgen are schematics with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The model rows come from the real-number model, whose parameters that run characterised from the same transistors. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high), ff_hot (1.98 V, 70 C, resistors and capacitors low), and the two extremes with nominal capacitors (_cnom).
+Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by `bash .ci/run` in a fresh clone of commit 50d6234 with an empty HOME, unless its row says otherwise. In that run the core is the drawn layout, extracted by Magic with its capacitances, and bias, scf and clkgen are schematics with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The model rows come from the real-number model, whose parameters that run characterised from the same transistors. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high), ff_hot (1.98 V, 70 C, resistors and capacitors low), and the two extremes with nominal capacitors (_cnom).
 
 | figure | limit | result | worst corner | source |
 |---|---|---|---|---|
@@ -96,8 +96,8 @@ Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by
 | bias start-up after PD release and after a supply ramp | at most 20 us | 1.13 to 1.80 us | ss_cold | transistors, core extracted |
 | wake settling to 1%, 3 nA, 100 MOhm | at most 150 us | 83.14 to 83.18 us | ss_cold | transistors, core extracted |
 | settling to 1% on 1 GOhm after a RANGE edge in mid-T1, 0.3 nA (project row) | at most 400 us | 367.6 to 377.6 us | ff_hot | transistors, core extracted |
-| input offset, 100 MOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -36.4 to +43.7 pA | ff_hot | transistors, core extracted, mismatch |
-| input offset, 100 MOhm, stretch | within +-30 pA | missed at all three corners, worst +43.7 pA | ff_hot | transistors, core extracted, mismatch |
+| input offset, 100 MOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -36.1 to +43.9 pA | ff_hot | transistors, core extracted, mismatch |
+| input offset, 100 MOhm, stretch | within +-30 pA | missed at all three corners, worst +43.9 pA | ff_hot | transistors, core extracted, mismatch |
 | offset on 1 GOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -14.1 to +22.4 pA | ff_hot | model, each sample's parameters from its block benches |
 | input noise at 10 Hz, 1 GOhm (stretch) | at most 30 fA/rtHz | 16.8 to 17.8 fA/rtHz | ss_cold | estimate from .noise with the sampled kT/C of C1 |
 | model against transistors, OUT at 3 nA DC on 100 MOhm | at most 6 mV | 0.29 to 2.92 mV | ff_hot | model and transistors at the same corner |
@@ -116,9 +116,9 @@ Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by
 | core area, bounding box from LVS (stretch) | at most 40,000 um2 | 23,197 um2 (309.7 x 74.9 um) | | extracted layout |
 | rise time with the drawn core alone in ideal surroundings (`signoff run signoff/core.toml`) | at most 40 us | 30.00 us | tt, ss_cold, ff_hot | extracted layout |
 
-The offset's mean and sigma are +2.1 and 12.9 pA at tt, +2.2 and 10.8 pA at ss_cold and +6.3 and 12.4 pA at ff_hot. Without mismatch the offset bench reads +2.3 pA at tt (`signoff sim signoff/picoamp.toml offset --corner tt --samples 0` at commit e45248b, the same design). The model's 1 GOhm offset has a mean of +3.7 to +4.7 pA and a sigma of 5.0 to 6.1 pA over the three corners. The noise figure is an estimate, because ngspice has no periodic noise analysis: the bench adds the sampled kT/C charge of C1 to the amplifier noise from .noise, carried to the input.
+The offset's mean and sigma are +2.5 and 12.8 pA at tt, +2.6 and 10.8 pA at ss_cold and +6.7 and 12.4 pA at ff_hot. Without mismatch the offset bench reads +2.7 pA at tt (`signoff sim signoff/picoamp.toml offset --corner tt --samples 0` at commit 50d6234). The bench takes the offset and the signal as the least-squares limits of their windows' settling cycles (doc/failures.md). The model's 1 GOhm offset has a mean of +3.7 to +4.7 pA and a sigma of 5.0 to 6.1 pA over the three corners. The noise figure is an estimate, because ngspice has no periodic noise analysis: the bench adds the sampled kT/C charge of C1 to the amplifier noise from .noise, carried to the input.
 
-The offset's stretch row is missed. Its spread is mismatch, with a sigma of 10.8 to 12.9 pA, and at these means +-30 pA as |mean| + 3 sigma needs a sigma below about 8 pA. No trim or chopping is built. The stretch row gates nothing, and every CI run prints it.
+The offset's stretch row is missed. Its spread is mismatch, with a sigma of 10.8 to 12.8 pA, and at these means +-30 pA as |mean| + 3 sigma needs a sigma below about 8 pA. No trim or chopping is built. The stretch row gates nothing, and every CI run prints it.
 
 ## Real-number model
 
@@ -167,7 +167,7 @@ Each fault is a patch that signoff applies to a copy of the project, and each mu
 
 ## Plots
 
-All three are from the transistors with the core extracted at tt, in the CI run of commit 758e1f5 named above, drawn by scripts/plot_datasheet.py (`make datasheet-plots PLOT_RUNS=...`). OUT is drawn against the mean of VCM, because VCM's pin dips for a few nanoseconds at each CLK fall.
+All three are from the transistors with the core extracted at tt, in the CI run of commit 50d6234 named above, drawn by scripts/plot_datasheet.py (`make datasheet-plots PLOT_RUNS=...`). OUT is drawn against the mean of VCM, because VCM's pin dips for a few nanoseconds at each CLK fall.
 
 ![+-3 nA square wave](plots/square_wave.png)
 ![3 nA step](plots/step.png)
