@@ -258,14 +258,6 @@ def aitken(values):
     return float(third - (third - second) ** 2 / curvature)
 
 
-def geometric_limit(values, ratio):
-    """Limit L of values[n] = L + A ratio^n, by least squares with the ratio known."""
-    values = np.asarray(values, dtype=float)
-    powers = ratio ** np.arange(len(values))
-    matrix = np.column_stack([np.ones_like(powers), powers])
-    return float(np.linalg.lstsq(matrix, values, rcond=None)[0][0])
-
-
 def analyse_core(path):
     time, wave = measure.read_wrdata(path, ["in", "vo", "out", "vcm", "b"])
     cycles = FIRST_CYCLES + SECOND_CYCLES + THIRD_CYCLES
@@ -289,7 +281,7 @@ def analyse_core(path):
     pole = float(np.sum(errors[1:] * errors[:-1]) / np.sum(errors[:-1] ** 2))
     if not 0 < pole < 1:
         raise CharacteriseError(f"loop pole {pole:.3g} read from the step is not between 0 and 1")
-    uo_zero = geometric_limit(uo[1:FIRST_CYCLES], pole)
+    uo_zero, _ = measure.settled_limit(uo[1:FIRST_CYCLES], pole)
     step = uo_loaded - uo_zero
     if not step < -0.1:
         raise CharacteriseError(f"VO moved {step:.3g} V for +3 nA; the loop is not working")
@@ -315,8 +307,9 @@ def analyse_core(path):
 
     # filter: y[n] = p y[n-1] + (1 - p) (G uo[n] + c), G from the two limits, p from the step; the
     # sample of the last 100 MOhm cycle is read after the RANGE edge and is left out
-    y_zero = geometric_limit(y[2:FIRST_CYCLES], pole)
-    gain = (geometric_limit(y[FIRST_CYCLES + 2:filtered - 1], pole) - y_zero) / step
+    y_zero, _ = measure.settled_limit(y[2:FIRST_CYCLES], pole)
+    y_loaded, _ = measure.settled_limit(y[FIRST_CYCLES + 2:filtered - 1], pole)
+    gain = (y_loaded - y_zero) / step
     offset = y_zero - gain * uo_zero
     index = np.arange(FIRST_CYCLES, FIRST_CYCLES + 4)
     target = gain * uo[index] + offset

@@ -138,7 +138,7 @@ Characterised figures at the three corners (`make model-params`, which runs `sig
 | model transimpedance, +-full scale, 100 MOhm / 1 GOhm | 100.32 / 1005.1 MOhm | 85.80 / 859.1 MOhm | 117.78 / 1183.4 MOhm |
 | model_agreement: OUT at 3 nA, model against transistors (limit 6 mV) | 0.30 mV | 0.29 mV | 2.92 mV |
 
-At tt and 3 nA the model reads 301.60 mV and the whole circuit 301.90 mV; at ff_hot 354.30 and 357.22 mV, where the model's 2.9 mV shortfall is the largest of the three corners and stays inside the 6 mV limit. The model's own rows at tt, model_tz_100m and model_tz_1g (the specification's typical limits of 90 to 110 and 900 to 1100 MOhm), are met with 100.32 and 1005.1 MOhm. The loop pole and the filter's gain and pole are least-squares limits of several cycles of the ideal-phase bench, with the loop pole as the known ratio (scripts/characterise.py, `geometric_limit`). The model's offset on 1 GOhm over 30 fixed-seed samples (offset_1g_model, limit +-100 pA as |mean| + 3 sigma) is given in the table of characteristics.
+At tt and 3 nA the model reads 301.60 mV and the whole circuit 301.90 mV; at ff_hot 354.30 and 357.22 mV, where the model's 2.9 mV shortfall is the largest of the three corners and stays inside the 6 mV limit. The model's own rows at tt, model_tz_100m and model_tz_1g (the specification's typical limits of 90 to 110 and 900 to 1100 MOhm), are met with 100.32 and 1005.1 MOhm. The zero-input levels and the filter's gain come from least-squares limits of several cycles of the ideal-phase bench, with the loop pole as the known ratio (`settled_limit` in scripts/measure.py, called by scripts/characterise.py). The model's offset on 1 GOhm over 30 fixed-seed samples (offset_1g_model, limit +-100 pA as |mean| + 3 sigma) is given in the table of characteristics.
 
 The sweeps run the model at the three corners, each against the nameplate:
 

@@ -72,7 +72,7 @@ The bench now runs 182 us and takes each level as the least-squares limit of its
 
 ## Negative filter pole in four mismatch samples of the model's offset bench
 
-The second full CI run ended in an error of offset_1g_model: four of its 90 samples wrote a filter pole below zero, which the model refuses. The characterisation took the limit of the ideal-phase bench's cycle samples by Aitken's formula on three samples, which divides by the second difference; where the samples had all but settled, that difference was a few microvolts and mismatch tipped the result. scripts/characterise.py now fits the limit by least squares over five or more cycles with the loop pole as the known ratio (`geometric_limit`). Read again from the 90 saved sample logs, every pole lies between 0.098 and 0.107 and every filter gain between -1.019 and -1.013, and the model rows moved by under 0.2% (`make model-params`: agree_mv 0.30, 0.29 and 2.92 mV at tt, ss_cold and ff_hot).
+The second full CI run ended in an error of offset_1g_model: four of its 90 samples wrote a filter pole below zero, which the model refuses. The characterisation took the limit of the ideal-phase bench's cycle samples by Aitken's formula on three samples, which divides by the second difference; where the samples had all but settled, that difference was a few microvolts and mismatch tipped the result. scripts/characterise.py now fits the limit by least squares over five or more cycles with the loop pole as the known ratio (`settled_limit` in scripts/measure.py, which the offset bench also uses). Read again from the 90 saved sample logs, every pole lies between 0.098 and 0.107 and every filter gain between -1.019 and -1.013, and the model rows moved by under 0.2% (`make model-params`: agree_mv 0.30, 0.29 and 2.92 mV at tt, ss_cold and ff_hot).
 
 ## Clock-loss timer's comparator moved the start-up current at ss_cold
 
