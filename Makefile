@@ -4,12 +4,16 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MODEL_PARAMS_DIR ?= build/model
 SWEEPS := sweep-duty sweep-fs sweep-linearity
 
-.PHONY: all test unit layout ctrl-vvp ctrl-netlist ctrl-flow couplings signoff demo model-params datasheet-plots crossings clean $(SWEEPS)
+.PHONY: all test unit layout layout-plot ctrl-vvp ctrl-netlist ctrl-flow couplings signoff demo model-params datasheet-plots crossings clean $(SWEEPS)
 
 all: test
 
 layout:
 	$(KLAYOUT_PYTHON) layout/core.py build/gds/core.gds
+
+# the core's picture for the documentation; needs the klayout and matplotlib modules of requirements.txt
+layout-plot: layout
+	$(PYTHON) scripts/plot_layout.py build/gds/core.gds doc/core_layout.png
 
 # ctrl's RTL for the d_cosim instance of the transient benches
 ctrl-vvp: build/ctrl/ctrl.vvp

@@ -18,6 +18,12 @@ vp2b p2b 0 {vdd}
 vrange range 0 0
 vhold hold 0 0
 
+* the range latch is opaque in a frozen t1, and its operating point lands in the 1 GOhm state
+* whatever RANGE is, so its stored node is set through 1 kohm for each t1 analysis and let go
+* (1 Tohm) for t2, where the latch is transparent again
+vlatch latch_set 0 {vdd}
+rlatch latch_set xfeedback.range_n 1k
+
 * main amplifier, series injection at its output (Middlebrook), loop gain -v(drive)/v(vo)
 xbias_main vdd 0 pd vcm vcmf_main vcmfb_main ibm_main ibb_main 0 bias
 xota_main vdd 0 vcmf_main in drive_main ibm_main pd ota
@@ -52,9 +58,10 @@ rdc_buffer ob g 1g
 
 .control
 set num_threads=1
-save v(vo) v(drive_main) v(ob) v(drive_buffer) v(vdd)
+save v(vo) v(drive_main) v(ob) v(drive_buffer) v(vdd) v(xfeedback.range_q)
 op
 let high = v(vdd)
+let range_t1r0 = v(xfeedback.range_q)
 
 * t1 on 100 MOhm
 ac dec 40 100 1g
@@ -67,17 +74,23 @@ meas ac phase_buffer_t1 find vp(buffer) at=fu_buffer_t1
 
 * t1 on 1 GOhm
 alter vrange dc = op1.high
+alter vlatch dc = 0
+op
+let range_t1r1 = v(xfeedback.range_q)
 ac dec 40 100 1g
 let main = -v(drive_main)/v(vo)
 meas ac fu_t1r1 when vdb(main)=0 fall=1
 meas ac phase_t1r1 find vp(main) at=fu_t1r1
 
 * t2
+alter rlatch = 1e12
 alter vrange dc = 0
 alter vp1 dc = 0
 alter vp1b dc = op1.high
 alter vp2 dc = op1.high
 alter vp2b dc = 0
+op
+let range_t2 = v(xfeedback.range_q)
 ac dec 40 100 1g
 let main = -v(drive_main)/v(vo)
 let buffer = -v(drive_buffer)/v(ob)
@@ -93,14 +106,27 @@ let main = -v(drive_main)/v(vo)
 meas ac fu_hold when vdb(main)=0 fall=1
 meas ac phase_hold find vp(main) at=fu_hold
 
-let t1_deg = 180 + 180/pi*min(ac1.phase_t1r0, ac2.phase_t1r1)
+* range_q is low on 100 MOhm; a latch in the wrong state leaves t1_deg unprinted, so the row fails
+let t1_100m_deg = 180 + 180/pi*ac1.phase_t1r0
+let t1_1g_deg = 180 + 180/pi*ac2.phase_t1r1
+let t1_deg = min(t1_100m_deg, t1_1g_deg)
 let t2_deg = 180 + 180/pi*ac3.phase_t2
 let buffer_deg = 180 + 180/pi*min(ac1.phase_buffer_t1, ac3.phase_buffer_t2)
 let hold_deg = 180 + 180/pi*ac4.phase_hold
-echo "crossover, main t1 100 MOhm: $&ac1.fu_t1r0 Hz, 1 GOhm: $&ac2.fu_t1r1 Hz, t2: $&ac3.fu_t2 Hz"
+let fu_t1_100m_khz = ac1.fu_t1r0/1e3
+let fu_t1_1g_khz = ac2.fu_t1r1/1e3
+echo "range latch range_q, t1 100 MOhm: $&op1.range_t1r0 V, t1 1 GOhm: $&op2.range_t1r1 V, t2 RANGE 0: $&op3.range_t2 V"
+echo "crossover, main t2: $&ac3.fu_t2 Hz, hold: $&ac4.fu_hold Hz"
 echo "crossover, buffer t1: $&ac1.fu_buffer_t1 Hz, t2: $&ac3.fu_buffer_t2 Hz"
-echo "crossover, main hold: $&ac4.fu_hold Hz"
-echo "t1_deg = $&t1_deg"
+echo "fu_t1_100m_khz = $&fu_t1_100m_khz"
+echo "fu_t1_1g_khz = $&fu_t1_1g_khz"
+echo "t1_100m_deg = $&t1_100m_deg"
+echo "t1_1g_deg = $&t1_1g_deg"
+if op1.range_t1r0 < 0.1*op1.high & op2.range_t1r1 > 0.9*op1.high & op3.range_t2 < 0.1*op1.high
+  echo "t1_deg = $&t1_deg"
+else
+  echo "pm: the range latch did not hold the state set for an analysis"
+end
 echo "t2_deg = $&t2_deg"
 echo "buffer_deg = $&buffer_deg"
 echo "hold_deg = $&hold_deg"

@@ -391,6 +391,7 @@ def characterise(header, netlist, folder):
 
 # the whole circuit at 3 nA DC, woken at 9 us, OUT averaged over whole cycles once settled
 WHOLE_CURRENT = 3e-9
+FULL_SCALE_1G = 0.3e-9
 WHOLE_STOP = 200e-6
 WHOLE_WINDOW = (150e-6, 200e-6)
 
@@ -416,6 +417,16 @@ def model_steady(folder, params, current, range_select, settle):
     trace = os.path.join(folder, "model.trace")
     return model_bench.steady_state(vvp, params, trace, current, settle=settle, average=5,
                                     range_select=range_select)
+
+
+def transimpedance(positive, negative, current):
+    """(V(+I) - V(-I)) / 2I from two settled levels, so that the offset drops out."""
+    if not (math.isfinite(current) and current > 0):
+        raise CharacteriseError(f"test current {current!r} A is not a positive number")
+    resistance = (positive - negative) / (2 * current)
+    if not (math.isfinite(resistance) and resistance > 0):
+        raise CharacteriseError(f"levels {positive!r} V at +I and {negative!r} V at -I give no positive transimpedance")
+    return resistance
 
 
 def show(name, value):
@@ -453,10 +464,10 @@ def command_model(args):
     # transimpedance from +- full scale, so that the offset drops out
     low = model_steady(folder, path, WHOLE_CURRENT, 0, settle=20)
     low_negative = model_steady(folder, path, -WHOLE_CURRENT, 0, settle=20)
-    high = model_steady(folder, path, 0.3e-9, 1, settle=120)
-    high_negative = model_steady(folder, path, -0.3e-9, 1, settle=120)
-    show("tz100_mohm", (low["out"] - low_negative["out"]) / (2 * WHOLE_CURRENT) / 1e6)
-    show("tz1g_mohm", (high["out"] - high_negative["out"]) / (2 * 0.3e-9) / 1e6)
+    high = model_steady(folder, path, FULL_SCALE_1G, 1, settle=120)
+    high_negative = model_steady(folder, path, -FULL_SCALE_1G, 1, settle=120)
+    show("tz100_mohm", transimpedance(low["out"], low_negative["out"], WHOLE_CURRENT) / 1e6)
+    show("tz1g_mohm", transimpedance(high["out"], high_negative["out"], FULL_SCALE_1G) / 1e6)
     transistors = whole_circuit(header, netlist, folder)
     show("model_mv", 1e3 * low["out"])
     show("transistor_mv", 1e3 * transistors)
@@ -471,9 +482,14 @@ def command_offset(args):
     show("vos_main_mv", 1e3 * parameters["vos_main"])
     show("vos_buffer_mv", 1e3 * parameters["vos_buffer"])
     show("q_inj_fc", 1e15 * parameters["q_inj"])
+    # divided by this sample's own transimpedance, so that the MIM corner does not scale the figure
     zero = model_steady(folder, path, 0.0, 1, settle=120)
+    high = model_steady(folder, path, FULL_SCALE_1G, 1, settle=120)
+    low = model_steady(folder, path, -FULL_SCALE_1G, 1, settle=120)
+    resistance = transimpedance(high["out"], low["out"], FULL_SCALE_1G)
     show("offset_mv", 1e3 * zero["out"])
-    show("input_pa", 1e12 * zero["out"] / 1e9)
+    show("tz1g_mohm", resistance / 1e6)
+    show("input_pa", 1e12 * zero["out"] / resistance)
 
 
 def main(argv=None):

@@ -195,3 +195,59 @@ def test_core_analysis_refuses_a_garbled_file(tmp_path):
     path.write_text("0 0.9 0 0.9\n1e-6 x 1e-6 0.9\n")
     with pytest.raises(characterise.measure.MeasureError):
         characterise.analyse_core(str(path))
+
+
+def test_transimpedance_from_two_levels():
+    assert characterise.transimpedance(0.260, -0.250, 0.3e-9) == pytest.approx(850e6)
+    assert characterise.transimpedance(0.2605, 0.0005, 3e-9) == pytest.approx(43.3333e6, rel=1e-5)
+
+
+@pytest.mark.parametrize("positive, negative, current", [
+    (-0.250, 0.260, 0.3e-9),
+    (0.1, 0.1, 0.3e-9),
+    (float("nan"), -0.250, 0.3e-9),
+    (0.260, -0.250, 0.0),
+    (0.260, -0.250, float("inf")),
+])
+def test_transimpedance_refuses_swapped_or_garbled_levels(positive, negative, current):
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.transimpedance(positive, negative, current)
+
+
+def offset_run(monkeypatch, tmp_path, levels):
+    """command_offset with the benches and the model replaced by known levels on 1 GOhm."""
+    parameters = {"vos_main": 1e-4, "vos_buffer": -2e-4, "q_inj": 3e-17}
+    monkeypatch.setattr(characterise, "environment", lambda: ("header", "netlist", str(tmp_path)))
+    monkeypatch.setattr(characterise, "characterise", lambda *args: ({}, (parameters, {})))
+    monkeypatch.setattr(characterise, "model_steady",
+                        lambda folder, params, current, range_select, settle: {"out": levels[(current, range_select)]})
+    characterise.command_offset(None)
+
+
+def printed(output):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in output.splitlines() if " = " in line)}
+
+
+def test_offset_is_divided_by_the_sample_transimpedance(monkeypatch, tmp_path, capsys):
+    # 850 MOhm and an output offset of 5 mV: 5.88 pA, where the nameplate would give 5.00
+    levels = {(0.0, 1): 0.005, (0.3e-9, 1): 0.260, (-0.3e-9, 1): -0.250}
+    offset_run(monkeypatch, tmp_path, levels)
+    figures = printed(capsys.readouterr().out)
+    assert figures["tz1g_mohm"] == pytest.approx(850.0, rel=1e-5)
+    assert figures["input_pa"] == pytest.approx(5.88235, rel=1e-4)
+    assert figures["offset_mv"] == pytest.approx(5.0)
+
+
+def test_offset_follows_the_sign_of_the_output(monkeypatch, tmp_path, capsys):
+    levels = {(0.0, 1): -0.006, (0.3e-9, 1): 0.354, (-0.3e-9, 1): -0.366}
+    offset_run(monkeypatch, tmp_path, levels)
+    figures = printed(capsys.readouterr().out)
+    assert figures["tz1g_mohm"] == pytest.approx(1200.0, rel=1e-5)
+    assert figures["input_pa"] == pytest.approx(-5.0, rel=1e-5)
+
+
+def test_offset_with_swapped_levels_fails(monkeypatch, tmp_path):
+    levels = {(0.0, 1): 0.005, (0.3e-9, 1): -0.250, (-0.3e-9, 1): 0.260}
+    with pytest.raises(characterise.CharacteriseError, match="no positive transimpedance"):
+        offset_run(monkeypatch, tmp_path, levels)

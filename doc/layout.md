@@ -4,7 +4,7 @@ The core (analog/core.spice: the main OTA and the feedback network) is drawn by 
 
 ![core layout](core_layout.png)
 
-The picture is drawn from the GDS by `$PYTHON_EXE scripts/plot_layout.py build/gds/core.gds doc/core_layout.png`.
+The picture is drawn from the GDS by `make layout-plot` (scripts/plot_layout.py), with axes in um, a 50 um scale bar, the port labels read from the GDS and the three parts of the floorplan.
 
 ## Floorplan
 
