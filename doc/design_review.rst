@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read for faults before design work began, and each fault that held is kept here with the test or run that shows its fix. A second reading of the plan added row 11. Rows 12 to 19 come from a reading of the first schematic, device by device and waveform by waveform, before the core was drawn. Status is as of ``signoff run signoff/picoamp.toml`` in the CI run of commit 50d6234, with the core extracted (README.md), unless a row names another run.
+The plan was read for faults before design work began, and each fault that held is kept here with the test or run that shows its fix. A second reading of the plan added row 11. Rows 12 to 19 come from a reading of the first schematic, device by device and waveform by waveform, before the core was drawn. Row 21 comes from a reading of the signed-off first version, and row 32 from a trial run as a new user would make it. The other rows of those two readings (20, 22 to 31 and 33) concern the second version's power-on clear, over-range flag, third range and trim, and are not built yet. Status is as of ``signoff run signoff/picoamp.toml`` in the CI run of commit 50d6234, with the core extracted (README.md), unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,13 @@ The plan was read for faults before design work began, and each fault that held 
      - stretch row missed
      - x on 100 MOhm raised from 0.4 to 0.75 with C1 halved to five units, so the main amplifier's share falls to about 4 pA sigma (doc/capacitor_plan.md). The buffer's share is unchanged.
      - offset, 30 samples at three corners: -36.1 to +43.9 pA (sigma 10.8 to 12.8 pA), missed at all three corners; the stretch row gates nothing and stands in signoff/pending. The CI run of the design before clkgen's timer and ctrl's transistors were added gave -23.5 to +37.8 pA (sigma 9.2 to 9.7 pA). The cause of the rise was not isolated; added devices can also move a sample's random draws onto other devices. The sigma was 12 to 13 pA with the hold tie in sixteen unit gates a side; on the schematic at tt five samples give 6.2 pA with the wide-finger tie and 9.8 pA with unit gates (``signoff sim signoff/picoamp.toml offset --corner tt --samples 5 --schematic``). The cause in the tie was not isolated further.
+   * - 21
+     - model_offset divided the model's output offset by the nameplate 1 GOhm instead of the model's own transimpedance of the same sample and corner, so the figure moved with the MIM corner (-15% to +19%) and named ff_hot as the worst corner.
+     - offset_1g_model read on the wrong divisor
+     - Each sample runs the model twice more, at +0.3 and -0.3 nA on 1 GOhm, and divides its output offset by the transimpedance from those two levels (scripts/characterise.py offset). It prints tz1g_mohm beside input_pa.
+     - tests/test_characterise.py: 5 mV over a known 850 MOhm must read 5.88 pA (the nameplate would give 5.00), a negative offset keeps its sign, and swapped or garbled levels fail. ``signoff sim signoff/picoamp.toml model_offset -j 4`` at commit 0f49da8: -13.3 to +21.8 pA over 30 samples at three corners, worst ss_cold (met), against -14.1 to +22.4 pA with worst ff_hot on the nameplate. The samples' own transimpedance is 857.8 to 861.1 MOhm at ss_cold, 1003.3 to 1007.7 at tt and 1180.6 to 1191.2 at ff_hot.
+   * - 32
+     - pm froze T1 and switched RANGE for the second T1 analysis, but the range latch passes RANGE only in T2, and the operating point with T1 frozen puts the latch in its 1 GOhm state whatever RANGE is. Both T1 analyses ran on 1 GOhm (78.8 kHz at tt to five digits), and the 100 MOhm T1 loop, with x C1 ten times larger, was never measured.
+     - phase_margin_t1 judged on one range only
+     - The bench holds the latch's stored node through 1 kOhm from a bench source in each T1 analysis, at VDD for 100 MOhm and at VSS for 1 GOhm, and lets it go (1 TOhm) for T2, where the latch follows RANGE. It prints the latch output of every analysis and each range's crossover and phase, and leaves t1_deg unprinted, so that the row fails, when the latch is not in the state set.
+     - ``signoff sim signoff/picoamp.toml pm --corner CORNER`` at commit 0f49da8, OTA and feedback network schematics with the drawn core's port loads: 100 MOhm crosses over at 145.7, 131.6 and 162.2 kHz with 83.6, 83.8 and 82.9 degrees at tt, ss_cold and ff_hot; 1 GOhm at 78.8, 70.7 and 88.3 kHz with 84.7, 85.1 and 84.4 degrees (met, so no design repair). The crossovers differ by 1.85, near the ratio of Cf + x C1 (1.97 at tt), not of x C1 alone, since Cf lies in parallel with the switched branch in T1. One-off runs at ss_cold_cnom and ff_hot_cnom give 83.0 and 83.8 degrees on 100 MOhm. A copy of the bench with the latch set to the 1 GOhm state for both analyses printed no t1_deg.

@@ -2,6 +2,15 @@
 
 skarn-picoamp is a switched-capacitor DC current amplifier (electrometer) for the ion-current channel of a mass-spectrometer readout chip, in SKY130. It converts a current into IN to a voltage at OUT with a transimpedance of 100 MOhm (RANGE = 0) or 1 GOhm (RANGE = 1) at a 100 kHz clock, and it is power-gated between scans by PD.
 
+## First commands
+
+On a machine with the tools listed under Use (signoff, ngspice, Icarus Verilog, Magic, netgen, Yosys, OpenROAD and the sky130A PDK), from the repository's root:
+
+| command | what it does | run time |
+|---|---|---|
+| `python3 -m pip install -r requirements.txt && make demo` | installs the Python packages that the scripts import (numpy, pytest, klayout, matplotlib), draws the core, runs a +-3 nA square wave of 0.5 ms period on 100 MOhm at tt with the drawn core extracted, prints the transimpedance and its error, and plots OUT in build/demo/square_wave.png | 3.8 minutes, in a fresh clone of commit 0f49da8 with an empty HOME and a new Python environment without those packages |
+| `bash .ci/run` | installs what CI uses and runs `make test`: the measurement tests, then `signoff run` whole on signoff/core.toml and signoff/picoamp.toml, which must each end SIGNOFF PASS | 13.7 to 17.6 minutes on 8 cores in the recorded CI runs (Results) |
+
 A two-stage Miller OTA holds IN at a virtual ground. Its feedback is an integrating capacitor Cf in parallel with a switched capacitor C1, which is charged in T1 from the tap of a C2/C3 divider on the OTA output and emptied in T2, so that the feedback resistance is R = 1/(x C1 fs) with x = (K C3 + C2 + C3)/(K (C1 + C2 + C3)). The technique and its equations are those of H. Higa, R. Onaga and N. Nakamura, "A Very Low Level dc Current Amplifier Using SC Circuit: Effects of Parasitic Capacitances and Duty Ratio on Its Output", Open Journal of Applied Sciences 4 (2014), Section 2.2. RANGE moves 36 of the 48 divider units between the C3 and C2 groups (x = 0.75 or 0.075, doc/capacitor_plan.md). A latch passes RANGE to the divider only in T2. A damped SC integrator samples the OTA output at the end of each T1 (Section 2.3 of the same paper), inverts it once more and drives OUT in T1, so that V(OUT) - V(VCM) = +R I(IN).
 
 ```
@@ -52,20 +61,21 @@ Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by
 | transimpedance, 1 GOhm, after a RANGE change, 0.3 nA | 900 to 1100 MOhm at tt | 1027.4 MOhm | tt | transistors, core extracted |
 | absolute transimpedance, 100 MOhm, capacitor corners | 70 to 130 MOhm | 85.8 to 119.1 MOhm | ff_hot | transistors, core extracted, five corners |
 | absolute transimpedance, 1 GOhm, capacitor corners | 700 to 1300 MOhm | 878 to 1211 MOhm | ff_hot | transistors, core extracted, five corners |
-| rise time 10 to 90%, 0 to 3 nA step | at most 40 us | 30.04 to 30.09 us | tt | transistors, core extracted |
+| rise time 10 to 90%, 0 to 3 nA step, resolved to the 10 us clock period because OUT changes once a cycle | at most 40 us | 30.04 to 30.09 us | tt | transistors, core extracted |
 | ripple at OUT, peak to peak, 3 nA | at most 10 mV | 0.90 to 1.02 mV | tt | transistors, core extracted |
 | active supply current, 3 nA | at most 150 uA | 55.2 uA (0.10 mW) | tt | transistors, core extracted |
 | power-down current, CLK running, ctrl's transistors included | at most 200 nA | 51.9 nA | ff_hot | transistors, core extracted, ctrl synthesised |
-| phase margin, main OTA, T1 network, worse range | at least 55 deg | 84.4 to 85.1 deg | ff_hot | schematic OTA, extracted port loads |
-| phase margin, main OTA, T2 network | at least 55 deg | 84.4 to 85.1 deg | ff_hot | schematic OTA, extracted port loads |
-| phase margin, main OTA, wake-up hold | at least 55 deg | 84.1 to 101.4 deg | ss_cold | schematic OTA, extracted port loads |
-| phase margin, buffer OTA, worse phase | at least 55 deg | 82.5 to 85.7 deg | ss_cold | schematic |
+| phase margin, main OTA, T1 network, 100 MOhm (the worse range) | at least 55 deg | 82.9 to 83.8 deg | ff_hot | OTA and feedback network schematics with the drawn core's port loads, `signoff sim signoff/picoamp.toml pm` at commit 0f49da8 |
+| phase margin, main OTA, T1 network, 1 GOhm | at least 55 deg | 84.4 to 85.1 deg | ff_hot | as above |
+| phase margin, main OTA, T2 network | at least 55 deg | 84.4 to 85.1 deg | ff_hot | OTA and feedback network schematics with the drawn core's port loads |
+| phase margin, main OTA, wake-up hold | at least 55 deg | 84.1 to 101.4 deg | ss_cold | OTA and feedback network schematics with the drawn core's port loads |
+| phase margin, buffer OTA, worse phase | at least 55 deg | 82.5 to 85.7 deg | ss_cold | schematics of the filter and its buffer |
 | bias start-up after PD release and after a supply ramp | at most 20 us | 1.13 to 1.80 us | ss_cold | transistors, core extracted |
 | wake settling to 1%, 3 nA, 100 MOhm | at most 150 us | 83.14 to 83.18 us | ss_cold | transistors, core extracted |
 | settling to 1% on 1 GOhm after a RANGE edge in mid-T1, 0.3 nA (project row) | at most 400 us | 367.6 to 377.6 us | ff_hot | transistors, core extracted |
 | input offset, 100 MOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -36.1 to +43.9 pA | ff_hot | transistors, core extracted, mismatch |
 | input offset, 100 MOhm, stretch | within +-30 pA | missed at all three corners, worst +43.9 pA | ff_hot | transistors, core extracted, mismatch |
-| offset on 1 GOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -14.1 to +22.4 pA | ff_hot | model, each sample's parameters from its block benches |
+| offset on 1 GOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -13.3 to +21.8 pA | ss_cold | model, each sample's parameters from its block benches, divided by the sample's own 1 GOhm transimpedance from the model (`signoff sim signoff/picoamp.toml model_offset -j 4` at commit 0f49da8) |
 | input noise at 10 Hz, 1 GOhm (stretch) | at most 30 fA/rtHz | 16.8 to 17.8 fA/rtHz | ss_cold | estimate from .noise with the sampled kT/C of C1 |
 | model against transistors, OUT at 3 nA DC on 100 MOhm | at most 6 mV | 0.29 to 2.92 mV | ff_hot | model and transistors at the same corner |
 | model transimpedance, 100 MOhm (project row) | 90 to 110 MOhm at tt | 100.32 MOhm | tt | model |
@@ -83,7 +93,9 @@ Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by
 | core area, bounding box from LVS (stretch) | at most 40,000 um2 | 23,197 um2 (309.7 x 74.9 um) | | extracted layout |
 | rise time with the drawn core alone in ideal surroundings (`signoff run signoff/core.toml`) | at most 40 us | 30.00 us | tt, ss_cold, ff_hot | extracted layout |
 
-The offset's mean and sigma are +2.5 and 12.8 pA at tt, +2.6 and 10.8 pA at ss_cold and +6.7 and 12.4 pA at ff_hot. Without mismatch the offset bench reads +2.7 pA at tt (`signoff sim signoff/picoamp.toml offset --corner tt --samples 0` at commit 50d6234). The bench takes the offset and the signal as the least-squares limits of their windows' settling cycles (doc/failures.md). The model's 1 GOhm offset has a mean of +3.7 to +4.7 pA and a sigma of 5.0 to 6.1 pA over the three corners. The noise figure is an estimate, because ngspice has no periodic noise analysis: the bench adds the sampled kT/C charge of C1 to the amplifier noise from .noise, carried to the input.
+The pm bench runs the main OTA and the feedback network as schematics, with the drawn core's wiring at IN and VO added as capacitors from its extraction, because its series injection needs the amplifier's output apart from the network, which the flat extracted core does not offer. The range latch is set for each frozen T1 analysis, and the main loop crosses over at 145.7 kHz on 100 MOhm and 78.8 kHz on 1 GOhm at tt (131.6 and 70.7 kHz at ss_cold, 162.2 and 88.3 kHz at ff_hot). The ratio of 1.85 follows Cf + x C1 (1.97 from the model's characterisation at tt), since Cf lies in parallel with the switched branch.
+
+The offset's mean and sigma are +2.5 and 12.8 pA at tt, +2.6 and 10.8 pA at ss_cold and +6.7 and 12.4 pA at ff_hot. Without mismatch the offset bench reads +2.7 pA at tt (`signoff sim signoff/picoamp.toml offset --corner tt --samples 0` at commit 50d6234). The bench takes the offset and the signal as the least-squares limits of their windows' settling cycles (doc/failures.md). The model's 1 GOhm offset has a mean of +3.5 to +4.7 pA and a sigma of 5.1 to 5.9 pA over the three corners, each sample divided by its own model transimpedance on 1 GOhm (857.8 to 861.1 MOhm at ss_cold, 1003.3 to 1007.7 at tt and 1180.6 to 1191.2 at ff_hot). The noise figure is an estimate, because ngspice has no periodic noise analysis: the bench adds the sampled kT/C charge of C1 to the amplifier noise from .noise, carried to the input.
 
 The offset's stretch row is missed. Its spread is mismatch, with a sigma of 10.8 to 12.8 pA, and at these means +-30 pA as |mean| + 3 sigma needs a sigma below about 8 pA. No trim or chopping is built. The stretch row gates nothing, and every CI run prints it.
 
@@ -113,6 +125,7 @@ These commands are run from the repository's root:
 | `make demo` | runs a +-3 nA square wave of 0.5 ms period on the 100 MOhm range at tt and prints the transimpedance and its error |
 | `make test` | draws the core (build/gds/core.gds), runs the measurement tests (pytest), prints signoff/pending, and runs `signoff run` whole on each configuration in signoff/ |
 | `make layout` | draws the core with layout/core.py |
+| `make layout-plot` | draws doc/core_layout.png from the GDS (scripts/plot_layout.py) |
 | `make couplings` | extracts the core and prints its drawn couplings onto c1a, c1b and b |
 | `make crossings` | runs each block's shortest bench at the corner crossings, outside CI (doc/crossings.md) |
 | `make model-params` | runs the model's characterisation bench at tt, ss_cold and ff_hot into build/model/CORNER/model.params and refreshes model/params/tt.params, which ctrl's testbench reads |
@@ -121,6 +134,12 @@ These commands are run from the repository's root:
 | `make sweep-duty`, `make sweep-fs`, `make sweep-linearity` | run the model over T1 duty, clock frequency and input current at tt, ss_cold and ff_hot from $(MODEL_PARAMS_DIR)/CORNER/model.params (default build/model), outside CI; CSV and PNG in doc/ |
 
 `.ci/run` installs the Python packages (numpy, pytest, klayout, matplotlib) and make, then runs `make test`.
+
+One whole-circuit bench runs at one corner with `signoff sim signoff/picoamp.toml BENCH --corner tt` after `make layout ctrl-vvp` (and `make ctrl-netlist` for ipd), where BENCH is a [[bench]] name of signoff/picoamp.toml. It runs on the drawn core, extracted from build/gds/core.gds, with bias, scf and clkgen as schematics. `--schematic` runs analog/core.spice in place of the extraction, and `--samples 0` leaves out the mismatch samples of the offset rows. The figures and each run's deck and log land in build/signoff/picoamp.sim.BENCH (or the folder given with `--out`).
+
+The whole-circuit benches simulate the core as drawn by layout/, not as written in analog/. A size changed in analog/ota.spice or analog/feedback.spice must therefore be drawn in layout/ota.py or layout/feedback.py too: `signoff sim` goes on simulating the old drawing without a word, and the LVS check of `signoff run` fails until schematic and layout match again (`signoff run signoff/core.toml --only lvs` tells in seconds).
+
+The block benches in benches/blocks are plain decks with paths relative to that folder, and they run from it: `cd benches/blocks && ngspice -b ota_ac.sp`. Each loads the kit's combined library at the corner written in its .lib line and includes the schematics from analog/.
 
 The project needs `signoff`, the sign-off tool of this workplace, ngspice 45 with XSPICE and its d_cosim shim for Icarus, Magic and netgen (which signoff runs), Icarus Verilog 13 for the model and ctrl, Yosys and OpenROAD-flow-scripts ($FLOW_HOME) for ctrl, and the sky130A PDK under $PDK_ROOT. The layout scripts run in $PYTHON_EXE, or python3, with the klayout module. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -145,7 +164,7 @@ The project needs `signoff`, the sign-off tool of this workplace, ngspice 45 wit
 | scripts/model_bench.py, scripts/sweep.py | the model's runner and steady-state mean, and its sweeps |
 | scripts/measure.py | the measurements of the transient benches, run by signoff after each deck |
 | scripts/couplings.py | the drawn couplings of the core, from its extraction |
-| scripts/plot_layout.py | doc/core_layout.png from the GDS |
+| scripts/plot_layout.py | doc/core_layout.png from the GDS, with axes in um, a scale bar and the port labels |
 | tests/ | tests of the measurements; inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the configurations (picoamp.toml for the whole circuit, core.toml for the drawn core), the locked limits (copies, never edited) and the pending list |
 | doc/ | the datasheet, the model's reference page, the design review table, the design failures met, the capacitor plan, the layout, the crossings and the model sweeps |

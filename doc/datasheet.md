@@ -50,7 +50,7 @@ The feedback resistor is a switched capacitor C1 behind a C2/C3 divider on the m
 |---|---|
 | supply | 1.62 to 1.98 V |
 | temperature | 0 to 70 C |
-| clock | 100 kHz, T1 duty 0.5 (0.10 to 0.60 shown on the model only) |
+| clock | 100 kHz with T1 duty 0.5 in every CI bench; duties of 0.10 to 0.60 and rates of 50 to 200 kHz on the model at three corners, and at five one-off transistor points at tt (Real-number model, sweeps) |
 | full scale | +-3 nA on 100 MOhm, +-0.3 nA on 1 GOhm (OUT = VCM +- 0.3 V) |
 | detector (bench) | a voltage ramp through 10 kOhm and 1.25 pF into IN, 5 pF from IN to VSS |
 | reference source | 1 kOhm |
@@ -85,20 +85,21 @@ Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by
 | transimpedance, 1 GOhm, after a RANGE change, 0.3 nA | 900 to 1100 MOhm at tt | 1027.4 MOhm | tt | transistors, core extracted |
 | absolute transimpedance, 100 MOhm, capacitor corners | 70 to 130 MOhm | 85.8 to 119.1 MOhm | ff_hot | transistors, core extracted, five corners |
 | absolute transimpedance, 1 GOhm, capacitor corners | 700 to 1300 MOhm | 878 to 1211 MOhm | ff_hot | transistors, core extracted, five corners |
-| rise time 10 to 90%, 0 to 3 nA step | at most 40 us | 30.04 to 30.09 us | tt | transistors, core extracted |
+| rise time 10 to 90%, 0 to 3 nA step, resolved to the 10 us clock period because OUT changes once a cycle | at most 40 us | 30.04 to 30.09 us | tt | transistors, core extracted |
 | ripple at OUT, peak to peak, 3 nA | at most 10 mV | 0.90 to 1.02 mV | tt | transistors, core extracted |
 | active supply current, 3 nA | at most 150 uA | 55.2 uA (0.10 mW) | tt | transistors, core extracted |
 | power-down current, CLK running, ctrl's transistors included | at most 200 nA | 51.9 nA | ff_hot | transistors, core extracted, ctrl synthesised |
-| phase margin, main OTA, T1 network, worse range | at least 55 deg | 84.4 to 85.1 deg | ff_hot | schematic OTA, extracted port loads |
-| phase margin, main OTA, T2 network | at least 55 deg | 84.4 to 85.1 deg | ff_hot | schematic OTA, extracted port loads |
-| phase margin, main OTA, wake-up hold | at least 55 deg | 84.1 to 101.4 deg | ss_cold | schematic OTA, extracted port loads |
-| phase margin, buffer OTA, worse phase | at least 55 deg | 82.5 to 85.7 deg | ss_cold | schematic |
+| phase margin, main OTA, T1 network, 100 MOhm (the worse range) | at least 55 deg | 82.9 to 83.8 deg | ff_hot | OTA and feedback network schematics with the drawn core's port loads, `signoff sim signoff/picoamp.toml pm` at commit 0f49da8 |
+| phase margin, main OTA, T1 network, 1 GOhm | at least 55 deg | 84.4 to 85.1 deg | ff_hot | as above |
+| phase margin, main OTA, T2 network | at least 55 deg | 84.4 to 85.1 deg | ff_hot | OTA and feedback network schematics with the drawn core's port loads |
+| phase margin, main OTA, wake-up hold | at least 55 deg | 84.1 to 101.4 deg | ss_cold | OTA and feedback network schematics with the drawn core's port loads |
+| phase margin, buffer OTA, worse phase | at least 55 deg | 82.5 to 85.7 deg | ss_cold | schematics of the filter and its buffer |
 | bias start-up after PD release and after a supply ramp | at most 20 us | 1.13 to 1.80 us | ss_cold | transistors, core extracted |
 | wake settling to 1%, 3 nA, 100 MOhm | at most 150 us | 83.14 to 83.18 us | ss_cold | transistors, core extracted |
 | settling to 1% on 1 GOhm after a RANGE edge in mid-T1, 0.3 nA (project row) | at most 400 us | 367.6 to 377.6 us | ff_hot | transistors, core extracted |
 | input offset, 100 MOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -36.1 to +43.9 pA | ff_hot | transistors, core extracted, mismatch |
 | input offset, 100 MOhm, stretch | within +-30 pA | missed at all three corners, worst +43.9 pA | ff_hot | transistors, core extracted, mismatch |
-| offset on 1 GOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -14.1 to +22.4 pA | ff_hot | model, each sample's parameters from its block benches |
+| offset on 1 GOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -13.3 to +21.8 pA | ss_cold | model, each sample's parameters from its block benches, divided by the sample's own 1 GOhm transimpedance from the model (`signoff sim signoff/picoamp.toml model_offset -j 4` at commit 0f49da8) |
 | input noise at 10 Hz, 1 GOhm (stretch) | at most 30 fA/rtHz | 16.8 to 17.8 fA/rtHz | ss_cold | estimate from .noise with the sampled kT/C of C1 |
 | model against transistors, OUT at 3 nA DC on 100 MOhm | at most 6 mV | 0.29 to 2.92 mV | ff_hot | model and transistors at the same corner |
 | model transimpedance, 100 MOhm (project row) | 90 to 110 MOhm at tt | 100.32 MOhm | tt | model |
@@ -116,7 +117,9 @@ Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by
 | core area, bounding box from LVS (stretch) | at most 40,000 um2 | 23,197 um2 (309.7 x 74.9 um) | | extracted layout |
 | rise time with the drawn core alone in ideal surroundings (`signoff run signoff/core.toml`) | at most 40 us | 30.00 us | tt, ss_cold, ff_hot | extracted layout |
 
-The offset's mean and sigma are +2.5 and 12.8 pA at tt, +2.6 and 10.8 pA at ss_cold and +6.7 and 12.4 pA at ff_hot. Without mismatch the offset bench reads +2.7 pA at tt (`signoff sim signoff/picoamp.toml offset --corner tt --samples 0` at commit 50d6234). The bench takes the offset and the signal as the least-squares limits of their windows' settling cycles (doc/failures.md). The model's 1 GOhm offset has a mean of +3.7 to +4.7 pA and a sigma of 5.0 to 6.1 pA over the three corners. The noise figure is an estimate, because ngspice has no periodic noise analysis: the bench adds the sampled kT/C charge of C1 to the amplifier noise from .noise, carried to the input.
+The pm bench runs the main OTA and the feedback network as schematics, with the drawn core's wiring at IN and VO added as capacitors from its extraction, because its series injection needs the amplifier's output apart from the network, which the flat extracted core does not offer. The range latch is set for each frozen T1 analysis, and the main loop crosses over at 145.7 kHz on 100 MOhm and 78.8 kHz on 1 GOhm at tt (131.6 and 70.7 kHz at ss_cold, 162.2 and 88.3 kHz at ff_hot). The ratio of 1.85 follows Cf + x C1 (1.97 from the model's characterisation at tt), since Cf lies in parallel with the switched branch.
+
+The offset's mean and sigma are +2.5 and 12.8 pA at tt, +2.6 and 10.8 pA at ss_cold and +6.7 and 12.4 pA at ff_hot. Without mismatch the offset bench reads +2.7 pA at tt (`signoff sim signoff/picoamp.toml offset --corner tt --samples 0` at commit 50d6234). The bench takes the offset and the signal as the least-squares limits of their windows' settling cycles (doc/failures.md). The model's 1 GOhm offset has a mean of +3.5 to +4.7 pA and a sigma of 5.1 to 5.9 pA over the three corners, each sample divided by its own model transimpedance on 1 GOhm (857.8 to 861.1 MOhm at ss_cold, 1003.3 to 1007.7 at tt and 1180.6 to 1191.2 at ff_hot). The noise figure is an estimate, because ngspice has no periodic noise analysis: the bench adds the sampled kT/C charge of C1 to the amplifier noise from .noise, carried to the input.
 
 The offset's stretch row is missed. Its spread is mismatch, with a sigma of 10.8 to 12.8 pA, and at these means +-30 pA as |mean| + 3 sigma needs a sigma below about 8 pA. No trim or chopping is built. The stretch row gates nothing, and every CI run prints it.
 
@@ -148,7 +151,7 @@ The sweeps run the model at the three corners, each against the nameplate:
 | fs 50 to 200 kHz (doc/sweep_fs.csv) | follows 1/(x C1 fs) | 150 kHz: 67.02 MOhm; 200 kHz: 50.28 MOhm | 66.88 MOhm; 50.19 MOhm |
 | linearity, +-full scale on both ranges, 11 or more points (doc/sweep_linearity.csv) | deviation from the best line below 1e-10 % of full scale at every corner: the model holds no nonlinear term inside VO's range | not run on the transistors | |
 
-The transistor checks are one-off runs of the gain100 bench with the duty or the clock period changed (`signoff sim signoff/picoamp.toml gain100 --corner tt --samples 0 --at duty=0.1`, and `duty=0.3`, `duty=0.5`, `period=6.6667u`, `period=5u`, run at commit 758e1f5). The model reads 0.18 to 0.24% below the transistors at duty 0.30 and 0.50 and at 150 and 200 kHz; the model's point is its steady state at 3 nA DC, the transistors' a +-3 nA square wave. At duty 0.10 the model reads 1.2% higher than the transistors: T1 is then 1 us, about one charge-transfer time constant, and the model leaves the charge not transferred by the end of T1 on the input node until the next T1, while the real amplifier settles part of it during T2. VO does not reach its range limit at duty 0.10 at tt in either.
+The transistor checks are five one-off runs of the gain100 bench at tt with the duty or the clock period changed (`signoff sim signoff/picoamp.toml gain100 --corner tt --samples 0 --at duty=0.1`, and `duty=0.3`, `duty=0.5`, `period=6.6667u`, `period=5u`, run at commit 758e1f5). The model reads 0.18 to 0.24% below the transistors at duty 0.30 and 0.50 and at 150 and 200 kHz; the model's point is its steady state at 3 nA DC, the transistors' a +-3 nA square wave. At duty 0.10 the model reads 1.2% higher than the transistors: T1 is then 1 us, about one charge-transfer time constant, and the model leaves the charge not transferred by the end of T1 on the input node until the next T1, while the real amplifier settles part of it during T2. VO does not reach its range limit at duty 0.10 at tt in either.
 
 ## Area and power
 
@@ -185,7 +188,7 @@ The layout of the core (layout/core.py, drawn by `make layout`):
 
 ## Untested conditions
 
-- T1 duties other than 0.5 and clock rates other than 100 kHz are shown on the model, with four transistor points at tt only.
+- T1 duties other than 0.5 and clock rates other than 100 kHz at ss_cold and ff_hot on the transistors. They are shown on the model at three corners, and on the transistors at tt only, at five one-off points (duty 0.10, 0.30 and 0.50 at 100 kHz, and 150 and 200 kHz at duty 0.5, commit 758e1f5).
 - Linearity over full scale is shown on the model only.
 - A detector capacitance other than the bench's 1.25 pF plus 5 pF, and any detector leakage.
 - A VCM source impedance other than 1 kOhm, and noise on VCM.

@@ -78,6 +78,10 @@ The second full CI run ended in an error of offset_1g_model: four of its 90 samp
 
 The first full CI run after the clock-loss timer was added failed the bias start-up row at ss_cold. The start-up bench runs with the clock stopped, so the timer's capacitor ramps on its 45 nA and trips at about 26 us at ss_cold. The comparator's devices were l=1 and its feedback l=2, and its crowbar current while the slow ramp crossed the threshold moved the supply current late enough to read as start-up current. The comparator's input devices are now l=8 and its feedback devices l=15, so its crowbar stays near 0.2 uA while the timer ramps. The start-up row is read through a 1 us running mean of the supply current, an ammeter of that bandwidth (scripts/measure.py `startup --average`), so that the nanosecond edges of the digital cells do not read as start-up current. The amplitude of the first run's excursion is not recorded here; that run's folder is gone.
 
+## Phase-margin bench measured T1 on one range only
+
+The pm bench froze T1 and then changed RANGE for its second T1 analysis. The range latch passes RANGE only in T2, and the operating point with T1 frozen settles the bistable latch in its 1 GOhm state whatever RANGE is, so both T1 analyses gave a 78.8 kHz crossover at tt, equal to five digits, and the 100 MOhm loop was never measured. .nodeset and .ic on the latch's nodes did not hold it. The bench now holds the latch's stored node through 1 kOhm from a bench source in each T1 analysis and lets it go for T2, prints the latch output of every analysis, and leaves t1_deg unprinted when the latch is in the wrong state. The 100 MOhm loop crosses over at 145.7 kHz with 83.6 degrees at tt (schematic OTA and feedback network with the drawn core's port loads).
+
 ## Block bring-up
 
 These were met in the block testbenches under benches/blocks before the blocks were joined.
