@@ -491,8 +491,10 @@ module picoamp_model (
             if (pd === 1'b0) begin
                 arm_timer();
                 if (clock_lost) begin
-                    // the first edge after a loss clears the flag, and the release counts from here
-                    clock_lost = 1'b0;
+                    // the first edge after a loss clears the flag, and the release counts from here;
+                    // cleared after the edge, as clkgen clears LOST some nanoseconds after it, so
+                    // that logic clocked by this edge sees it still set whatever the process order
+                    clock_lost <= 1'b0;
                     hold();
                 end else if (mode == HELD) begin
                     if (clk === 1'b1) begin

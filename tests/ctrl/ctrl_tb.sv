@@ -28,13 +28,15 @@ module ctrl_tb;
         .clk(clk), .pd(pd), .range_select(range_select), .clock_lost(clock_lost), .ready(ready)
     );
 
-    // bench clock, 100 kHz with T1 half the period; it stops low
+    // bench clock, 100 kHz with T1 half the period; it stops low, or high with stop_high
+    logic stop_high = 1'b0;
+
     initial begin
         #(PERIOD / 2);
         forever begin
             if (clock_running) clk = 1'b1;
             #(PERIOD / 2);
-            clk = 1'b0;
+            if (clock_running || !stop_high) clk = 1'b0;
             #(PERIOD / 2);
         end
     end
@@ -141,6 +143,55 @@ module ctrl_tb;
         expect_ready(18, "clock restarted", at_ready);
         #(40 * PERIOD);
         expect_settled(at_ready, "clock restarted");
+
+        // 1 GOhm while the 100 MOhm count runs: the count starts again on the new range
+        pd = 1'b1;
+        #(3 * PERIOD);
+        input_current = 0.3e-9;
+        #(1000.0) pd = 1'b0;
+        repeat (8) @(posedge clk);
+        #(PERIOD / 4) range_select = 1'b1;
+        expect_ready(63, "RANGE to 1 GOhm while counting", at_ready);
+        #(80 * PERIOD);
+        expect_settled(at_ready, "RANGE to 1 GOhm while counting");
+
+        // clock stopped low on 1 GOhm
+        #(20 * PERIOD);
+        @(negedge clk) clock_running = 1'b0;
+        #(100 * PERIOD);
+        if (ready !== 1'b0) fail("ready high while the clock is stopped on 1 GOhm");
+        clock_running = 1'b1;
+        expect_ready(64, "clock restarted on 1 GOhm", at_ready);
+        #(80 * PERIOD);
+        expect_settled(at_ready, "clock restarted on 1 GOhm");
+
+        // wake on 1 GOhm, then 100 MOhm while that count runs
+        pd = 1'b1;
+        #(3 * PERIOD);
+        #(1000.0) pd = 1'b0;
+        expect_ready(63, "wake on 1 GOhm", at_ready);
+        #(80 * PERIOD);
+        expect_settled(at_ready, "wake on 1 GOhm");
+        pd = 1'b1;
+        #(3 * PERIOD);
+        input_current = -3e-9;
+        #(1000.0) pd = 1'b0;
+        repeat (8) @(posedge clk);
+        #(PERIOD / 4) range_select = 1'b0;
+        expect_ready(18, "RANGE to 100 MOhm while counting", at_ready);
+        #(40 * PERIOD);
+        expect_settled(at_ready, "RANGE to 100 MOhm while counting");
+
+        // clock stopped high: the first edge of the restart falls, and ready counts from the rise after it
+        stop_high = 1'b1;
+        @(posedge clk) clock_running = 1'b0;
+        #(100 * PERIOD);
+        if (ready !== 1'b0) fail("ready high while the clock is stopped high");
+        clock_running = 1'b1;
+        expect_ready(17, "clock restarted from high", at_ready);
+        #(40 * PERIOD);
+        expect_settled(at_ready, "clock restarted from high");
+        stop_high = 1'b0;
 
         // power-down drops ready at once
         pd = 1'b1;
