@@ -1,0 +1,27 @@
+inputs: thresholds of CLK, PD and RANGE at ss_cold (1.62 V, 0 C, res and cap high)
+
+* kit at the corner, as signoff loads it
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/corners/ss.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/corners/ss/specialized_cells.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_high__cap_high__lin.spice
+
+.param vdd=1.62
+.temp 0
+.include inputs.spice
+
+.end

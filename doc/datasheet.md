@@ -38,11 +38,11 @@ The feedback resistor is a switched capacitor C1 behind a C2/C3 divider on the m
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | IN | analog in | detector current, held at the virtual ground (VCM) |
 | OUT | analog out | VCM + R I(IN), driven in T1 and held in T2, load 2 pF |
-| VCM | analog in | reference, VDD/2 from the host's buffer; the T2 switches return their charge to it at each CLK fall, which dips the pin by up to 64 mV for about 2 ns through the bench's 1 kOhm source (gain100 at tt) |
+| VCM | analog in | reference, VDD/2 from the host's buffer; the switched capacitors exchange a charge packet with it at each CLK edge (Integration) |
 | CLK | digital in | 100 kHz, high time is T1 |
 | RANGE | digital in | 0 = 100 MOhm, 1 = 1 GOhm |
 | PD | digital in | 1 = powered down: bias and amplifiers off, clocks held in T2, IN tied to VCM |
-| READY | digital out | 1 once OUT has settled after wake-up, a RANGE change or a lost clock |
+| READY | digital out | 1 once OUT has settled after wake-up, a RANGE change or a lost clock; 0 in power-down and while the clock is lost |
 
 ## Operating conditions
 
@@ -69,9 +69,60 @@ RANGE moves 36 of the 48 divider units between the C3 and C2 groups (x = 0.74 on
 
 ## Sequencing
 
-After PD falls the amplifiers start at once but are held as followers, with Cf and the filter empty, until the second CLK rising edge, where the first T1 starts. ctrl raises READY at the 17th CLK rising edge after PD falls on 100 MOhm (two synchroniser edges and 15 counted cycles). A RANGE change drops READY at once, and READY rises again 64 edges later on 1 GOhm and 19 edges later on 100 MOhm when READY was high at the change (two synchroniser edges, one edge that clears the count, one edge that takes the new range, then 60 or 15 cycles).
+After PD falls the amplifiers start at once but are held as followers, with Cf and the filter empty, until the second CLK rising edge, where the first T1 starts. ctrl raises READY at the 17th CLK rising edge after PD falls on 100 MOhm (two synchroniser edges and 15 counted cycles). A RANGE change drops READY at once, and READY rises again 64 edges later on 1 GOhm and 19 edges later on 100 MOhm when READY was high at the change (two synchroniser edges, one edge that clears the count, one edge that takes the new range, then 60 or 15 cycles). On 1 GOhm READY rises at the 63rd edge after PD falls, one edge later than 2 + 60, because the counter takes RANGE from its synchroniser before it starts. The delays after every event are listed under Integration.
 
 A CLK stopped for about two periods trips a timer in clkgen. LOST then holds the core and the filter as after PD release, with the amplifiers running, and clears READY at once. The first CLK edge clears LOST, the circuit wakes as from PD, and READY follows 18 edges after the restart on 100 MOhm.
+
+## Integration
+
+The host drives CLK, PD and RANGE from logic on the same VDD, supplies VCM from a buffer, samples OUT and reads READY.
+
+### Digital inputs
+
+CLK enters clkgen through a Schmitt trigger and clocks ctrl. PD drives an inverter in bias, clkgen, both amplifiers, the feedback network and the filter, and it is also the gate of the switch that empties the clock-loss timer and of a clamp on each amplifier's bias input. RANGE drives the range latch in the feedback network, which is transparent only in T2, and ctrl. ctrl is built from sky130_fd_sc_hd cells, whose thresholds are not simulated here. In the whole-circuit benches ctrl's RTL reads its pins at VDD/2.
+
+The thresholds of the analog cells come from the block benches benches/blocks/inputs_tt.sp, inputs_ss_cold.sp and inputs_ff_hot.sp (schematics of bias, clkgen, core and scf, core and filter held in T2, PD and RANGE swept at DC through 500 Ohm, CLK ramped at about 9 mV/us).
+
+| input | tt, 1.80 V | ss_cold, 1.62 V | ff_hot, 1.98 V |
+|---|---|---|---|
+| CLK rising trip | 0.980 V (0.545 VDD) | 0.928 V (0.573 VDD) | 1.034 V (0.522 VDD) |
+| CLK falling trip | 0.663 V (0.368 VDD) | 0.546 V (0.337 VDD) | 0.775 V (0.391 VDD) |
+| PD, over the six cells | 0.736 to 0.787 V | 0.655 to 0.729 V | 0.821 to 0.840 V |
+| RANGE, range latch in T2 | 0.755 V (0.419 VDD) | 0.722 V (0.445 VDD) | 0.769 V (0.389 VDD) |
+
+| pin | V_IL, max | V_IH, min | reason |
+|---|---|---|---|
+| CLK | 0.2 VDD | 0.8 VDD | at least 0.14 VDD beyond both Schmitt trip points |
+| RANGE | 0.2 VDD | 0.8 VDD | at least 0.19 VDD beyond the latch's trip point |
+| PD | 0.1 VDD | 0.9 VDD | PD is a gate of leaking switches as well as a logic input |
+
+PD needs the tighter levels. At ff_hot with PD at 0.1 VDD the timer loses 0.18 nA of its 59.3 nA through the switch that empties it, but at 0.2 VDD it loses 10.2 nA, and at 0.25 VDD 73.6 nA, more than its charging current, so that LOST would never rise. With PD at 0.8 VDD the analog cells draw 25.4 nA in power-down against 0.83 nA at VDD (inputs_ff_hot.sp, clock still). An input held near its trip point draws up to 16.7 uA in clkgen (CLK) and 40.4 uA in the range latch during T2 (RANGE) at ff_hot, so inputs must not be left floating.
+
+Every whole-circuit figure in this datasheet was obtained with CLK, PD and RANGE switched from 0 V to VDD through 500 Ohm with 5 ns linear edges (benches/fixture.spice and the decks), and CLK at exactly 100 kHz with T1 duty 0.5. No jitter was applied in any run. CLK's edges must be clean and monotonic, because ctrl's flops take CLK without hysteresis. Each CLK phase must stay well below the clock-loss trip of 17.6 us. Phases of up to 9 us (duty 0.10 and 0.60 at 100 kHz) do not trip it (benches/blocks/clkgen_timer_*.sp, clkgen schematic).
+
+RANGE may change at any time. The range latch passes it to the divider only in T2, and ctrl drops READY at once. The host must hold RANGE at its new level until READY has risen: a RANGE pulse shorter than three CLK periods that holds a CLK rising edge lets READY rise again for up to two periods while OUT is disturbed (1.75 periods after a pulse of one period, ctrl's RTL alone in Icarus). This fault of ctrl is listed in signoff/pending.
+
+### READY
+
+ctrl counts CLK rising edges from the event. READY falls at once on PD, on LOST and on any change of the RANGE pin, and rises at the edge N given below. The counts are those that ctrl's self-checking testbench (tests/ctrl/ctrl_tb.sv, the ctrl_sim bench of every CI run) requires of the RTL around the real-number model.
+
+| event | 100 MOhm | 1 GOhm |
+|---|---|---|
+| PD release | 17 | 63 |
+| RANGE change to this range, READY high at the change | 19 | 64 |
+| RANGE change to this range while READY is still low | 18 | 63 |
+| first CLK edge after a stop with CLK low | 18 | 64 |
+| first CLK edge after a stop with CLK high (a falling edge) | 17 | not run |
+
+At 100 kHz the delay is (N - 1) x 10 us plus the time from the event to the first rising edge, so 160 to 170 us after PD release on 100 MOhm and 620 to 630 us on 1 GOhm. In the whole-circuit benches READY rises 80.02 to 80.07 us after OUT has settled within 1%, after PD release and after a restart (table of characteristics). The whole-circuit clock_loss bench runs the restart on 100 MOhm only.
+
+### Power-up
+
+PD must be held high, following the supply, while VDD ramps, and released once VDD is within 1.62 to 1.98 V with VCM at VDD/2 and CLK running. PD clears ctrl asynchronously and clkgen holds the phases in T2 (benches/blocks/clkgen_powerup.sp ramps the supply with PD following it and CLK running, at tt only). READY then follows as after any PD release, and the bias starts within 1.13 to 1.80 us of the release. No whole-circuit run ramps the supply with PD high: the startup bench ramps it with PD low and CLK stopped, and judges the bias start-up alone. With PD low during the ramp nothing clears ctrl, and READY can be wrong. A power-on clear that mends this belongs to the second version.
+
+### Choosing a range
+
+Full scale is +-3 nA on 100 MOhm and +-0.3 nA on 1 GOhm, both with OUT = VCM +- 0.3 V. Linearity beyond full scale is shown on the model only, so a reading with |OUT - VCM| above 0.3 V is over range. A host that tracks the current can start on 100 MOhm, change to 1 GOhm when the current read on 100 MOhm falls below 0.15 nA, and change back when |OUT - VCM| on 1 GOhm exceeds 0.27 V (0.27 nA). The band of 0.15 to 0.27 nA is wider than the two ranges' worst offsets added (43.9 and 21.8 pA, table of characteristics), so a current near the boundary does not toggle the range. Readings count only with READY high, and each change costs 64 edges (640 us) to 1 GOhm and 19 edges (190 us) back, so a change should rest on the mean of several readings. On 1 GOhm the input offset is smaller (-13.3 to +21.8 pA on the model against -36.1 to +43.9 pA on 100 MOhm), and the input noise at 10 Hz is estimated at 16.8 to 17.8 fA/rtHz.
 
 ## Characteristics
 
