@@ -97,7 +97,34 @@ module ctrl_tb;
             fail($sformatf("%s: out %.4f V at ready, %.4f V final, outside 1%%", what, out_at_ready, final_value));
     endtask
 
-    real at_ready;
+    task automatic expect_ready_settled(input int expected_edges, input string what, input int settle_periods);
+        real out_at_ready;
+        expect_ready(expected_edges, what, out_at_ready);
+        #(settle_periods * PERIOD);
+        expect_settled(out_at_ready, what);
+    endtask
+
+    // power down for three clocks, then wake 4 us before a clock edge with the given current
+    task automatic wake(input real current);
+        pd = 1'b1;
+        #(3 * PERIOD);
+        input_current = current;
+        #(1000.0) pd = 1'b0;
+    endtask
+
+    // clock stopped for 1 ms in t2 (low) or in t1 (high): the flag clears ready, which stays low
+    task automatic stop_clock(input logic high, input string what);
+        stop_high = high;
+        if (high) @(posedge clk);
+        else @(negedge clk);
+        clock_running = 1'b0;
+        #(5 * PERIOD);
+        if (clock_lost !== 1'b1) fail({what, ": clock_lost not raised five periods after the clock stopped"});
+        if (ready !== 1'b0) fail({what, ": ready high five periods after the clock stopped"});
+        #(95 * PERIOD);
+        if (ready !== 1'b0) fail({what, ": ready high while the clock is stopped"});
+        clock_running = 1'b1;
+    endtask
 
     initial begin
         // PD is unknown at power-up and then asserted: ready known and low at once
@@ -110,88 +137,48 @@ module ctrl_tb;
         // wake on 100 MOhm at +3 nA, released 4 us before a clock edge
         input_current = 3e-9;
         #(1000.0) pd = 1'b0;
-        expect_ready(17, "wake on 100 MOhm", at_ready);
-        #(40 * PERIOD);
-        expect_settled(at_ready, "wake on 100 MOhm");
+        expect_ready_settled(17, "wake on 100 MOhm", 40);
 
         // 1 GOhm at 0.3 nA, RANGE raised in the middle of a t1
         input_current = 0.3e-9;
         @(posedge clk) #(PERIOD / 4) range_select = 1'b1;
         #1 if (ready !== 1'b0) fail("ready did not drop at once on a RANGE change");
-        expect_ready(64, "RANGE to 1 GOhm", at_ready);
-        #(80 * PERIOD);
-        expect_settled(at_ready, "RANGE to 1 GOhm");
+        expect_ready_settled(64, "RANGE to 1 GOhm", 80);
 
         // back to 100 MOhm at -3 nA, RANGE lowered in the middle of a t2
         input_current = -3e-9;
         @(negedge clk) #(PERIOD / 4) range_select = 1'b0;
         #1 if (ready !== 1'b0) fail("ready did not drop at once on a RANGE change");
-        expect_ready(19, "RANGE to 100 MOhm", at_ready);
-        #(40 * PERIOD);
-        expect_settled(at_ready, "RANGE to 100 MOhm");
+        expect_ready_settled(19, "RANGE to 100 MOhm", 40);
 
-        // clock stopped low for 1 ms at +3 nA: the flag clears ready, and ready stays low
+        // clock stopped low at +3 nA
         input_current = 3e-9;
         #(20 * PERIOD);
-        @(negedge clk) clock_running = 1'b0;
-        #(5 * PERIOD);
-        if (clock_lost !== 1'b1) fail("clock_lost not raised five periods after the clock stopped");
-        if (ready !== 1'b0) fail("ready high five periods after the clock stopped");
-        #(95 * PERIOD);
-        if (ready !== 1'b0) fail("ready high while the clock is stopped");
-        clock_running = 1'b1;
-        expect_ready(18, "clock restarted", at_ready);
-        #(40 * PERIOD);
-        expect_settled(at_ready, "clock restarted");
+        stop_clock(1'b0, "clock stopped low");
+        expect_ready_settled(18, "clock restarted", 40);
 
         // 1 GOhm while the 100 MOhm count runs: the count starts again on the new range
-        pd = 1'b1;
-        #(3 * PERIOD);
-        input_current = 0.3e-9;
-        #(1000.0) pd = 1'b0;
+        wake(0.3e-9);
         repeat (8) @(posedge clk);
         #(PERIOD / 4) range_select = 1'b1;
-        expect_ready(63, "RANGE to 1 GOhm while counting", at_ready);
-        #(80 * PERIOD);
-        expect_settled(at_ready, "RANGE to 1 GOhm while counting");
+        expect_ready_settled(63, "RANGE to 1 GOhm while counting", 80);
 
         // clock stopped low on 1 GOhm
         #(20 * PERIOD);
-        @(negedge clk) clock_running = 1'b0;
-        #(100 * PERIOD);
-        if (ready !== 1'b0) fail("ready high while the clock is stopped on 1 GOhm");
-        clock_running = 1'b1;
-        expect_ready(64, "clock restarted on 1 GOhm", at_ready);
-        #(80 * PERIOD);
-        expect_settled(at_ready, "clock restarted on 1 GOhm");
+        stop_clock(1'b0, "clock stopped low on 1 GOhm");
+        expect_ready_settled(64, "clock restarted on 1 GOhm", 80);
 
-        // wake on 1 GOhm, then 100 MOhm while that count runs
-        pd = 1'b1;
-        #(3 * PERIOD);
-        #(1000.0) pd = 1'b0;
-        expect_ready(63, "wake on 1 GOhm", at_ready);
-        #(80 * PERIOD);
-        expect_settled(at_ready, "wake on 1 GOhm");
-        pd = 1'b1;
-        #(3 * PERIOD);
-        input_current = -3e-9;
-        #(1000.0) pd = 1'b0;
+        // wake on 1 GOhm, then 100 MOhm while the next 1 GOhm count runs
+        wake(0.3e-9);
+        expect_ready_settled(63, "wake on 1 GOhm", 80);
+        wake(-3e-9);
         repeat (8) @(posedge clk);
         #(PERIOD / 4) range_select = 1'b0;
-        expect_ready(18, "RANGE to 100 MOhm while counting", at_ready);
-        #(40 * PERIOD);
-        expect_settled(at_ready, "RANGE to 100 MOhm while counting");
+        expect_ready_settled(18, "RANGE to 100 MOhm while counting", 40);
 
-        // clock stopped high: the first edge of the restart falls, and ready counts from the rise after it
-        stop_high = 1'b1;
-        @(posedge clk) clock_running = 1'b0;
-        #(100 * PERIOD);
-        if (ready !== 1'b0) fail("ready high while the clock is stopped high");
-        clock_running = 1'b1;
-        expect_ready(17, "clock restarted from high", at_ready);
-        #(40 * PERIOD);
-        expect_settled(at_ready, "clock restarted from high");
-        stop_high = 1'b0;
+        // clock stopped high: the restart's first edge falls, and the count starts at the rise after it
+        stop_clock(1'b1, "clock stopped high");
+        expect_ready_settled(17, "clock restarted from high", 40);
 
         // power-down drops ready at once
         pd = 1'b1;
