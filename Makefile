@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MODEL_PARAMS_DIR ?= build/model
 SWEEPS := sweep-duty sweep-fs sweep-linearity
 
-.PHONY: all test unit layout layout-plot ctrl-vvp ctrl-netlist ctrl-flow couplings signoff demo model-params datasheet-plots crossings clean $(SWEEPS)
+.PHONY: all test unit layout layout-plot ctrl-vvp ctrl-netlist ctrl-flow couplings signoff demo model-params datasheet-plots crossings integration clean $(SWEEPS)
 
 all: test
 
@@ -77,6 +77,23 @@ crossings: layout ctrl-vvp
 			> build/crossings/$$bench.log 2>&1 || status=1; \
 	done; \
 	grep -h -E "^row|exited|not measured|ngspice:" $(addprefix build/crossings/,$(addsuffix .log,$(CROSSING_BENCHES))); \
+	exit $$status
+
+# charge drawn from the VCM pin and OUT's settling and droop, outside CI: vcm_pin at tt, ss_cold and
+# ff_hot, and at tt with 100 pF and 1 nF at the pin; each log is kept in build/integration and the
+# figures are printed at the end
+integration: layout ctrl-vvp
+	@rm -rf build/integration && mkdir -p build/integration
+	@status=0; \
+	signoff sim benches/integration.toml vcm_pin -j 3 --out build/integration/vcm_pin \
+		> build/integration/vcm_pin.log 2>&1 || status=1; \
+	signoff sim benches/integration.toml vcm_pin --corner tt --at cpin=100p,1n -j 2 \
+		--out build/integration/vcm_pin_cpin > build/integration/vcm_pin_cpin.log 2>&1 || status=1; \
+	grep -h -E "exited|not measured|ngspice:" build/integration/*.log; \
+	for log in build/integration/*/spec/*/*/run.log; do \
+		run=$${log#build/integration/}; \
+		sed -n "s|^\([a-z0-9_]*\) = \([-0-9]\)|$${run%%/spec/*} $$(basename $$(dirname $$log)) \1 = \2|p" $$log; \
+	done; \
 	exit $$status
 
 # sweeps of the real-number model at the corners that the characterisation wrote into
