@@ -102,17 +102,34 @@ Every whole-circuit figure in this datasheet was obtained with CLK, PD and RANGE
 
 RANGE may change at any time. The range latch passes it to the divider only in T2, and ctrl drops READY at once. The host must hold RANGE at its new level until READY has risen: a RANGE pulse shorter than three CLK periods that holds a CLK rising edge lets READY rise again for up to two periods while OUT is disturbed (1.75 periods after a pulse of one period, ctrl's RTL alone in Icarus). This fault of ctrl is listed in signoff/pending.
 
+### Reference pin
+
+The switched capacitors are reset to VCM, so the circuit exchanges a charge packet with the VCM pin at each CLK edge. The packet follows the signal: a positive input draws charge from the host's source at the CLK fall, a negative input returns it. The figures come from the whole-circuit bench benches/vcm_pin.sp (`make integration`, which runs `signoff sim benches/integration.toml vcm_pin` at the three corners and at tt with a capacitor at the pin; core extracted, bias, scf and clkgen schematics, commit 78b973d), each the mean of three settled cycles.
+
+| input | charge in the 1 us after the CLK fall | after the CLK rise | net per cycle | mean current, tt | mean current over the corners |
+|---|---|---|---|---|---|
+| +3 nA, 100 MOhm | 74.4 fC drawn | 4.0 fC returned | 69.9 fC drawn | 6.99 nA drawn | 6.63 to 7.40 nA |
+| -3 nA, 100 MOhm | 72.5 fC returned | 3.2 fC drawn | 68.6 fC returned | 6.86 nA returned | 6.55 to 7.23 nA |
+| zero, 100 MOhm | 1.0 fC drawn | 0.4 fC returned | 0.7 fC drawn | 0.07 nA drawn | 0.06 to 0.09 nA |
+| +0.3 nA, 1 GOhm | 36.8 fC drawn | 5.8 fC returned | 31.1 fC drawn | 3.11 nA drawn | 3.04 to 3.19 nA |
+
+The host's source must therefore supply up to about 80 fC within a microsecond of each CLK fall and a mean of up to 7.4 nA in either direction. Through the bench's bare 1 kOhm the pin moves by 50 to 61 mV at tt and ff_hot for about a nanosecond after the fall (21 mV at ss_cold), a depth that depends on the simulator's time steps, and every figure of the table of characteristics holds with it. A capacitor at the pin holds the step to Q/C and leaves the source the mean current alone: 0.72 mV with 100 pF and 0.076 mV with 1 nF at +3 nA, where OUT reads 0.12 to 0.15 mV (0.05% of full scale) below its level with the bare pin. A capacitor of 100 pF to 1 nF behind the host's source resistance (1 kOhm in every bench) is recommended. Channels that share one VCM add their packets.
+
+### Sampling OUT
+
+OUT is joined to the filter's buffer in T1 and held on the hold capacitor and its load in T2. It steps at each CLK rise, by at most 0.49 mV at the three corners, and is within 0.3 mV of its late-T1 level 0.80 us after the rise. In T2 it moves by at most 3.4 uV from 0.1 us after the fall to 0.1 us before the next rise (vcm_pin, the four inputs above at tt, ss_cold and ff_hot). OUT can therefore be sampled at any time from 1 us after a CLK rise until the next rise, and the last microseconds of T2 are the quietest. In T2 nothing drives OUT, so the load on OUT must draw no charge then: a switched-capacitor ADC input should sample OUT in the second half of T1 and hold at the CLK fall. OUT's load in every bench is 2 pF, and other loads were not run.
+
 ### READY
 
-ctrl counts CLK rising edges from the event. READY falls at once on PD, on LOST and on any change of the RANGE pin, and rises at the edge N given below. The counts are those that ctrl's self-checking testbench (tests/ctrl/ctrl_tb.sv, the ctrl_sim bench of every CI run) requires of the RTL around the real-number model.
+ctrl counts CLK rising edges from the event, the event's own edge included where it is a rise. READY falls at once on PD, on LOST and on any change of the RANGE pin, and rises at the edge N given below. The counts are those that ctrl's self-checking testbench (tests/ctrl/ctrl_tb.sv, the ctrl_sim bench of every CI run) requires of the RTL around the real-number model.
 
 | event | 100 MOhm | 1 GOhm |
 |---|---|---|
 | PD release | 17 | 63 |
 | RANGE change to this range, READY high at the change | 19 | 64 |
 | RANGE change to this range while READY is still low | 18 | 63 |
-| first CLK edge after a stop with CLK low | 18 | 64 |
-| first CLK edge after a stop with CLK high (a falling edge) | 17 | not run |
+| clock restart after a stop with CLK low, counted from the restart's first edge (a rise) | 18 | 64 |
+| clock restart after a stop with CLK high, whose first edge falls | 17 | not run |
 
 At 100 kHz the delay is (N - 1) x 10 us plus the time from the event to the first rising edge, so 160 to 170 us after PD release on 100 MOhm and 620 to 630 us on 1 GOhm. In the whole-circuit benches READY rises 80.02 to 80.07 us after OUT has settled within 1%, after PD release and after a restart (table of characteristics). The whole-circuit clock_loss bench runs the restart on 100 MOhm only.
 
@@ -221,7 +238,7 @@ Each fault is a patch that signoff applies to a copy of the project, and each mu
 
 ## Plots
 
-All three are from the transistors with the core extracted at tt, in the CI run of commit 50d6234 named above, drawn by scripts/plot_datasheet.py (`make datasheet-plots PLOT_RUNS=...`). OUT is drawn against the mean of VCM, because VCM's pin dips for a few nanoseconds at each CLK fall.
+All three are from the transistors with the core extracted at tt, in the CI run of commit 50d6234 named above, drawn by scripts/plot_datasheet.py (`make datasheet-plots PLOT_RUNS=...`). OUT is drawn against the mean of VCM, because VCM's pin moves for about a nanosecond at each CLK fall (Integration, reference pin).
 
 ![+-3 nA square wave](plots/square_wave.png)
 ![3 nA step](plots/step.png)
@@ -233,7 +250,7 @@ The model sweeps (`make sweep-duty`, `make sweep-fs`, `make sweep-linearity`, pa
 ![clock-rate sweep](sweep_fs.png)
 ![linearity](sweep_linearity.png)
 
-The layout of the core (layout/core.py, drawn by `make layout`):
+The layout of the core (layout/core.py, drawn by `make layout`; the picture by `make layout-plot`):
 
 ![core layout](core_layout.png)
 
@@ -242,7 +259,11 @@ The layout of the core (layout/core.py, drawn by `make layout`):
 - T1 duties other than 0.5 and clock rates other than 100 kHz at ss_cold and ff_hot on the transistors. They are shown on the model at three corners, and on the transistors at tt only, at five one-off points (duty 0.10, 0.30 and 0.50 at 100 kHz, and 150 and 200 kHz at duty 0.5, commit 758e1f5).
 - Linearity over full scale is shown on the model only.
 - A detector capacitance other than the bench's 1.25 pF plus 5 pF, and any detector leakage.
-- A VCM source impedance other than 1 kOhm, and noise on VCM.
+- A VCM source impedance other than 1 kOhm (with 100 pF or 1 nF at the pin at tt only), and noise on VCM.
+- CLK jitter, CLK edges slower than 5 ns, inputs between the levels of the Integration section, and the thresholds of ctrl's standard cells.
+- An OUT load other than 2 pF.
+- A supply ramp with PD high in the whole circuit (clkgen's block bench at tt only), and a supply ramp with PD low, which is a known fault of this version.
+- RANGE pulses shorter than three CLK periods, after which READY can rise on a disturbed OUT (signoff/pending).
 - Temperature outside 0 to 70 C, and supplies outside 1.62 to 1.98 V.
 - Mismatch in the corner crossings (doc/crossings.md runs none) and mismatch of the 1 GOhm offset on the transistors (the model carries it).
 - Noise beyond the .noise estimate: ngspice has no periodic noise analysis.
