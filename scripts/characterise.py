@@ -391,9 +391,11 @@ def characterise(header, netlist, folder):
 
 # the whole circuit at 3 nA DC, woken at 9 us, OUT averaged over whole cycles once settled
 WHOLE_CURRENT = 3e-9
-FULL_SCALE_1G = 0.3e-9
 WHOLE_STOP = 200e-6
 WHOLE_WINDOW = (150e-6, 200e-6)
+
+# the model's own 1 GOhm transimpedance, from +- full scale
+FULL_SCALE_1G = 0.3e-9
 
 
 def whole_circuit(header, netlist, folder):

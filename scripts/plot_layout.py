@@ -20,8 +20,8 @@ import matplotlib.image as mpimg  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
 from PIL import Image  # noqa: E402
 
-# x extents of the floorplan's parts, from layout/core.py (doc/layout.md)
-PARTS = [("ota", 0.0, 113.3), ("channel", 113.3, 125.2), ("feedback: Cf, capacitor array, switch row, RANGE latch", 125.2, None)]
+# the top cell's two instances and the routing channel between them, as layout/core.py places them
+PART_NAMES = {"ota": "ota", "feedback": "feedback: Cf, capacitor array, switch row, RANGE latch"}
 TEXT_LAYERS = {(68, 5), (69, 5), (70, 5)}
 
 
@@ -49,6 +49,19 @@ def ports(gds):
     if not found:
         raise PlotError(f"{gds}: no port labels in the top cell")
     return found, top.dbbox()
+
+
+def parts(gds):
+    """x extents of the ota and feedback instances and of the channel between them, in um."""
+    layout = db.Layout()
+    layout.read(gds)
+    extents = {instance.cell.name: instance.dbbox() for instance in layout.top_cell().each_inst()}
+    missing = [name for name in PART_NAMES if name not in extents]
+    if missing:
+        raise PlotError(f"{gds}: no {', '.join(missing)} instance in the top cell")
+    ota, feedback = extents["ota"], extents["feedback"]
+    return [(PART_NAMES["ota"], ota.left, ota.right), ("channel", ota.right, feedback.left),
+            (PART_NAMES["feedback"], feedback.left, feedback.right)]
 
 
 def render(gds, png, width):
@@ -89,6 +102,7 @@ def plot(gds, png, width=1800):
     if not os.path.isfile(gds):
         raise PlotError(f"{gds}: no such file (run make layout first)")
     labels, box = ports(gds)
+    floorplan = parts(gds)
     with tempfile.TemporaryDirectory() as folder:
         picture = os.path.join(folder, "layers.png")
         render(gds, picture, width)
@@ -103,7 +117,7 @@ def plot(gds, png, width=1800):
     axes.set_xticks(range(0, int(box.right) + 1, 50))
     axes.set_yticks(range(0, int(box.top) + 1, 25))
 
-    # ports on the right edge fan out to the right, the rest to the left of the channel
+    # ports on the right edge fan out to the right, the rest to the left of the picture
     right = [label for label in labels if label[1] > box.right - 5]
     left = [label for label in labels if label[1] <= box.right - 5]
     for group, x_text, alignment in ((right, box.right + 6, "left"), (left, box.left - 6, "right")):
@@ -113,8 +127,7 @@ def plot(gds, png, width=1800):
                           arrowprops={"arrowstyle": "-", "lw": 0.4, "color": "0.35"})
 
     # floorplan
-    for name, start, stop in PARTS:
-        stop = box.right if stop is None else stop
+    for name, start, stop in floorplan:
         axes.annotate("", (start, box.bottom - 8), (stop, box.bottom - 8),
                       arrowprops={"arrowstyle": "<->", "lw": 0.6})
         axes.text((start + stop) / 2, box.bottom - 12, name, fontsize=7, ha="center", va="top")

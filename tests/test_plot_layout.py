@@ -34,3 +34,14 @@ def test_gds_without_labels_fails(tmp_path):
     layout.write(path)
     with pytest.raises(plot_layout.PlotError, match="no port labels"):
         plot_layout.ports(path)
+
+
+def test_gds_without_the_two_instances_fails(tmp_path):
+    import klayout.db as db
+    layout = db.Layout()
+    top = layout.create_cell("core")
+    top.shapes(layout.layer(68, 5)).insert(db.Text("VDD", 0, 0))
+    path = str(tmp_path / "flat.gds")
+    layout.write(path)
+    with pytest.raises(plot_layout.PlotError, match="no ota, feedback instance"):
+        plot_layout.parts(path)
