@@ -15,7 +15,7 @@ rcm vcmsrc vcm 1k
 * 0.4 pC reset kick into the pin at 10 us, a 20 ns triangle
 ikick 0 vcm pwl(0 0 10u 0 10.01u 40u 10.02u 0)
 
-xdut vdd 0 pd vcm vcmf vcmfb ibm ibb 0 bias
+xdut vdd 0 pd vcm vcmf vcmfb ibm ibb 0 biasok bias
 
 * ota non-inverting inputs, sources free to follow as in the closed loop
 xinm vdd vcmf tailm 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
