@@ -1,4 +1,4 @@
-.subckt clkgen VDD VSS CLK PD ITIM P1 P1B P2 P2B HOLD LOST
+.subckt clkgen VDD VSS CLK PD BIASOK ITIM P1 P1B P2 P2B HOLD LOST
 
 * pfets are l=0.25 or longer because at l=0.15 they leak about 30 nA/um at ff and 70 C.
 
@@ -61,13 +61,16 @@ xtp2 alive ITIM tp VDD sky130_fd_pr__pfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd
 xtp3 VSS alive tp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak feedback for hysteresis
 cw_alive alive VSS 1.5f
 
-* lost flag and the stop that stands for PD in the release chain and the phase enable
+* lost flag and the stop that stands for PD in the release chain and the phase enable; a low
+* BIASOK stops the clocks as PD does, so that after a supply ramp the core starts from the hold
 xlon LOST alive VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
 xlop LOST alive VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ min
 xstn1 stop alive stopn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
-xstn2 stopn pd_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
+xstn2 stopn pd_b stopm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
+xstn3 stopm BIASOK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
 xstp1 stop alive VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
 xstp2 stop pd_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
+xstp3 stop BIASOK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
 cw_stop stop VSS 3f
 xsbn stop_b stop VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ min
 xsbp stop_b stop VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ min

@@ -19,12 +19,12 @@ ecm vcm 0 vsup 0 0.5
 vclk clk_src 0 pulse(0 {vdd} 2u 5n 5n {0.5*period - 5n} {period})
 rclk clk_src clk 500
 
-xbias vsup 0 pd vcm vcmf vcmfb ibm ibb itim bias
+xbias vsup 0 pd vcm vcmf vcmfb ibm ibb itim biasok bias
 xloadm ibm ibm 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xloadb ibb ibb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cw_itim itim 0 5f
 
-xdut vdd 0 clk pd itim p1 p1b p2 p2b hold lost clkgen
+xdut vdd 0 clk pd biasok itim p1 p1b p2 p2b hold lost clkgen
 chold hold 0 20f
 clost lost 0 5f
 cp1 p1 0 150f

@@ -28,12 +28,12 @@ vstuck stuck 0 pwl(0 0 173u 0 173.005u 1 236u 1 236.005u 0)
 bclock clk_src 0 v={vdd}*max(v(pulse)*(1 - stops + stops*v(enable)), stops*v(stuck))
 rclk clk_src clk 500
 
-xbias vbias 0 pd vcm vcmf vcmfb ibm ibb itim bias
+xbias vbias 0 pd vcm vcmf vcmfb ibm ibb itim biasok bias
 xloadm ibm ibm 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xloadb ibb ibb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cw_itim itim 0 5f
 
-xdut vdd 0 clk pd itim p1 p1b p2 p2b hold lost clkgen
+xdut vdd 0 clk pd biasok itim p1 p1b p2 p2b hold lost clkgen
 chold hold 0 20f
 clost lost 0 5f
 cp1 p1 0 150f

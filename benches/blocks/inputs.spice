@@ -30,8 +30,8 @@ rrange range_source range 500
 vtimer_bias timer_bias 0 0.5
 vtimer_clock timer_clock 0 0
 
-xbias vdd 0 pd vcm vcmf vcmfb ibm ibb timer_bias bias
-xclk vdd_clock 0 clk pd timer_clock p1_clock p1b_clock p2_clock p2b_clock hold_clock lost clkgen
+xbias vdd 0 pd vcm vcmf vcmfb ibm ibb timer_bias biasok bias
+xclk vdd_clock 0 clk pd biasok timer_clock p1_clock p1b_clock p2_clock p2b_clock hold_clock lost clkgen
 chold hold_clock 0 20f
 clost lost 0 5f
 cp1 p1_clock 0 150f
@@ -49,7 +49,7 @@ vhold hold 0 {vdd}
 vmain_bias ibm ibm_core 0
 vbuffer_bias ibb ibb_scf 0
 xcore vdd 0 in vo vcm vcmf ibm_core p1 p1b p2 p2b range pd hold core
-xscf vdd 0 vo out vcm vcmfb ibb_scf p1 p1b p2 p2b pd hold scf
+xscf vdd 0 vo out vcm vcmfb ibb_scf p1 p1b p2 p2b pd hold 0 scf
 * detector and output loads
 cin in 0 7.5p
 cw_vo vo 0 10f
