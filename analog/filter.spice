@@ -1,6 +1,6 @@
 .include tgate.spice
 
-.subckt filter VDD VSS VO OUT VCM g ob P1 P1B P2 P2B PD HOLD
+.subckt filter VDD VSS VO OUT VCM g ob P1 P1B P2 P2B PD HOLD READY
 
 xhinvp holdb HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhinvn holdb HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -82,7 +82,21 @@ xspd g VCM PD pdb VDD VSS tgate
 
 * output at the reference and the buffer a follower with ch and cd empty until the second clock
 * edge after PD release; the middle node sits at the reference when open so nothing leaks into g
-xsout_hold OUT VCM HOLD holdb VDD VSS tgate
+xsout_hold OUT VCM reset reset_b VDD VSS tgate
+
+* OUT goes to the reference only after READY has fallen, so that a host sampling OUT on READY never
+* reads the reset after a clock loss: READY reaches a nor with HOLD through about 15 ns of rc
+xrra READY ready_mid VSS sky130_fd_pr__res_high_po w=0.35 l=166 $ 166 kohm, with xrrb and 45 fF about 15 ns
+xrrb ready_mid ready_late VSS sky130_fd_pr__res_high_po w=0.35 l=166 $ as xrra
+xcra ready_late VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 22.5 fF unit
+xcrb ready_late VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ unit, as xcra
+xrsn1 reset holdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min
+xrsn2 reset ready_late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l limits crowbar on the rc ramp
+xrsp1 reset_p ready_late VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, its threshold below half the supply
+xrsp2 reset holdb reset_p VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair
+xrbn reset_b reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min
+xrbp reset_b reset VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ min
+
 xsho ob hold_mid HOLD holdb VDD VSS tgate
 xshg hold_mid g HOLD holdb VDD VSS tgate
 xshm hold_mid VCM holdb HOLD VDD VSS tgate
@@ -95,5 +109,8 @@ cw_out OUT VSS 8f
 cw_holdb holdb VSS 3f
 cw_pdb pdb VSS 3f
 cw_hold_mid hold_mid VSS 2f
+cw_reset reset VSS 2f
+cw_reset_b reset_b VSS 2f
+cw_ready_late ready_late VSS 2f
 
 .ends filter
