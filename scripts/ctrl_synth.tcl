@@ -22,9 +22,10 @@ opt -purge
 abc -liberty $liberty {*}$dont_use
 # constants become conb_1 ties, one cell for each polarity; the analog supply then feeds them
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
-# the flow's clock tree drives the flops from clkbuf_8 cells; one stands in for it, so that the 12 CLK
-# pins see a buffer's edge and not the pin's 5 ns one (bare, their clock inverters draw crowbar
-# current: 97 nA instead of 61 nA powered down at ff 1.98 V 70 C in benches/blocks/ctrl_ready_ff.sp)
+# the flow's clock tree drives the flops from clkbuf_8 cells; one stands in for it after the clock gate,
+# so that the 13 CLK pins see a buffer's edge and not the pin's 5 ns one (bare, with the clock ungated,
+# their clock inverters drew crowbar current: 97 nA instead of 61 nA powered down at ff 1.98 V 70 C in
+# benches/blocks/ctrl_ready_ff.sp)
 setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__df*/w:CLK
 clkbufmap -buf sky130_fd_sc_hd__clkbuf_8 X:A
 opt_clean -purge
