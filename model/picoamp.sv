@@ -8,7 +8,9 @@ module picoamp_model (
     input  real  vcm,
     output real  out,
     output real  vo,
-    output logic clock_lost
+    output logic clock_lost,
+    output logic biasok,
+    output logic over
 );
 
     // characterised parameters, SI units
@@ -31,13 +33,16 @@ module picoamp_model (
     real vo_high;
     real nonoverlap;
     real clock_loss;
+    real bias_start;
+    real over_low;
+    real over_high;
 
     string params_file;
     logic loaded = 1'b0;
 
     // parameter file
 
-    localparam int NAMES = 19;
+    localparam int NAMES = 22;
 
     function automatic string name_of(input int index);
         case (index)
@@ -60,6 +65,9 @@ module picoamp_model (
             16: return "vo_high";
             17: return "nonoverlap";
             18: return "clock_loss";
+            19: return "bias_start";
+            20: return "over_low";
+            21: return "over_high";
             default: return "";
         endcase
     endfunction
@@ -85,6 +93,9 @@ module picoamp_model (
             16: vo_high = value;
             17: nonoverlap = value;
             18: clock_loss = value;
+            19: bias_start = value;
+            20: over_low = value;
+            21: over_high = value;
             default: ;
         endcase
     endtask
@@ -230,6 +241,9 @@ module picoamp_model (
         if (!(vo_high > 0.0)) $fatal(1, "picoamp_model: %s: parameter vo_high must be positive", params_file);
         if (!(nonoverlap >= 0.0)) $fatal(1, "picoamp_model: %s: parameter nonoverlap must not be negative", params_file);
         if (!(clock_loss > 0.0)) $fatal(1, "picoamp_model: %s: parameter clock_loss must be positive", params_file);
+        if (!(bias_start >= 0.0)) $fatal(1, "picoamp_model: %s: parameter bias_start must not be negative", params_file);
+        if (!(over_low > 0.0)) $fatal(1, "picoamp_model: %s: parameter over_low must be positive", params_file);
+        if (!(over_high > 0.0)) $fatal(1, "picoamp_model: %s: parameter over_high must be positive", params_file);
     endtask
 
     // divider of the latched range, and the attenuation x of the model's form
@@ -348,6 +362,7 @@ module picoamp_model (
 
     // power-down, wake-up hold and release
     int rises_held = 0;
+    int bias_starts = 0;
 
     task automatic power_down();
         mode = OFF;
@@ -361,8 +376,11 @@ module picoamp_model (
         y_out = 0.0;
         sampled = 1'b0;
         clipped = 1'b0;
+        over = 1'b0;
         range_latched = range_select;
         network();
+        bias_starts++;
+        biasok <= 1'b0;
     endtask
 
     // the amplifiers are followers with Cf and the filter empty, the clocks sit in T2
@@ -378,10 +396,25 @@ module picoamp_model (
         y_out = 0.0;
         sampled = 1'b0;
         clipped = 1'b0;
+        over = 1'b0;
         rises_held = 0;
         range_latched = range_select;
         network();
     endtask
+
+    // bias start-up: BIASOK rises bias_start after PD falls, and the release counts from there
+    int bias_event = 0;
+
+    task automatic start_bias();
+        bias_starts++;
+        bias_event <= #(bias_start * 1e9) bias_starts;
+    endtask
+
+    always @(bias_event)
+        if (loaded && bias_event == bias_starts && pd === 1'b0) begin
+            biasok = 1'b1;
+            rises_held = 0;
+        end
 
     // clock loss timer: every edge, and the fall of PD, re-arms it
     int edges = 0;
@@ -434,6 +467,23 @@ module picoamp_model (
         end
         t2_closing <= #(nonoverlap * 1e9) edges;
     endtask
+
+    // over-range comparators at the end of t2, their result out one gap later. VO is compared
+    // before the amplifier's swing limit, and a VO held at the limit counts as past the threshold,
+    // because in silicon the charge left on IN drives it on toward the rail.
+    logic decision = 1'b0;
+    int decided = 0;
+
+    task compare();
+        real level;
+        level = vcm + uo_free;
+        decision = clipped || level <= over_low || level >= 2.0 * vcm - over_high;
+        decided <= #(nonoverlap * 1e9) edges;
+    endtask
+
+    always @(decided)
+        if (mode == RUNNING && decided == edges)
+            over = decision;
 
     task figures();
         x = attenuation(range_latched);
@@ -497,7 +547,7 @@ module picoamp_model (
                     clock_lost <= 1'b0;
                     hold();
                 end else if (mode == HELD) begin
-                    if (clk === 1'b1) begin
+                    if (clk === 1'b1 && biasok) begin
                         rises_held++;
                         if (rises_held == 2) begin
                             mode = RUNNING;
@@ -505,9 +555,10 @@ module picoamp_model (
                         end
                     end
                 end else if (mode == RUNNING) begin
-                    if (clk === 1'b1)
+                    if (clk === 1'b1) begin
+                        compare();
                         open_t2();
-                    else
+                    end else
                         open_t1();
                 end
             end
@@ -522,6 +573,7 @@ module picoamp_model (
             if (pd === 1'b0) begin
                 hold();
                 arm_timer();
+                start_bias();
             end else begin
                 power_down();
                 clock_lost = 1'b0;
@@ -541,6 +593,10 @@ module picoamp_model (
     initial begin
         real resolution;
         clock_lost = 1'b0;
+        // BIASOK is scheduled, here and at power-down, so that logic cleared by it sees its
+        // edge at time 0 whatever the order in which the processes start
+        biasok <= 1'b0;
+        over = 1'b0;
         load_params();
         if ($value$plusargs("model_step=%f", resolution)) begin
             if (!(resolution > 0.0))
@@ -554,6 +610,7 @@ module picoamp_model (
         if (pd === 1'b0) begin
             hold();
             arm_timer();
+            start_bias();
         end else
             power_down();
     end

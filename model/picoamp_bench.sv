@@ -10,6 +10,8 @@ module picoamp_bench;
     real out;
     real vo;
     logic clock_lost;
+    logic biasok;
+    logic over;
 
     picoamp_model dut (
         .clk(clk),
@@ -19,7 +21,9 @@ module picoamp_bench;
         .vcm(vcm),
         .out(out),
         .vo(vo),
-        .clock_lost(clock_lost)
+        .clock_lost(clock_lost),
+        .biasok(biasok),
+        .over(over)
     );
 
     // stimulus, times in seconds
@@ -117,19 +121,22 @@ module picoamp_bench;
         end
     end
 
-    // trace rows: kind, time, VO, OUT, IN, flag; VO and IN relative to VCM
+    // trace rows: kind, time, VO, OUT, IN, then the flags lost, clipped, biasok and over; VO, OUT
+    // and IN relative to VCM
     // the model is brought up to the row's time first, so that VO and IN are exact there
     task automatic record(input string kind);
         dut.advance($realtime * 1e-9);
         if (trace != 0)
-            $fwrite(trace, "%s %.12e %.12e %.12e %.12e %0d %0d\n", kind, $realtime * 1e-9, vo - vcm,
-                    out - vcm, dut.ui, clock_lost, dut.clipped);
+            $fwrite(trace, "%s %.12e %.12e %.12e %.12e %0d %0d %0d %0d\n", kind, $realtime * 1e-9, vo - vcm,
+                    out - vcm, dut.ui, clock_lost, dut.clipped, biasok === 1'b1, over === 1'b1);
     endtask
 
     always @(posedge clk) #0.001 record("rise");
     always @(negedge clk) #0.001 record("fall");
     always @(out) record("out");
     always @(clock_lost) record("lost");
+    always @(biasok) record("biasok");
+    always @(over) record("over");
     always @(dut.phase1) record(dut.phase1 ? "t1" : "t1end");
     always @(dut.range_latched) record(dut.range_latched ? "range1" : "range0");
 

@@ -202,16 +202,50 @@ def clock_points(vdd):
     return " ".join(f"{time:.9g} {level:g}" for time, level in points)
 
 
-def clock_loss_bench(header, netlist, folder):
+def supply():
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not vdd > 0:
         raise CharacteriseError("SIGNOFF_VDD is not set to a supply voltage")
+    return vdd
+
+
+def clock_loss_bench(header, netlist, folder):
+    vdd = supply()
     values = run_deck("clkgen", folder, {"HEADER": header, "NETLIST": netlist, "CLOCK": clock_points(vdd),
                                          "HALF_VDD": f"{vdd / 2:g}", "LAST_EDGE": f"{CLOCK_LAST_FALL + CLOCK_EDGE / 2:g}"})
     (delay,) = need(values, ["clock_loss"], "clkgen")
     if not 0 < delay < 100e-6:
         raise CharacteriseError(f"clkgen.sp: the clock-loss flag rose {delay:.3g} s after the last edge")
     return delay
+
+
+def bias_bench(header, netlist, folder):
+    vdd = supply()
+    values = run_deck("bias", folder, {"HEADER": header, "NETLIST": netlist, "HALF_VDD": f"{vdd / 2:g}"})
+    start, low = need(values, ["bias_start", "biasok_pd_v"], "bias")
+    if not low < vdd / 2:
+        raise CharacteriseError(f"bias.sp: BIASOK reached {low:.3g} V while powered down")
+    if not 0 < start < 59e-6:
+        raise CharacteriseError(f"bias.sp: BIASOK rose {start:.3g} s after the PD release")
+    return start
+
+
+# overrange bench: VO swept from 0.29 V to 0.09 V above VSS and below VDD
+SWEEP_INSIDE = 0.29
+SWEEP_OUTSIDE = 0.09
+
+
+def overrange_bench(header, netlist, folder):
+    vdd = supply()
+    values = run_deck("overrange", folder, {"HEADER": header, "NETLIST": netlist, "HALF_VDD": f"{vdd / 2:g}",
+                                            "VDD": f"{vdd:g}"})
+    low, high, start = need(values, ["over_low", "over_high", "over_start_v"], "overrange")
+    if not start < vdd / 2:
+        raise CharacteriseError(f"overrange.sp: OVER high at {start:.3g} V with VO 0.29 V above VSS")
+    for name, value in (("over_low", low), ("over_high", high)):
+        if not SWEEP_OUTSIDE < value < SWEEP_INSIDE:
+            raise CharacteriseError(f"overrange.sp: {name} {value:.3g} V lies outside the swept span")
+    return low, high
 
 
 def core_parameters():
@@ -386,6 +420,8 @@ def characterise(header, netlist, folder):
     core = analyse_core(os.path.join(folder, "core.dat"))
     parameters, drawn = model_parameters(core, vos_main, vos_buffer, k_main, (vo_low, vo_high), rows, units)
     parameters["clock_loss"] = clock_loss_bench(header, netlist, folder)
+    parameters["bias_start"] = bias_bench(header, netlist, folder)
+    parameters["over_low"], parameters["over_high"] = overrange_bench(header, netlist, folder)
     return core, (parameters, drawn)
 
 
@@ -461,6 +497,9 @@ def command_model(args):
     show("filter_pole", parameters["filter_pole"])
     show("vo_low_v", parameters["vo_low"])
     show("vo_high_v", parameters["vo_high"])
+    show("bias_start_us", 1e6 * parameters["bias_start"])
+    show("over_low_v", parameters["over_low"])
+    show("over_high_v", parameters["over_high"])
 
     # the 1 GOhm loop settles by about 0.9 a cycle, so it is given 120 cycles
     # transimpedance from +- full scale, so that the offset drops out

@@ -35,7 +35,7 @@ class Run:
         return np.array([row[1] for row in self.rows if row[0] == kind])
 
     def column(self, kind, name):
-        index = {"vo": 2, "out": 3, "ui": 4, "lost": 5, "clipped": 6}[name]
+        index = {"vo": 2, "out": 3, "ui": 4, "lost": 5, "clipped": 6, "biasok": 7, "over": 8}[name]
         return np.array([row[index] for row in self.rows if row[0] == kind])
 
     def out_at(self, moment):
@@ -80,11 +80,11 @@ def read_trace(path):
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             fields = line.split()
-            if len(fields) != 7:
-                raise ModelError(f"{path}:{number}: expected 7 fields, read {line.strip()!r}")
+            if len(fields) != 9:
+                raise ModelError(f"{path}:{number}: expected 9 fields, read {line.strip()!r}")
             try:
                 rows.append((fields[0], float(fields[1]), float(fields[2]), float(fields[3]), float(fields[4]),
-                             int(fields[5]), int(fields[6])))
+                             *(int(field) for field in fields[5:])))
             except ValueError:
                 raise ModelError(f"{path}:{number}: not a number in {line.strip()!r}") from None
     if not rows or rows[-1][0] != "end":

@@ -1,6 +1,7 @@
 import math
 import os
 import sys
+import types
 
 import numpy as np
 import pytest
@@ -251,3 +252,50 @@ def test_offset_with_swapped_levels_fails(monkeypatch, tmp_path):
     levels = {(0.0, 1): 0.005, (0.3e-9, 1): -0.250, (-0.3e-9, 1): 0.260}
     with pytest.raises(characterise.CharacteriseError, match="no positive transimpedance"):
         offset_run(monkeypatch, tmp_path, levels)
+
+
+def deck_values(monkeypatch, values):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(characterise, "run_deck", lambda name, folder, substitutions: dict(values))
+
+
+def test_overrange_thresholds_are_read(monkeypatch, tmp_path):
+    deck_values(monkeypatch, {"over_low": 0.187, "over_high": 0.193, "over_start_v": 1e-4})
+    assert characterise.overrange_bench("h", "n", str(tmp_path)) == (0.187, 0.193)
+
+
+@pytest.mark.parametrize("values, says", [
+    ({"over_low": 0.29, "over_high": 0.19, "over_start_v": 0.0}, "over_low"),
+    ({"over_low": 0.19, "over_high": 0.05, "over_start_v": 0.0}, "over_high"),
+    ({"over_low": 0.19, "over_high": 0.19, "over_start_v": 1.8}, "OVER high"),
+    ({"over_low": 0.19, "over_start_v": 0.0}, "printed no over_high"),
+])
+def test_overrange_refuses_a_threshold_outside_the_sweep(monkeypatch, tmp_path, values, says):
+    deck_values(monkeypatch, values)
+    with pytest.raises(characterise.CharacteriseError, match=says):
+        characterise.overrange_bench("h", "n", str(tmp_path))
+
+
+def test_bias_start_is_read(monkeypatch, tmp_path):
+    deck_values(monkeypatch, {"bias_start": 4.2e-6, "biasok_pd_v": 1e-5})
+    assert characterise.bias_bench("h", "n", str(tmp_path)) == 4.2e-6
+
+
+@pytest.mark.parametrize("values, says", [
+    ({"bias_start": 4.2e-6, "biasok_pd_v": 1.7}, "while powered down"),
+    ({"bias_start": -1e-7, "biasok_pd_v": 0.0}, "rose"),
+    ({"bias_start": float("nan"), "biasok_pd_v": 0.0}, "printed bias_start = nan"),
+])
+def test_bias_start_refuses_a_wrong_reading(monkeypatch, tmp_path, values, says):
+    deck_values(monkeypatch, values)
+    with pytest.raises(characterise.CharacteriseError, match=says):
+        characterise.bias_bench("h", "n", str(tmp_path))
+
+
+@pytest.mark.parametrize("bench, first", [("bias_bench", "bias_start"), ("overrange_bench", "over_low")])
+def test_new_decks_have_every_marker_filled(monkeypatch, tmp_path, bench, first):
+    # ngspice is left out: an unfilled marker would stop the deck before the missing figures do
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(characterise.subprocess, "run", lambda *args, **kwargs: types.SimpleNamespace(returncode=0))
+    with pytest.raises(characterise.CharacteriseError, match=f"printed no {first}"):
+        getattr(characterise, bench)("header.spice", "cells.spice", str(tmp_path))

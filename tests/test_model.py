@@ -312,6 +312,70 @@ def test_running_clock_never_trips_the_timer(vvp, tmp_path):
     assert not any(row[0] == "lost" and row[5] == 1 for row in run.rows)
 
 
+@pytest.mark.parametrize("bias_start, release", [(0.0, 30e-6), (12e-6, 40e-6)])
+def test_release_counts_from_biasok(vvp, tmp_path, bias_start, release):
+    params = variant(tmp_path, "project.params", bias_start=bias_start)
+    run = trace(vvp, params, tmp_path, current=3e-9, clock_start=10e-6, pd_fall=13e-6, pd_rise=80e-6,
+                stop=100e-6)
+    changes = [(row[1], row[7]) for row in run.rows if row[0] == "biasok" and row[1] > 0]
+    assert changes == [(pytest.approx(13e-6 + bias_start, abs=2e-12), 1), (pytest.approx(80e-6, abs=2e-12), 0)]
+    assert run.times("t1")[0] == pytest.approx(release + 30e-9, abs=2e-12)
+    # held, and so never over-range, until the release
+    assert not any(row[8] for row in run.rows if row[1] < release + 1e-9)
+
+
+def flag_at(run, moment):
+    """OVER as the trace's over rows give it at a moment."""
+    level = 0
+    for row in run.rows:
+        if row[1] > moment:
+            break
+        if row[0] == "over":
+            level = row[8]
+    return level
+
+
+def over_after_release(run, release=20e-6):
+    """VO and the clip at each rise after the release, with OVER one gap after it."""
+    return [(row[2], row[6], flag_at(run, row[1] + 30e-9)) for row in run.rows
+            if row[0] == "rise" and row[1] > release + 1e-9]
+
+
+@pytest.mark.parametrize("current, threshold, expected", [
+    (3e-9, {"over_low": 0.3}, False),
+    (3e-9, {"over_low": 0.5}, True),
+    (-3e-9, {"over_high": 0.3}, False),
+    (-3e-9, {"over_high": 0.5}, True),
+])
+def test_over_range_thresholds_from_each_rail(vvp, tmp_path, current, threshold, expected):
+    # VO ends t2 near 0.38 V at +3 nA and near 1.42 V at -3 nA, and is never clipped
+    params = variant(tmp_path, "project.params", vo_low=-1.0, vo_high=1.0, **threshold)
+    run = trace(vvp, params, tmp_path, current=current, clock_start=10e-6, pd_fall=1e-6, stop=300e-6)
+    rises = over_after_release(run)
+    low = threshold.get("over_low", 0.19)
+    high = 1.8 - threshold.get("over_high", 0.19)
+    # VO of the rise row is still the end of t2, where the comparators decide
+    for vo, clipped, over in rises:
+        assert not clipped
+        assert over == int(0.9 + vo <= low or 0.9 + vo >= high)
+    assert rises[-1][2] == int(expected)
+
+
+def test_vo_at_its_swing_limit_counts_as_over_range(vvp, tmp_path):
+    params = variant(tmp_path, "project.params", vo_low=-0.45, vo_high=0.45)
+    run = trace(vvp, params, tmp_path, current=3e-9, clock_start=10e-6, pd_fall=1e-6, stop=300e-6)
+    vo, clipped, over = over_after_release(run)[-1]
+    assert clipped and over and 0.9 + vo > 0.19
+
+
+def test_over_range_at_twice_full_scale(vvp, tmp_path):
+    run = trace(vvp, os.path.join(CASES, "project.params"), tmp_path, current=3e-9, clock_start=10e-6,
+                pd_fall=1e-6, step_current=6e-9, step_time=203e-6, stop=400e-6)
+    changes = [(row[1], row[8]) for row in run.rows if row[0] == "over" and row[1] > 0]
+    # the first rise after a whole t2 at 6 nA decides it, one gap later, and it holds while 6 nA flows
+    assert changes == [(pytest.approx(210e-6 + 30e-9, abs=2e-12), 1)]
+
+
 @pytest.mark.parametrize("edge, latched", [(302.5e-6, 305e-6 + 30e-9), (307e-6, 307e-6)])
 def test_range_passes_in_t2_only(vvp, tmp_path, edge, latched):
     run = trace(vvp, os.path.join(CASES, "project.params"), tmp_path, current=0.3e-9, range_edge=edge,
@@ -336,6 +400,13 @@ def test_bad_parameter_file_stops_the_simulation(vvp, tmp_path, case, name):
         trace(vvp, path, tmp_path, stop=50e-6)
     assert "FATAL" in str(failure.value)
     assert path in str(failure.value) and f" {name}" in str(failure.value)
+
+
+@pytest.mark.parametrize("name, value", [("over_low", 0.0), ("over_high", -0.19), ("bias_start", -1e-6)])
+def test_threshold_or_start_out_of_range_stops_the_simulation(vvp, tmp_path, name, value):
+    params = variant(tmp_path, "project.params", **{name: value})
+    with pytest.raises(ModelError, match=f"parameter {name} must"):
+        trace(vvp, params, tmp_path, stop=50e-6)
 
 
 def test_missing_parameter_file_stops_the_simulation(vvp, tmp_path):

@@ -48,7 +48,7 @@ def by_corner(rows, **match):
 def write_trace(path, rows):
     with open(path, "w") as handle:
         for kind, moment, out in rows:
-            handle.write(f"{kind} {moment:.12e} 0 {out:.12e} 0 0 0\n")
+            handle.write(f"{kind} {moment:.12e} 0 {out:.12e} 0 0 0 1 0\n")
 
 
 def test_mean_over_whole_cycles(tmp_path):
@@ -67,10 +67,10 @@ def test_mean_over_whole_cycles(tmp_path):
 
 
 def test_garbled_trace_fails(tmp_path):
-    (tmp_path / "trace.txt").write_text("rise 1e-6 0 x 0 0 0\nend 2e-6 0 0 0 0 0\n")
+    (tmp_path / "trace.txt").write_text("rise 1e-6 0 x 0 0 0 1 0\nend 2e-6 0 0 0 0 0 1 0\n")
     with pytest.raises(ModelError, match="not a number"):
         model_bench.read_trace(str(tmp_path / "trace.txt"))
-    (tmp_path / "short.txt").write_text("rise 1e-6 0 0 0 0 0\n")
+    (tmp_path / "short.txt").write_text("rise 1e-6 0 0 0 0 0 1 0\n")
     with pytest.raises(ModelError, match="no end row"):
         model_bench.read_trace(str(tmp_path / "short.txt"))
 

@@ -9,8 +9,8 @@ vpd pd 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
 vclock clk_source 0 pwl(@CLOCK@)
 rclock clk_source clk 500
 vreference vcm 0 {vdd/2}
-xbias vdd 0 pd vcm vcmf vcmfb 0 0 itim bias
-xclk vdd 0 clk pd itim p1 p1b p2 p2b hold lost clkgen
+xbias vdd 0 pd vcm vcmf vcmfb 0 0 itim biasok bias
+xclk vdd 0 clk pd biasok itim p1 p1b p2 p2b hold lost clkgen
 cw_p1 p1 0 150f
 cw_p1b p1b 0 150f
 cw_p2 p2 0 150f

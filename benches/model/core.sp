@@ -5,7 +5,7 @@ core: the drawn core and the filter with ideal phases; zero then 3 nA on 100 MOh
 
 vsupply vdd 0 {vdd}
 vreference vcm 0 {vdd/2}
-xbias vdd 0 pd vcm vcmf vcmfb ibm ibb 0 bias
+xbias vdd 0 pd vcm vcmf vcmfb ibm ibb 0 biasok bias
 
 * powered down until 1 us, hold released where clkgen's second release stage would open it;
 * the phases then run with 30 ns gaps and 1 ns edges, t1 from release + 35 ns
@@ -23,7 +23,7 @@ iinput 0 in pwl(0 {first_current} {change_current} {first_current} {change_curre
 cinput in 0 {input_capacitance}
 
 xcore vdd 0 in vo vcm vcmf ibm p1 p1b p2 p2b range pd hold core
-xscf vdd 0 vo out vcm vcmfb ibb p1 p1b p2 p2b pd hold scf
+xscf vdd 0 vo out vcm vcmfb ibb p1 p1b p2 p2b pd hold 0 scf
 cw_vo vo 0 10f
 cload out 0 2p
 

@@ -5,7 +5,7 @@ ota: the main amplifier's open-loop gain at 10 Hz against its output level, bias
 vsupply vdd 0 {vdd}
 vreference vcm 0 {vdd/2}
 vpd pd 0 0
-xbias vdd 0 pd vcm vcmf vcmfb ibm ibb 0 bias
+xbias vdd 0 pd vcm vcmf vcmfb ibm ibb 0 biasok bias
 
 * the dc loop holds inn at vcmf, so out sits at vcmf + v(shift)
 vin inp vcmf dc 0 ac 1

@@ -14,9 +14,9 @@ vp1b p1b 0 {vdd}
 vp2 p2 0 {vdd}
 vp2b p2b 0 0
 
-xbias vdd 0 pd vcm vcmf vcmfb ibm ibb 0 bias
+xbias vdd 0 pd vcm vcmf vcmfb ibm ibb 0 biasok bias
 xcore vdd 0 in vo vcm vcmf ibm p1 p1b p2 p2b range pd hold core
-xscf vdd 0 vo out vcm vcmfb ibb p1 p1b p2 p2b pd hold scf
+xscf vdd 0 vo out vcm vcmfb ibb p1 p1b p2 p2b pd hold 0 scf
 cload out 0 2p
 
 @MIM_UNITS@

@@ -3,7 +3,7 @@ whole: the whole circuit at 3 nA DC on the 100 MOhm range, woken at 9 us, for th
 .include @NETLIST@
 .include @ROOT@/analog/picoamp.spice
 .include ctrl_logic.spice
-.param period=10u duty=0.5 clock_start=2u vdd_start={vdd}
+.param period=10u duty=0.5 clock_start=2u vdd_start={vdd} ramp=10u
 .include @ROOT@/benches/fixture.spice
 
 vclock clk_source 0 pulse(0 {vdd} {clock_start} 5n 5n {duty*period-5n} {period})
