@@ -69,7 +69,7 @@ datasheet-plots:
 
 # the specification's crossings beyond the CI corners, outside CI; each bench's log is kept in
 # build/crossings and its rows are printed at the end
-CROSSING_BENCHES ?= bias_startup ota_ac wake step pm
+CROSSING_BENCHES ?= bias_startup ota_ac wake step pm bias_ok overrange powerup_10us powerup_1ms full_scale
 crossings: layout ctrl-vvp
 	@mkdir -p build/crossings
 	@status=0; for bench in $(CROSSING_BENCHES); do \
@@ -113,9 +113,10 @@ build/ctrl/ctrl.v: rtl/ctrl.sv scripts/ctrl_synth.tcl
 
 build/ctrl/ctrl.spice: build/ctrl/ctrl.v scripts/ctrl_spice.py Makefile
 	$(PYTHON) scripts/ctrl_spice.py --verilog $< --cells $(HD_SPICE) --top ctrl \
-		--port clk=CLK --port pd=PD --port range_select=RANGE --port clock_lost=LOST --port ready=READY \
+		--port clk=CLK --port pd=PD --port biasok=BIASOK --port range_select=RANGE --port clock_lost=LOST \
+		--port over=OVER --port ready=READY --port ovr=OVR --port core_range=CRANGE \
 		--open sky130_fd_sc_hd__conb_1:HI --open sky130_fd_sc_hd__conb_1:LO \
-		--wire-cap "clk_tree=22f:clock wire from the clkbuf_8 to the 12 flop CLK pins (their pin capacitance is in the transistors): the clock nets of the routed layout of flow/ctrl.sh (40 um core) carry 22 fF" \
+		--wire-cap "clk_tree=26f:gated clock wire from the clkbuf_8 to the 13 flop CLK pins (their pin capacitance is in the transistors): the gated clock nets of the routed layout of flow/ctrl.sh (40 um core) carry 26 fF" \
 		--command "make ctrl-netlist" --out $@
 
 # the stock OpenROAD flow on ctrl; prints setup_slack_ns, hold_slack_ns and route_violations

@@ -1,7 +1,7 @@
 ipd: supply current powered down with the clock running, ctrl as its sky130_fd_sc_hd transistors
 .include $ROOT/analog/picoamp.spice
 .include $ROOT/build/ctrl/ctrl.spice
-.param period=10u duty=0.5 clock_start=2u vdd_start={vdd}
+.param period=10u duty=0.5 clock_start=2u vdd_start={vdd} ramp=10u
 .include $ROOT/benches/fixture.spice
 
 vclock clk_source 0 pulse(0 {vdd} {clock_start} 5n 5n {duty*period-5n} {period})

@@ -14,7 +14,7 @@ vreference vcm_source 0 {vdd/2}
 rreference vcm_source vcm 1k
 vpd pd 0 0
 
-xbias vdd 0 pd vcm vcmf vcmfb ibm ibb 0 bias
+xbias vdd 0 pd vcm vcmf vcmfb ibm ibb 0 biasok bias
 xspare ibb ibb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vinput input vcmf dc 0 ac 1
 xota vdd 0 input out out ibm pd ota

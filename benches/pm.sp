@@ -25,11 +25,11 @@ vlatch latch_set 0 {vdd}
 rlatch latch_set xfeedback.range_n 1k
 
 * main amplifier, series injection at its output (Middlebrook), loop gain -v(drive)/v(vo)
-xbias_main vdd 0 pd vcm vcmf_main vcmfb_main ibm_main ibb_main 0 bias
+xbias_main vdd 0 pd vcm vcmf_main vcmfb_main ibm_main ibb_main 0 biasok_main bias
 xota_main vdd 0 vcmf_main in drive_main ibm_main pd ota
 vinj_main drive_main vo ac 1
 xfeedback vdd 0 in vo vcm p1 p1b p2 p2b range pd hold feedback
-xscf_load vdd 0 vo out vcm vcmfb_main ibb_main p1 p1b p2 p2b pd hold scf
+xscf_load vdd 0 vo out vcm vcmfb_main ibb_main p1 p1b p2 p2b pd hold 0 scf
 cload out 0 2p
 * 1 GOhm sets the dc point of the otherwise floating input and is far above Cf near crossover
 rdc_main vo in 1g
@@ -47,11 +47,11 @@ cshunt in 0 5p
 vdetector detector 0 0
 
 * buffer amplifier of the filter, sampled node held at the reference
-xbias_buffer vdd 0 pd vcm vcmf_spare vcmf_buffer ibm_spare ibb_buffer 0 bias
+xbias_buffer vdd 0 pd vcm vcmf_spare vcmf_buffer ibm_spare ibb_buffer 0 biasok_buffer bias
 xspare ibm_spare ibm_spare 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xota_buffer vdd 0 vcmf_buffer g drive_buffer ibb_buffer pd ota
 vinj_buffer drive_buffer ob ac 1
-xfilter vdd 0 vcm_sample out_buffer vcm g ob p1 p1b p2 p2b pd pd filter
+xfilter vdd 0 vcm_sample out_buffer vcm g ob p1 p1b p2 p2b pd pd 0 filter
 rsample vcm_sample vcm 1
 cload_buffer out_buffer 0 2p
 rdc_buffer ob g 1g

@@ -1,7 +1,7 @@
 startup: bias start after a supply ramp and after PD release, clock stopped
 .include $ROOT/analog/picoamp.spice
 .include $ROOT/benches/ctrl_logic.spice
-.param period=10u duty=0.5 clock_start=1 vdd_start=0
+.param period=10u duty=0.5 clock_start=1 vdd_start=0 ramp=10u
 .include $ROOT/benches/fixture.spice
 
 vclock clk_source 0 pulse(0 {vdd} {clock_start} 5n 5n {duty*period-5n} {period})

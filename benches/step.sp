@@ -1,7 +1,7 @@
 step: 0 to 3 nA step on the 100 MOhm range, ripple and supply current at 3 nA
 .include $ROOT/analog/picoamp.spice
 .include $ROOT/benches/ctrl_logic.spice
-.param period=10u duty=0.5 clock_start=2u vdd_start={vdd}
+.param period=10u duty=0.5 clock_start=2u vdd_start={vdd} ramp=10u
 .include $ROOT/benches/fixture.spice
 
 vclock clk_source 0 pulse(0 {vdd} {clock_start} 5n 5n {duty*period-5n} {period})

@@ -1,7 +1,7 @@
 vcm_pin: charge drawn from VCM, OUT's settling and droop at +3 nA, -3 nA and zero on 100 MOhm and +0.3 nA on 1 GOhm
 .include $ROOT/analog/picoamp.spice
 .include $ROOT/benches/ctrl_logic.spice
-.param period=10u duty=0.5 clock_start=2u vdd_start={vdd} cpin=0
+.param period=10u duty=0.5 clock_start=2u vdd_start={vdd} ramp=10u cpin=0
 .include $ROOT/benches/fixture.spice
 
 * host's decoupling at the pin, absent by default

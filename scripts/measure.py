@@ -204,6 +204,57 @@ def bench_settle(folder, args):
         _print("ready_margin_us", 1e6 * (ready - settle))
 
 
+def band_exit(time, value, after, final, band):
+    """First time after `after` at which value leaves final +- band, interpolated."""
+    outside = (np.abs(value - final) > band) & (time > after)
+    if not np.any(outside):
+        raise MeasureError(f"never leaves {final:g} +- {band:g} after {after:g} s")
+    index = int(np.nonzero(outside)[0][0])
+    if np.abs(value[index - 1] - final) > band:
+        raise MeasureError(f"already outside {final:g} +- {band:g} at {after:g} s")
+    level = final + band if value[index] > final else final - band
+    return float(time[index - 1] + (level - value[index - 1]) / (value[index] - value[index - 1])
+                 * (time[index] - time[index - 1]))
+
+
+def error_while_ready(time, out, ready, after, final):
+    """Largest |OUT - final| at the samples after `after` where READY is above half its high level."""
+    high = float(np.max(ready))
+    if not high > 0.5:
+        raise MeasureError(f"READY never rose (highest {high:.3g} V)")
+    valid = (time > after) & (ready > 0.5 * high)
+    if not np.any(valid):
+        raise MeasureError(f"READY is never high after {after:g} s")
+    return float(np.max(np.abs(out[valid] - final)))
+
+
+def bench_overload(folder, args):
+    if not args.end > args.release:
+        raise MeasureError(f"the overload's end at {args.end:g} s is not after the release at {args.release:g} s")
+    time, wave = read_wrdata(os.path.join(folder, "overload.dat"), ["out", "vcm", "ready", "ovr"])
+    final, signal, band = settled_level(time, wave, args.cycles, args.period)
+    _print("final_mv", 1e3 * signal)
+    ovr = wave["ovr"]
+    flag_rise(time, ovr, args.release, "OVR")
+    if not np.interp(args.end, time, ovr) > 0.5 * float(np.max(ovr)):
+        raise MeasureError(f"OVR is not high at the overload's end at {args.end:g} s")
+    _print("ovr_fall_us", 1e6 * (crossing(time, ovr, 0.5 * float(np.max(ovr)), args.end, rising=False) - args.end))
+    _print("ready_us", 1e6 * (ready_time(time, wave["ready"], args.release) - args.end))
+    _print("error_pct", 100.0 * error_while_ready(time, wave["out"], wave["ready"], args.release, final) / abs(signal))
+
+
+def bench_powerup(folder, args):
+    """Settling from the ramp's end, and READY's first rise from the start of the data against it."""
+    time, wave = read_wrdata(os.path.join(folder, "powerup.dat"), ["out", "vcm", "ready"])
+    final, signal, band = settled_level(time, wave, args.cycles, args.period)
+    _print("final_mv", 1e3 * signal)
+    settle = settle_time(time, wave["out"], args.ramp_end, final, band)
+    _print("settle_us", 1e6 * settle)
+    rise = ready_time(time, wave["ready"], time[0]) - args.ramp_end
+    _print("ready_us", 1e6 * rise)
+    _print("ready_margin_us", 1e6 * (rise - settle))
+
+
 def flag_rise(time, flag, after, name):
     """First rise of a logic flag through half its high level after `after`; the flag must be low then."""
     high = float(np.max(flag))
@@ -218,6 +269,8 @@ def flag_rise(time, flag, after, name):
 def bench_clock_loss(folder, args):
     if not args.restart > args.stop:
         raise MeasureError(f"restart at {args.restart:g} s is not after the stop at {args.stop:g} s")
+    if not args.gap > args.restart:
+        raise MeasureError(f"the missing period at {args.gap:g} s is not after the restart at {args.restart:g} s")
     time, wave = read_wrdata(os.path.join(folder, "clock_loss.dat"), ["out", "vcm", "ready", "lost", "hold"])
     final, signal, band = settled_level(time, wave, args.cycles, args.period)
     _print("final_mv", 1e3 * signal)
@@ -242,11 +295,23 @@ def bench_clock_loss(folder, args):
     release = crossing(time, hold, 0.5 * float(np.max(hold)), args.restart, rising=False)
     _print("hold_release_us", 1e6 * (release - args.restart))
 
-    recovery = settle_time(time, wave["out"], args.restart, final, band)
+    # READY must fall before the reset moves OUT out of its band
+    fall = crossing(time, ready, ready_level, args.stop, rising=False)
+    leaves = band_exit(time, wave["out"], args.stop, final, band)
+    _print("ready_lead_us", 1e6 * (leaves - fall))
+
+    # the restart, judged on the data before the missing period
+    before = time <= args.gap
+    recovery = settle_time(time[before], wave["out"][before], args.restart, final, band)
     _print("recovery_us", 1e6 * recovery)
-    rise = ready_time(time, ready, args.restart) - args.restart
+    rise = ready_time(time[before], ready[before], args.restart) - args.restart
     _print("ready_us", 1e6 * rise)
     _print("ready_margin_us", 1e6 * (rise - recovery))
+
+    # one period missing: OUT while READY is high from the gap on
+    if not np.interp(args.gap, time, ready) > ready_level:
+        raise MeasureError(f"READY is not high at the missing period at {args.gap:g} s")
+    _print("gap_error_pct", 100.0 * error_while_ready(time, wave["out"], ready, args.gap, final) / abs(signal))
 
 
 def running_mean(time, value, width, step=10e-9):
@@ -395,6 +460,19 @@ def main(argv=None):
     loss.add_argument("--period", type=float, required=True)
     loss.add_argument("--cycles", type=int, default=5)
     loss.add_argument("--clear", type=float, default=1e-6, help="time allowed for READY to fall after LOST rises")
+    loss.add_argument("--gap", type=float, required=True,
+                      help="time of the last CLK edge before the missing period, after READY has risen again")
+
+    overload = benches.add_parser("overload")
+    overload.add_argument("--release", type=float, required=True, help="time of PD release")
+    overload.add_argument("--end", type=float, required=True, help="time the overload ends")
+    overload.add_argument("--period", type=float, required=True)
+    overload.add_argument("--cycles", type=int, default=5)
+
+    powerup = benches.add_parser("powerup")
+    powerup.add_argument("--ramp-end", type=float, required=True, help="time the supply reaches its value")
+    powerup.add_argument("--period", type=float, required=True)
+    powerup.add_argument("--cycles", type=int, default=5)
 
     startup = benches.add_parser("startup")
     startup.add_argument("--ramp-end", type=float, required=True, help="time the supply reaches its value")
@@ -417,7 +495,8 @@ def main(argv=None):
 
     args = parser.parse_args(argv)
     handlers = {"offset": bench_offset, "gain": bench_gain, "function": bench_function, "step": bench_step, "wake": bench_settle, "range": bench_settle,
-                "clock_loss": bench_clock_loss, "startup": bench_startup}
+                "clock_loss": bench_clock_loss, "startup": bench_startup, "overload": bench_overload,
+                "powerup": bench_powerup}
     try:
         handlers[args.bench](args.dir, args)
     except MeasureError as error:

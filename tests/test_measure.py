@@ -355,6 +355,8 @@ def test_garbled_data_fails_the_bench(tmp_path):
 
 STOP = 187e-6
 RESTART = 1192e-6
+GAP = 1397e-6
+END = 1660e-6
 
 
 def edge(time, at, vdd=1.8):
@@ -362,22 +364,30 @@ def edge(time, at, vdd=1.8):
     return vdd * np.clip((time - at) / 0.1e-6 + 0.5, 0, 1)
 
 
-def clock_loss_case(trip=20e-6, clear=5e-9, ready_back=170e-6, tau=15e-6, vdd=1.8):
-    time = np.concatenate((np.arange(0, 1400e-6, 0.1e-6), [1400e-6]))
+def clock_loss_case(trip=20e-6, clear=5e-9, ready_back=170e-6, tau=15e-6, vdd=1.8, reset_lag=0.5e-6,
+                    gap_fall=20.2e-6, gap_back=170e-6):
+    time = np.concatenate((np.arange(0, END, 0.1e-6), [END]))
     tripped = STOP + trip
     released = RESTART + 20e-6
+    reset = tripped + clear + reset_lag
+    disturbed = GAP + 25e-6
     woken = 0.9 + 0.3 * (1 - np.exp(-np.clip(time - 22e-6, 0, None) / tau))
+    emptied = 0.9 + (woken - 0.9) * np.exp(-np.clip(time - reset, 0, None) / 20e-6)
     recovered = 0.9 + 0.3 * (1 - np.exp(-np.clip(time - released, 0, None) / tau))
-    out = np.where(time < tripped, woken, recovered)
+    out = np.where(time < released, emptied, recovered)
+    # one period missing: OUT 150 mV low from 25 us after the gap, settling with 10 us
+    out = out - np.where(time >= disturbed, 0.15 * np.exp(-np.clip(time - disturbed, 0, None) / 10e-6), 0.0)
     lost = edge(time, tripped, vdd) - edge(time, RESTART + 10e-9, vdd)
     hold = vdd - edge(time, 22e-6, vdd) + edge(time, tripped, vdd) - edge(time, released, vdd)
-    ready = edge(time, 172e-6, vdd) - edge(time, tripped + clear, vdd) + edge(time, RESTART + ready_back, vdd)
+    ready = edge(time, 172e-6, vdd) - edge(time, tripped + clear, vdd) + edge(time, RESTART + ready_back, vdd) \
+        - edge(time, GAP + gap_fall, vdd) + edge(time, GAP + gap_back, vdd)
     return time, {"out": out, "vcm": np.full_like(time, 0.9), "ready": ready, "lost": lost, "hold": hold}
 
 
-def run_clock_loss(tmp_path, time, wave, names=("out", "vcm", "ready", "lost", "hold")):
+def run_clock_loss(tmp_path, time, wave, names=("out", "vcm", "ready", "lost", "hold"), gap=GAP):
     write_wrdata(tmp_path / "clock_loss.dat", time, *(wave[name] for name in names))
-    return run(tmp_path, "clock_loss", "--stop", str(STOP), "--restart", str(RESTART), "--period", "10e-6")
+    return run(tmp_path, "clock_loss", "--stop", str(STOP), "--restart", str(RESTART), "--period", "10e-6",
+               "--gap", str(gap))
 
 
 @pytest.mark.parametrize("trip", [12e-6, 24e-6])
@@ -393,6 +403,37 @@ def test_clock_loss_figures(tmp_path, trip):
     assert values["recovery_us"] == pytest.approx(recovery, rel=1e-3)
     assert values["ready_us"] == pytest.approx(170, abs=0.01)
     assert values["ready_margin_us"] == pytest.approx(170 - recovery, rel=1e-3)
+    # OUT leaves its 3 mV band -20 us x ln(0.99) after its reset, which starts 0.5 us after READY's fall
+    assert values["ready_lead_us"] == pytest.approx(0.5 - 20 * math.log(0.99), abs=0.01)
+    assert values["gap_error_pct"] == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("lag, lead", [(-0.3e-6, -0.3 - 20 * math.log(0.99)), (2e-6, 2 - 20 * math.log(0.99))])
+def test_clock_loss_lead_keeps_its_sign(tmp_path, lag, lead):
+    values = figures(run_clock_loss(tmp_path, *clock_loss_case(reset_lag=lag)).stdout)
+    assert values["ready_lead_us"] == pytest.approx(lead, abs=0.01)
+
+
+def test_clock_loss_ready_late_at_the_gap_is_seen(tmp_path):
+    # READY falls 5 us after OUT has stepped 150 mV away: half the 300 mV signal
+    values = figures(run_clock_loss(tmp_path, *clock_loss_case(gap_fall=30e-6)).stdout)
+    assert values["gap_error_pct"] == pytest.approx(50, rel=0.01)
+
+
+def test_clock_loss_ready_back_early_after_the_gap_is_seen(tmp_path):
+    # back 30 us after the disturbance: 150 mV x exp(-3) is left
+    values = figures(run_clock_loss(tmp_path, *clock_loss_case(gap_back=55e-6)).stdout)
+    assert values["gap_error_pct"] == pytest.approx(50 * math.exp(-3), rel=0.02)
+
+
+def test_clock_loss_ready_low_before_the_gap_fails(tmp_path):
+    result = run_clock_loss(tmp_path, *clock_loss_case(gap_fall=-10e-6))
+    assert result.returncode != 0 and "fell again" in result.stderr
+
+
+def test_clock_loss_gap_before_restart_fails(tmp_path):
+    result = run_clock_loss(tmp_path, *clock_loss_case(), gap=1000e-6)
+    assert result.returncode != 0 and "not after the restart" in result.stderr
 
 
 def test_clock_loss_ready_before_recovery_gives_a_negative_margin(tmp_path):
@@ -462,14 +503,16 @@ def test_clock_loss_missing_column_fails(tmp_path):
 
 def test_clock_loss_garbled_data_fails(tmp_path):
     (tmp_path / "clock_loss.dat").write_text(open(os.path.join(CASES, "garbled_clock_loss.dat")).read())
-    result = run(tmp_path, "clock_loss", "--stop", str(STOP), "--restart", str(RESTART), "--period", "10e-6")
+    result = run(tmp_path, "clock_loss", "--stop", str(STOP), "--restart", str(RESTART), "--period", "10e-6",
+                 "--gap", str(GAP))
     assert result.returncode != 0 and "not a number" in result.stderr
 
 
 def test_clock_loss_restart_before_stop_fails(tmp_path):
     time, wave = clock_loss_case()
     write_wrdata(tmp_path / "clock_loss.dat", time, *wave.values())
-    result = run(tmp_path, "clock_loss", "--stop", str(RESTART), "--restart", str(STOP), "--period", "10e-6")
+    result = run(tmp_path, "clock_loss", "--stop", str(RESTART), "--restart", str(STOP), "--period", "10e-6",
+                 "--gap", str(GAP))
     assert result.returncode != 0 and "not after the stop" in result.stderr
 
 
@@ -579,3 +622,119 @@ def test_settling_ratio_known_answer(ratio):
     assert measure.settling_ratio(values) == pytest.approx(ratio, rel=1e-9)
     limit, residual = measure.settled_limit(values, ratio)
     assert limit == pytest.approx(2.0, abs=1e-12) and residual < 1e-12
+
+
+# overload and power-up
+
+def overload_case(ready_at=360e-6, ovr_fall=200e-6):
+    time = np.concatenate((np.arange(0, 460e-6, 0.1e-6), [460e-6]))
+    out = np.where(time < 200e-6, 1.5, 1.0 + 0.5 * np.exp(-np.clip(time - 200e-6, 0, None) / 15e-6))
+    ovr = edge(time, 30e-6) - edge(time, ovr_fall)
+    ready = edge(time, ready_at)
+    return time, {"out": out, "vcm": np.full_like(time, 0.9), "ready": ready, "ovr": ovr}
+
+
+def run_overload(tmp_path, time, wave, names=("out", "vcm", "ready", "ovr")):
+    write_wrdata(tmp_path / "overload.dat", time, *(wave[name] for name in names))
+    return run(tmp_path, "overload", "--release", "9e-6", "--end", "189e-6", "--period", "10e-6")
+
+
+def test_overload_figures(tmp_path):
+    result = run_overload(tmp_path, *overload_case())
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["final_mv"] == pytest.approx(100, rel=1e-3)
+    assert values["ovr_fall_us"] == pytest.approx(11, abs=0.01)
+    assert values["ready_us"] == pytest.approx(171, abs=0.01)
+    assert values["error_pct"] == pytest.approx(100 * 0.5 * math.exp(-160 / 15) / 0.1, rel=0.02)
+
+
+def test_overload_early_ready_is_seen(tmp_path):
+    # READY 50 us after the recovery starts: 0.5 V x exp(-50/15) from final, on a 100 mV signal
+    values = figures(run_overload(tmp_path, *overload_case(ready_at=250e-6)).stdout)
+    assert values["error_pct"] == pytest.approx(100 * 0.5 * math.exp(-50 / 15) / 0.1, rel=0.02)
+
+
+def test_overload_without_ovr_fails(tmp_path):
+    time, wave = overload_case()
+    wave["ovr"] = np.zeros_like(time)
+    result = run_overload(tmp_path, time, wave)
+    assert result.returncode != 0 and "OVR never rose" in result.stderr
+
+
+def test_overload_ovr_low_at_the_end_fails(tmp_path):
+    result = run_overload(tmp_path, *overload_case(ovr_fall=100e-6))
+    assert result.returncode != 0 and "not high at the overload's end" in result.stderr
+
+
+def test_overload_ready_that_never_rises_fails(tmp_path):
+    result = run_overload(tmp_path, *overload_case(ready_at=500e-6))
+    assert result.returncode != 0 and "READY never rose" in result.stderr
+
+
+def test_overload_missing_column_fails(tmp_path):
+    result = run_overload(tmp_path, *overload_case(), names=("out", "vcm", "ready"))
+    assert result.returncode != 0 and "columns" in result.stderr
+
+
+@pytest.mark.parametrize("first, second", [(0.02, 0.05), (0.05, 0.02)])
+def test_error_while_ready_takes_the_largest(first, second):
+    time = np.linspace(0, 100e-6, 1001)
+    out = 1.0 + np.where(np.abs(time - 40e-6) < 1e-7, first, 0.0) + np.where(np.abs(time - 70e-6) < 1e-7, -second, 0.0)
+    ready = np.where(time > 30e-6, 1.8, 0.0)
+    assert measure.error_while_ready(time, out, ready, 0.0, 1.0) == pytest.approx(0.05)
+
+
+def test_error_while_ready_ignores_error_with_ready_low():
+    time = np.linspace(0, 100e-6, 1001)
+    out = np.where(time < 50e-6, 1.5, 1.0)
+    ready = np.where(time > 50e-6, 1.8, 0.0)
+    assert measure.error_while_ready(time, out, ready, 0.0, 1.0) == pytest.approx(0.0)
+
+
+def powerup_case(ready_at=200e-6, tau=15e-6):
+    time = np.concatenate((np.arange(0, 320e-6, 0.1e-6), [320e-6]))
+    out = 0.9 + 0.3 * (1 - np.exp(-np.clip(time - 30e-6, 0, None) / tau))
+    vcm = np.minimum(time / 20e-6, 1.0) * 0.9
+    ready = edge(time, ready_at)
+    return time, {"out": out, "vcm": vcm, "ready": ready}
+
+
+def run_powerup(tmp_path, time, wave, names=("out", "vcm", "ready")):
+    write_wrdata(tmp_path / "powerup.dat", time, *(wave[name] for name in names))
+    return run(tmp_path, "powerup", "--ramp-end", "20e-6", "--period", "10e-6")
+
+
+def test_powerup_figures(tmp_path):
+    result = run_powerup(tmp_path, *powerup_case())
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    settle = 10 + 15 * math.log(100)
+    assert values["final_mv"] == pytest.approx(300, rel=1e-3)
+    assert values["settle_us"] == pytest.approx(settle, rel=1e-3)
+    assert values["ready_us"] == pytest.approx(180, abs=0.01)
+    assert values["ready_margin_us"] == pytest.approx(180 - settle, rel=1e-3)
+
+
+def test_powerup_early_ready_gives_a_negative_margin(tmp_path):
+    values = figures(run_powerup(tmp_path, *powerup_case(ready_at=50e-6)).stdout)
+    assert values["ready_margin_us"] == pytest.approx(30 - 10 - 15 * math.log(100), rel=1e-3)
+
+
+def test_powerup_ready_during_the_ramp_fails(tmp_path):
+    time, wave = powerup_case()
+    wave["ready"] = wave["ready"] + edge(time, 5e-6) - edge(time, 12e-6)
+    result = run_powerup(tmp_path, time, wave)
+    assert result.returncode != 0 and "fell again" in result.stderr
+
+
+def test_powerup_ready_high_from_the_start_fails(tmp_path):
+    time, wave = powerup_case()
+    wave["ready"] = np.full_like(time, 1.8)
+    result = run_powerup(tmp_path, time, wave)
+    assert result.returncode != 0 and "already high" in result.stderr
+
+
+def test_powerup_missing_data_fails(tmp_path):
+    result = run(tmp_path, "powerup", "--ramp-end", "20e-6", "--period", "10e-6")
+    assert result.returncode != 0 and "no such data file" in result.stderr
