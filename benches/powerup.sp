@@ -12,14 +12,16 @@ bclock clk_source 0 v=v(clock_pulse)*v(vdd_source)
 vpd pd_source 0 0
 vrange range_source 0 0
 
-* 3 nA throughout: 2400 V/s into 1.25 pF
-vdetector detector_source 0 pwl(0 0 {stop} {2400*stop})
+* 3 nA throughout: 2400 V/s into 1.25 pF. The detector's far plate also carries five times the
+* reference's ramp, so that the displacement currents of its 1.25 pF and of the 5 pF at IN, which
+* follows the reference, cancel while the supply ramps
+bdetector detector_source 0 v=5*v(vcm_source)+2400*time
 
 .csparam stop={stop}
 .control
 set num_threads=1
-save v(out) v(vcm) v(ready) v(xdut.biasok)
+save v(out) v(vcm) v(ready) v(vcm_source) v(xdut.biasok)
 tran 20n $&stop 0 200n
-wrdata powerup.dat v(out) v(vcm) v(ready)
+wrdata powerup.dat v(out) v(vcm) v(ready) v(vcm_source)
 .endc
 .end

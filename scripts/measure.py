@@ -244,8 +244,9 @@ def bench_overload(folder, args):
 
 
 def bench_powerup(folder, args):
-    """Settling from the ramp's end, and READY's first rise from the start of the data against it."""
-    time, wave = read_wrdata(os.path.join(folder, "powerup.dat"), ["out", "vcm", "ready"])
+    """Settling from the ramp's end, READY's first rise from the start of the data against it, and
+    the largest error of OUT against the host's reference source while READY is high."""
+    time, wave = read_wrdata(os.path.join(folder, "powerup.dat"), ["out", "vcm", "ready", "vcm_source"])
     final, signal, band = settled_level(time, wave, args.cycles, args.period)
     _print("final_mv", 1e3 * signal)
     settle = settle_time(time, wave["out"], args.ramp_end, final, band)
@@ -253,6 +254,13 @@ def bench_powerup(folder, args):
     rise = ready_time(time, wave["ready"], time[0]) - args.ramp_end
     _print("ready_us", 1e6 * rise)
     _print("ready_margin_us", 1e6 * (rise - settle))
+
+    # in a slow ramp READY can rise before the ramp ends, while the reference still moves, so the
+    # signal is read against the reference's source, which carries none of the pin's kicks
+    start = time[-1] - args.cycles * args.period
+    source_signal = final - window_mean(time, wave["vcm_source"], start, time[-1])
+    error = error_while_ready(time, wave["out"] - wave["vcm_source"], wave["ready"], time[0], source_signal)
+    _print("error_pct", 100.0 * error / abs(source_signal))
 
 
 def flag_rise(time, flag, after, name):

@@ -692,15 +692,15 @@ def test_error_while_ready_ignores_error_with_ready_low():
     assert measure.error_while_ready(time, out, ready, 0.0, 1.0) == pytest.approx(0.0)
 
 
-def powerup_case(ready_at=200e-6, tau=15e-6):
+def powerup_case(ready_at=200e-6, tau=15e-6, signal=0.3):
     time = np.concatenate((np.arange(0, 320e-6, 0.1e-6), [320e-6]))
-    out = 0.9 + 0.3 * (1 - np.exp(-np.clip(time - 30e-6, 0, None) / tau))
+    out = 0.9 + signal * (1 - np.exp(-np.clip(time - 30e-6, 0, None) / tau))
     vcm = np.minimum(time / 20e-6, 1.0) * 0.9
     ready = edge(time, ready_at)
-    return time, {"out": out, "vcm": vcm, "ready": ready}
+    return time, {"out": out, "vcm": vcm, "ready": ready, "vcm_source": vcm.copy()}
 
 
-def run_powerup(tmp_path, time, wave, names=("out", "vcm", "ready")):
+def run_powerup(tmp_path, time, wave, names=("out", "vcm", "ready", "vcm_source")):
     write_wrdata(tmp_path / "powerup.dat", time, *(wave[name] for name in names))
     return run(tmp_path, "powerup", "--ramp-end", "20e-6", "--period", "10e-6")
 
@@ -714,6 +714,39 @@ def test_powerup_figures(tmp_path):
     assert values["settle_us"] == pytest.approx(settle, rel=1e-3)
     assert values["ready_us"] == pytest.approx(180, abs=0.01)
     assert values["ready_margin_us"] == pytest.approx(180 - settle, rel=1e-3)
+
+
+def test_powerup_error_while_ready_is_tiny_once_settled(tmp_path):
+    values = figures(run_powerup(tmp_path, *powerup_case()).stdout)
+    assert values["error_pct"] == pytest.approx(100 * math.exp(-170 / 15), rel=1e-2)
+
+
+@pytest.mark.parametrize("signal", [0.3, -0.3])
+def test_powerup_early_ready_gives_the_error_at_its_rise(tmp_path, signal):
+    values = figures(run_powerup(tmp_path, *powerup_case(ready_at=50e-6, signal=signal)).stdout)
+    assert values["error_pct"] == pytest.approx(100 * math.exp(-20 / 15), rel=1e-2)
+
+
+def test_powerup_error_reads_the_reference_source_not_the_pin(tmp_path):
+    time, wave = powerup_case()
+    wave["vcm"] = wave["vcm"] + np.where(np.abs(time - 250e-6) < 0.05e-6, 0.05, 0.0)
+    values = figures(run_powerup(tmp_path, time, wave).stdout)
+    assert values["error_pct"] < 0.01
+
+
+def test_powerup_ready_in_a_slow_ramp_against_the_moving_reference(tmp_path):
+    # READY rises while the reference still ramps; OUT follows it 0.3 V above, 3 mV low until 150 us
+    time = np.concatenate((np.arange(0, 320e-6, 0.1e-6), [320e-6]))
+    vcm = np.minimum(time / 200e-6, 1.0) * 0.9
+    out = vcm + 0.3 - np.where(time < 150e-6, 0.003, 0.0)
+    wave = {"out": out, "vcm": vcm, "ready": edge(time, 120e-6), "vcm_source": vcm.copy()}
+    values = figures(run_powerup(tmp_path, time, wave).stdout)
+    assert values["error_pct"] == pytest.approx(1.0, rel=1e-2)
+
+
+def test_powerup_without_the_reference_source_fails(tmp_path):
+    result = run_powerup(tmp_path, *powerup_case(), names=("out", "vcm", "ready"))
+    assert result.returncode != 0 and "columns" in result.stderr
 
 
 def test_powerup_early_ready_gives_a_negative_margin(tmp_path):
