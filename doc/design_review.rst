@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read for faults before design work began, and each fault that held is kept here with the test or run that shows its fix. A second reading of the plan added row 11. Rows 12 to 19 come from a reading of the first schematic, device by device and waveform by waveform, before the core was drawn. Row 21 comes from a reading of the signed-off first version, and row 32 from a trial run as a new user would make it. The other rows of those two readings (20, 22 to 31 and 33) concern the second version's power-on clear, over-range flag, third range and trim, and are not built yet. Status is as of ``signoff run signoff/picoamp.toml`` in the CI run of commit 50d6234, with the core extracted (README.md), unless a row names another run.
+The plan was read for faults before design work began, and each fault that held is kept here with the test or run that shows its fix. A second reading of the plan added row 11. Rows 12 to 19 come from a reading of the first schematic, device by device and waveform by waveform, before the core was drawn. Rows 20 to 24 and 30 come from a reading of the signed-off first version and of the second version's plan, and row 32 from a trial run as a new user would make it. The other rows of those readings (25 to 29, 31 and 33) concern the second version's third range and trim, and are not built yet. Rows 20, 22 to 24 and 30 give the figures of ``signoff sim signoff/picoamp.toml BENCH --corner CORNER`` at commit f75ee71, core extracted, and row 24 those of ``signoff sim benches/crossings.toml full_scale`` at the same commit. Status is as of ``signoff run signoff/picoamp.toml`` in the CI run of commit 50d6234, with the core extracted (README.md), unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -107,11 +107,36 @@ The plan was read for faults before design work began, and each fault that held 
      - stretch row missed
      - x on 100 MOhm raised from 0.4 to 0.75 with C1 halved to five units, so the main amplifier's share falls to about 4 pA sigma (doc/capacitor_plan.md). The buffer's share is unchanged.
      - offset, 30 samples at three corners: -36.1 to +43.9 pA (sigma 10.8 to 12.8 pA), missed at all three corners; the stretch row gates nothing and stands in signoff/pending. The CI run of the design before clkgen's timer and ctrl's transistors were added gave -23.5 to +37.8 pA (sigma 9.2 to 9.7 pA). The cause of the rise was not isolated; added devices can also move a sample's random draws onto other devices. The sigma was 12 to 13 pA with the hold tie in sixteen unit gates a side; on the schematic at tt five samples give 6.2 pA with the wide-finger tie and 9.8 pA with unit gates (``signoff sim signoff/picoamp.toml offset --corner tt --samples 5 --schematic``). The cause in the tie was not isolated further.
+   * - 20
+     - A supply ramped from 0 in 10 us with PD low, CLK running and 3 nA in: nothing cleared ctrl, so its flops started unknown, and READY never rose within 400 us at four of the five corners, or could be high while the integrator sat at its rail.
+     - READY wrong after power-up
+     - BIASOK from the bias cell: a copy of the loop current against 0.46 of its nominal value and VDD against a VGS plus a VSG, through a 1 to 3 us delay. ctrl is cleared while PD is high or BIASOK is low, and clkgen holds HOLD while BIASOK is low.
+     - powerup (20 us ramp, PD low, 3 nA into IN throughout): OUT settles 90.5 to 90.7 us after the ramp, READY rises 70.2 to 80.0 us later and OUT is within 0.16% of final whenever READY is high, at tt, ss_cold and ff_hot (met). bias_ok: BIASOK rises at 91 to 98% of the loop's final current in a 1 ms ramp and stays below 37 mV with the loop forced to zero current (met). ctrl_sim: power-up with PD low, outputs known (0 unknown, 0 failures). At the six crossings a 10 us ramp meets the same rows, but in a 1 ms ramp READY rises while VDD still rises and OUT dips by up to 14% at each T1 start (doc/crossings.md, signoff/pending).
    * - 21
      - model_offset divided the model's output offset by the nameplate 1 GOhm instead of the model's own transimpedance of the same sample and corner, so the figure moved with the MIM corner (-15% to +19%) and named ff_hot as the worst corner.
      - offset_1g_model read on the wrong divisor
      - Each sample runs the model twice more, at +0.3 and -0.3 nA on 1 GOhm, and divides its output offset by the transimpedance from those two levels (scripts/characterise.py offset). It prints tz1g_mohm beside input_pa.
      - tests/test_characterise.py: 5 mV over a known 850 MOhm must read 5.88 pA (the nameplate would give 5.00), a negative offset keeps its sign, and swapped or garbled levels fail. ``signoff sim signoff/picoamp.toml model_offset -j 4`` at commit 0f49da8: -13.3 to +21.8 pA over 30 samples at three corners, worst ss_cold (met), against -14.1 to +22.4 pA with worst ff_hot on the nameplate. The samples' own transimpedance is 857.8 to 861.1 MOhm at ss_cold, 1003.3 to 1007.7 at tt and 1180.6 to 1191.2 at ff_hot.
+   * - 22
+     - One missing CLK period (a T2 of 15 us) at 3 nA on 100 MOhm: VO clipped within about 11 us, before the clock-loss timer could trip, and OUT was 129 to 176 mV from final while READY stayed high.
+     - READY high on a wrong OUT
+     - The overrange cell compares VO at the end of each T2 with thresholds 0.19 V inside each rail. ctrl registers the result at the next CLK fall as OVR, holds READY low while OVR is high and counts again from OVR's fall.
+     - clock_loss, one period missing at 3 nA: largest |OUT - final| while READY is high 0.10 to 0.20% of the signal (met); READY fell at the CLK fall 5 us after the gap's end, 5 us before OUT moved. overload (6 nA for 180 us, then 1 nA): 0.14 to 0.52% (met). ctrl_sim: over-range at 20 phases on both ranges and a missing period (0 failures).
+   * - 23
+     - A CLK gap long enough to trip the clock-loss timer: the reset moved OUT to VCM 0.2 to 0.5 us before READY fell.
+     - a host sampling OUT on READY could read VCM as valid
+     - The filter's tie of OUT to VCM is driven by NOR(HOLD inverted, READY delayed by about 15 ns through 332 kOhm and 45 fF), so OUT moves only once READY has fallen.
+     - clock_loss: READY falls 0.014 to 0.029 us before OUT leaves its 1% band (met, row ready_lead_on_lost).
+   * - 24
+     - With the MIM low at 1.62 V, VO ends T2 near 0.25 V at 3 nA, so a threshold of 0.22 V with 30 mV of offset would trip at full scale.
+     - OVR high and READY low at full scale at a required crossing
+     - Thresholds 0.19 V inside each rail within 20 mV, from a poly ladder whose diode branches follow VDD a third as much as a plain string; long input pairs and a reference side of four units for matching.
+     - overrange: 0.1887 to 0.1956 V from VSS and 0.1897 to 0.1944 V from VDD at three corners (met). At ss_cold_rclow VO ends T2 0.291 V from VSS at 3.00 nA, not 0.25 V, and OVR rises between 3.6 and 3.8 nA. With 30 mismatch samples OVR stays low at +-3.00 nA at ss_cold_rclow and ss_hot_rclow (VO 0.288 V or more from its rail), but +-3.5 nA leaves VO 0.205 to 0.208 V from its rail and OVR low, and the comparators' 3 sigma is 11 to 15 mV (doc/crossings.md, signoff/pending).
+   * - 30
+     - ctrl's flops, clocked while held in reset, drew 47 nA in power-down, and the second version adds more flops.
+     - margin of power_down_current
+     - ctrl's clock is gated by a latch that only opens while CLK is low, closed while PD is high or BIASOK is low.
+     - ipd at ff_hot with ctrl's transistors: 13.0 nA against 51.9 nA before (met). ctrl's transistors alone draw 23.4 nA in power-down at ff_hot with the clock running (benches/blocks/ctrl_ready_ff.sp), against 61.0 nA in the same bench with the second version's flops and no gate.
    * - 32
      - pm froze T1 and switched RANGE for the second T1 analysis, but the range latch passes RANGE only in T2, and the operating point with T1 frozen puts the latch in its 1 GOhm state whatever RANGE is. Both T1 analyses ran on 1 GOhm (78.8 kHz at tt to five digits), and the 100 MOhm T1 loop, with x C1 ten times larger, was never measured.
      - phase_margin_t1 judged on one range only

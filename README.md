@@ -1,6 +1,6 @@
 # skarn-picoamp
 
-skarn-picoamp is a switched-capacitor DC current amplifier (electrometer) for the ion-current channel of a mass-spectrometer readout chip, in SKY130. It converts a current into IN to a voltage at OUT with a transimpedance of 100 MOhm (RANGE = 0) or 1 GOhm (RANGE = 1) at a 100 kHz clock, and it is power-gated between scans by PD.
+skarn-picoamp is a switched-capacitor DC current amplifier (electrometer) for the ion-current channel of a mass-spectrometer readout chip, in SKY130. It converts a current into IN to a voltage at OUT with a transimpedance of 100 MOhm (RANGE = 0) or 1 GOhm (RANGE = 1) at a 100 kHz clock, and it is power-gated between scans by PD. READY tells the host when OUT may be read, and OVR flags a current beyond the range's linear swing.
 
 ## First commands
 
@@ -26,8 +26,9 @@ A two-stage Miller OTA holds IN at a virtual ground. Its feedback is an integrat
                            T2            T2         S22 b to VCM in T2
                            VCM           VCM
 
-  CLK, PD --> clkgen --> P1, P1B, P2, P2B, HOLD, LOST --> ctrl --> READY
-  bias --> IBM, IBB, VCMF, VCMFB, ITIM (clkgen's timer current)
+  CLK, PD, BIASOK --> clkgen --> P1, P1B, P2, P2B, HOLD, LOST --> ctrl --> READY, OVR
+  bias --> IBM, IBB, VCMF, VCMFB, ITIM (clkgen's timer current), BIASOK
+  VO, P2 --> overrange (comparators at the end of T2) --> OVER --> ctrl
 ```
 
 ## Pins
@@ -41,9 +42,12 @@ A two-stage Miller OTA holds IN at a virtual ground. Its feedback is an integrat
 | CLK | digital in | 100 kHz, high time is T1 |
 | RANGE | digital in | 0 = 100 MOhm, 1 = 1 GOhm |
 | PD | digital in | 1 = powered down: bias and amplifiers off, clocks held in T2, IN tied to VCM |
-| READY | digital out | 1 = OUT has settled, 15 CLK cycles after the hold opens on 100 MOhm and 61 on 1 GOhm (doc/datasheet.md, Integration); 0 in power-down and while the clock is lost |
+| READY | digital out | 1 = OUT has settled, 15 CLK cycles after the hold opens on 100 MOhm and 61 on 1 GOhm, and as many after a RANGE change, a clock restart or OVR's fall (doc/datasheet.md, Integration); 0 in power-down, while BIASOK is low, while the clock is lost and while OVR is high |
+| OVR | digital out | 1 while the last comparison, at the end of a T2, found VO within 0.19 V of a rail; 0 in power-down |
 
-After PD falls, the amplifiers start at once but are held as followers, with Cf and the filter empty, until the second CLK rising edge. The first T1 starts at that edge.
+After PD falls, the bias starts and raises BIASOK once its loop conducts. The amplifiers start at once but are held as followers, with Cf and the filter empty, until the second CLK rising edge after BIASOK's rise. The first T1 starts at that edge. ctrl is cleared while PD is high or BIASOK is low, so after a supply ramp with PD low READY rises only once OUT has settled, as after a PD release.
+
+Two clocked comparators in the overrange cell compare VO at the end of each T2 with thresholds 0.19 V inside each rail. ctrl registers the result at the next CLK fall and drives OVR, READY is low while OVR is high, and the count starts again when OVR falls.
 
 A timer in clkgen detects a lost clock. A 0.85 pF capacitor is charged by a twelfth of a bias mirror unit (about 45 nA) and emptied for about 30 ns after every edge of CLK, and a Schmitt trigger raises LOST when it reaches about 1 V, 17.6 to 27.3 us after the last edge over the three corners (clkgen and bias schematics, benches/blocks/clkgen_timer_tt.sp, _ss_cold.sp and _ff_hot.sp, and 17.6 to 27.2 us in the whole circuit's clock_loss bench). While LOST is high, the core and the filter are held as after PD release, with the phases in T2 and the bias and amplifiers running, and ctrl holds READY low. The first CLK edge after the stop clears LOST, and the hold opens at the second CLK rising edge after that edge, as after PD. In power-down the timer is held empty and draws no current.
 
@@ -51,7 +55,7 @@ A timer in clkgen detects a lost clock. A 0.85 pF capacitor is charged by a twel
 
 doc/datasheet.md is the reference manual, with the transfer, the sequencing, the model's characterisation and sweeps, the plots and the conditions left untested. Its table of characteristics is repeated here.
 
-Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by `bash .ci/run` in a fresh clone of commit 50d6234 with an empty HOME, unless its row says otherwise. In that run the core is the drawn layout, extracted by Magic with its capacitances, and bias, scf and clkgen are schematics with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The model rows come from the real-number model, whose parameters that run characterised from the same transistors. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high), ff_hot (1.98 V, 70 C, resistors and capacitors low), and the two extremes with nominal capacitors (_cnom).
+Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by `bash .ci/run` in a fresh clone of commit 50d6234 with an empty HOME, unless its row says otherwise. In that run the core is the drawn layout, extracted by Magic with its capacitances, and bias, scf, clkgen and overrange are schematics with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The model rows come from the real-number model, whose parameters that run characterised from the same transistors. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high), ff_hot (1.98 V, 70 C, resistors and capacitors low), and the two extremes with nominal capacitors (_cnom).
 
 | figure | limit | result | worst corner | source |
 |---|---|---|---|---|
@@ -63,8 +67,8 @@ Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by
 | absolute transimpedance, 1 GOhm, capacitor corners | 700 to 1300 MOhm | 878 to 1211 MOhm | ff_hot | transistors, core extracted, five corners |
 | rise time 10 to 90%, 0 to 3 nA step, resolved to the 10 us clock period because OUT changes once a cycle | at most 40 us | 30.04 to 30.09 us | tt | transistors, core extracted |
 | ripple at OUT, peak to peak, 3 nA | at most 10 mV | 0.90 to 1.02 mV | tt | transistors, core extracted |
-| active supply current, 3 nA | at most 150 uA | 55.2 uA (0.10 mW) | tt | transistors, core extracted |
-| power-down current, CLK running, ctrl's transistors included | at most 200 nA | 51.9 nA | ff_hot | transistors, core extracted, ctrl synthesised |
+| active supply current, 3 nA | at most 150 uA | 59.7 uA (0.11 mW) | tt | transistors, core extracted |
+| power-down current, CLK running, ctrl's transistors included | at most 200 nA | 13.0 nA | ff_hot | transistors, core extracted, ctrl synthesised |
 | phase margin, main OTA, T1 network, 100 MOhm (the worse range) | at least 55 deg | 82.9 to 83.8 deg | ff_hot | OTA and feedback network schematics with the drawn core's port loads, `signoff sim signoff/picoamp.toml pm` at commit 0f49da8 |
 | phase margin, main OTA, T1 network, 1 GOhm | at least 55 deg | 84.4 to 85.1 deg | ff_hot | as above |
 | phase margin, main OTA, T2 network | at least 55 deg | 84.4 to 85.1 deg | ff_hot | OTA and feedback network schematics with the drawn core's port loads |
@@ -85,10 +89,20 @@ Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by
 | recovery to 1% after a 1 ms clock stop, 3 nA (project row) | at most 150 us | 90.14 to 90.18 us | ss_cold | transistors, core extracted |
 | READY while the clock is lost (project row) | within 0.1 V of VSS | 0 V | all three | transistors, ctrl's RTL co-simulated |
 | READY after the restart, less the 1% recovery (project row) | at least 0 | 80.02 to 80.07 us | ss_cold | transistors, ctrl's RTL co-simulated |
+| READY after a 20 us supply ramp with PD low, less the 1% settling time (project row) | at least 0 | 70.17 to 80.02 us | tt | transistors, ctrl's RTL co-simulated |
+| settling to 1% after a 20 us supply ramp with PD low, 3 nA (project row) | at most 150 us | 90.53 to 90.69 us | ss_cold | transistors, core extracted |
+| largest OUT error while READY is high after a 20 us supply ramp with PD low, 3 nA (project row) | at most 1% | 0.06 to 0.16% | tt | transistors, ctrl's RTL co-simulated |
+| largest OUT error while READY is high after 180 us at 6 nA, then 1 nA (project row) | at most 1% | 0.14 to 0.52% | tt | transistors, ctrl's RTL co-simulated |
+| largest OUT error while READY is high after one missing CLK period at 3 nA (project row) | at most 1% | 0.10 to 0.20% | tt | transistors, ctrl's RTL co-simulated |
+| READY's fall after a clock stop, ahead of OUT's leaving its 1% band (project row) | at least 0 | 0.014 to 0.029 us | ff_hot | transistors, ctrl's RTL co-simulated |
+| over-range threshold, low, from VSS (project row) | 0.17 to 0.21 V | 0.1887 to 0.1956 V | ss_cold | overrange schematic |
+| over-range threshold, high, from VDD (project row) | 0.17 to 0.21 V | 0.1897 to 0.1944 V | ss_cold | overrange schematic |
+| loop current at BIASOK's rise in a 1 ms ramp, against its final value (project row) | at least 0.5 | 0.914 to 0.978 | ff_hot | bias schematic |
+| highest BIASOK with the loop at its zero-current point, three cases (project rows) | at most 0.2 V | 0.037 V | ss_cold | bias schematic |
 | ctrl's self-checking testbench, failures | 0 | 0 | | RTL and model in Icarus |
 | ctrl's outputs unknown after reset | 0 | 0 | | RTL in Icarus |
-| ctrl setup slack, slow and fast corners, 5% derate | at least 0 | 5998.3 ns | | OpenROAD, routed sky130_fd_sc_hd |
-| ctrl hold slack, slow and fast corners, 5% derate | at least 0 | 0.156 ns | | OpenROAD, routed sky130_fd_sc_hd |
+| ctrl setup slack, slow and fast corners, 5% derate; the core's range and OVR are half-cycle paths from the falling edge | at least 0 | 2997.4 ns | | OpenROAD, routed sky130_fd_sc_hd |
+| ctrl hold slack, slow and fast corners, 5% derate | at least 0 | 0.148 ns | | OpenROAD, routed sky130_fd_sc_hd |
 | ctrl routing violations | 0 | 0 | | OpenROAD |
 | core area, bounding box from LVS (stretch) | at most 40,000 um2 | 23,197 um2 (309.7 x 74.9 um) | | extracted layout |
 | rise time with the drawn core alone in ideal surroundings (`signoff run signoff/core.toml`) | at most 40 us | 30.00 us | tt, ss_cold, ff_hot | extracted layout |
@@ -101,7 +115,7 @@ The offset's stretch row is missed. Its spread is mismatch, with a sigma of 10.8
 
 `signoff run signoff/core.toml` ends SIGNOFF PASS: the kit's KLayout DRC deck and Magic's full rules find no error, LVS matches analog/core.spice, the planted layout fault is caught, and its one row, the rise time with the drawn core, is met. That row's bench (benches/step_core.sp) runs the extracted core alone, with an ideal 2 uA bias current, ideal non-overlapping phases and the output filter's switched-capacitor network built from ideal switches, capacitors and a gain of 10^4, so that no undrawn cell takes part. `signoff run signoff/picoamp.toml` ends SIGNOFF PASS in the same CI run.
 
-Four planted faults show that the checks see a designer's slip. Each is a patch that signoff applies to a copy of the project, and each turns a passing row into a failing one in that run:
+Five planted faults show that the checks see a designer's slip. Each is a patch that signoff applies to a copy of the project, and each turns a passing row into a failing one in that run:
 
 | fault | slip | caught by |
 |---|---|---|
@@ -109,12 +123,13 @@ Four planted faults show that the checks see a designer's slip. Each is a patch 
 | tests/faults/range_unit_on_c2.patch | one range unit of the array drawn as a C2 unit, its bottom plate on VSS | LVS of the core (signoff/core.toml); DRC passes |
 | tests/faults/range_unit_on_c3.patch | one range unit listed with the fixed C3 group in both schematic and layout, so LVS matches | model_tz_1g, the model's 1 GOhm transimpedance (807 MOhm at tt) |
 | tests/faults/ctrl_count_short.patch | ctrl's counter compares one cycle short on 1 GOhm | ctrl_bench, ctrl's self-checking testbench |
+| tests/faults/overrange_ladder_top.patch | the over-range ladder's top resistor given the bottom resistor's line, as a copied line would | over_threshold_high, the high comparator's threshold (0.258 V at tt) |
 
 The corner crossings that CI does not run are in doc/crossings.md, the layout and its drawn couplings in doc/layout.md, the design failures with their causes and fixes in doc/failures.md, and the faults of the design review with their runs in doc/design_review.rst.
 
 `bash .ci/run` took 17.6 minutes on 8 cores in a fresh clone of commit 50d6234 with an empty HOME (124 CPU minutes, user and system), within the 30-minute aim. Summed over their runs, the offset bench's 90 whole-circuit runs took 48 minutes and the model's offset bench 20, of 120 minutes in all benches. The machine's speed under a full load varies from run to run: the same commit's benches ran about 30% slower in this run than those of commit 1bec46f, whose CI took 13.7 minutes, and two CI runs of nearly the same design took 36.3 and 40.8 minutes on this machine a day earlier, the second with another simulation running beside it. The 30-minute aim is therefore not held with a margin that covers the slowest of those runs. Before the offset bench was shortened from 230 to 182 us (doc/failures.md), the CI of commit 758e1f5 took 18.0 minutes.
 
-The stretch rows are printed in every run and gate nothing. The noise and area stretch rows are met. The offset's stretch row (+-30 pA) is missed, and it is the one row in signoff/pending, with its best figure. One attempt to lower the offset's spread is recorded (doc/design_review.rst row 19), so the row is open, not shown out of reach.
+The stretch rows are printed in every run and gate nothing. The noise and area stretch rows are met. The offset's stretch row (+-30 pA) is missed and stands in signoff/pending with its best figure. One attempt to lower the offset's spread is recorded (doc/design_review.rst row 19), so the row is open, not shown out of reach. signoff/pending also lists three findings of the corner crossings, which run outside CI (doc/crossings.md): OVR stays low at +-3.5 nA with the MIM low at 1.62 V, the over-range thresholds leave 0.17 to 0.21 V with mismatch at two crossings, and READY can rise while a 1 ms supply ramp is still rising.
 
 ## Use
 
@@ -136,7 +151,7 @@ These commands are run from the repository's root:
 
 `.ci/run` installs the Python packages (numpy, pytest, klayout, matplotlib) and make, then runs `make test`.
 
-One whole-circuit bench runs at one corner with `signoff sim signoff/picoamp.toml BENCH --corner tt` after `make layout ctrl-vvp` (and `make ctrl-netlist` for ipd), where BENCH is a [[bench]] name of signoff/picoamp.toml. It runs on the drawn core, extracted from build/gds/core.gds, with bias, scf and clkgen as schematics. `--schematic` runs analog/core.spice in place of the extraction, and `--samples 0` leaves out the mismatch samples of the offset rows. The figures and each run's deck and log land in build/signoff/picoamp.sim.BENCH (or the folder given with `--out`).
+One whole-circuit bench runs at one corner with `signoff sim signoff/picoamp.toml BENCH --corner tt` after `make layout ctrl-vvp` (and `make ctrl-netlist` for ipd), where BENCH is a [[bench]] name of signoff/picoamp.toml. It runs on the drawn core, extracted from build/gds/core.gds, with bias, scf, clkgen and overrange as schematics. `--schematic` runs analog/core.spice in place of the extraction, and `--samples 0` leaves out the mismatch samples of the offset rows. The figures and each run's deck and log land in build/signoff/picoamp.sim.BENCH (or the folder given with `--out`).
 
 The whole-circuit benches simulate the core as drawn by layout/, not as written in analog/. A size changed in analog/ota.spice or analog/feedback.spice must therefore be drawn in layout/ota.py or layout/feedback.py too: `signoff sim` goes on simulating the old drawing without a word, and the LVS check of `signoff run` fails until schematic and layout match again (`signoff run signoff/core.toml --only lvs` tells in seconds).
 
@@ -148,10 +163,10 @@ The project needs `signoff`, the sign-off tool of this workplace, ngspice 45 wit
 
 | path | contents |
 |---|---|
-| analog/ | one subcircuit a file: bias, reffilter, ota, tgate, feedback, core, filter, scf, clkgen, and the top level picoamp |
+| analog/ | one subcircuit a file: bias, reffilter, ota, tgate, feedback, core, filter, scf, clkgen, overrange, and the top level picoamp |
 | layout/ | the core's layout script (core.py) with its OTA and feedback cells and drawing helpers |
 | benches/ | the whole-circuit decks that the rows name, fixture.spice (the detector, supply, reference, pin resistors and loads that every whole-circuit transient deck shares, while each deck drives CLK, PD and RANGE), and step_core.sp, the core alone in ideal surroundings |
-| benches/blocks/ | block testbenches of bias, ota and clkgen, and of the digital inputs' thresholds (inputs_*.sp), run by hand from that folder with `ngspice -b` |
+| benches/blocks/ | block testbenches of bias, ota and clkgen, and of the digital inputs' thresholds (inputs_*.sp), run by hand from that folder with `ngspice -b`; bias_ok.sp also runs in CI |
 | benches/crossings.toml | the corner crossings and the rows they are judged by, outside signoff/ so that CI does not run them |
 | benches/integration.toml, benches/vcm_pin.sp | the integration bench and its configuration, outside signoff/ so that CI does not run them |
 | model/ | the real-number model (picoamp.sv) and its testbench (picoamp_bench.sv), run in Icarus Verilog (doc/model.md) |

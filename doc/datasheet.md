@@ -1,6 +1,6 @@
 # skarn-picoamp datasheet
 
-skarn-picoamp is a switched-capacitor DC current amplifier (electrometer) in SKY130 for the ion-current channel of a mass-spectrometer readout chip. It converts a current into IN to a voltage at OUT with a transimpedance of 100 MOhm (RANGE = 0) or 1 GOhm (RANGE = 1) at a 100 kHz clock. It is power-gated between scans by PD, and READY tells the host when OUT has settled.
+skarn-picoamp is a switched-capacitor DC current amplifier (electrometer) in SKY130 for the ion-current channel of a mass-spectrometer readout chip. It converts a current into IN to a voltage at OUT with a transimpedance of 100 MOhm (RANGE = 0) or 1 GOhm (RANGE = 1) at a 100 kHz clock. It is power-gated between scans by PD, READY tells the host when OUT has settled, and OVR flags a current beyond the range's linear swing.
 
 The feedback resistor is a switched capacitor C1 behind a C2/C3 divider on the main amplifier's output, as in H. Higa, R. Onaga and N. Nakamura, "A Very Low Level dc Current Amplifier Using SC Circuit: Effects of Parasitic Capacitances and Duty Ratio on Its Output", Open Journal of Applied Sciences 4 (2014), Section 2.2. A damped switched-capacitor integrator samples the main amplifier's output at the end of each T1 and drives OUT (Section 2.3 of the same paper).
 
@@ -19,17 +19,19 @@ The feedback resistor is a switched capacitor C1 behind a C2/C3 divider on the m
                            T2            T2         S22 b to VCM in T2
                            VCM           VCM
 
-  CLK, PD --> clkgen (phases, release latches, clock-loss timer) --> P1, P1B, P2, P2B, HOLD, LOST
-  bias --> IBM, IBB, ITIM, VCMF, VCMFB          CLK, PD, RANGE, LOST --> ctrl --> READY
+  CLK, PD, BIASOK --> clkgen (phases, release latches, clock-loss timer) --> P1, P1B, P2, P2B, HOLD, LOST
+  bias --> IBM, IBB, ITIM, VCMF, VCMFB, BIASOK   VO, P2 --> overrange --> OVER
+  CLK, PD, BIASOK, RANGE, LOST, OVER --> ctrl --> READY, OVR, and the core's range
 ```
 
 | block | file | contents |
 |---|---|---|
 | core | analog/core.spice, drawn by layout/core.py | main amplifier, feedback switches, C1, Cf, the 48-unit C2/C3 array, RANGE latch, hold tie |
 | scf | analog/scf.spice | damped SC integrator with its buffer amplifier, output switch and hold capacitor |
-| bias | analog/bias.spice | beta multiplier with start-up, the amplifiers' currents, the timer current, filtered VCM copies |
+| bias | analog/bias.spice | beta multiplier with start-up, the amplifiers' currents, the timer current, filtered VCM copies, BIASOK |
 | clkgen | analog/clkgen.spice | Schmitt input, PD and clock-loss release latches, non-overlapping phases, clock-loss timer |
-| ctrl | rtl/ctrl.sv, synthesised onto sky130_fd_sc_hd | PD and RANGE synchronisers, cycle counter, READY |
+| overrange | analog/overrange.spice | two clocked comparators on VO at the end of T2, against a poly ladder 0.19 V inside each rail |
+| ctrl | rtl/ctrl.sv, synthesised onto sky130_fd_sc_hd | power-on clear, gated clock, RANGE retiming for the core, over-range register, cycle counter, READY and OVR |
 
 ## Pins
 
@@ -42,7 +44,8 @@ The feedback resistor is a switched capacitor C1 behind a C2/C3 divider on the m
 | CLK | digital in | 100 kHz, high time is T1 |
 | RANGE | digital in | 0 = 100 MOhm, 1 = 1 GOhm |
 | PD | digital in | 1 = powered down: bias and amplifiers off, clocks held in T2, IN tied to VCM |
-| READY | digital out | 1 once OUT has settled after wake-up, a RANGE change or a lost clock; 0 in power-down and while the clock is lost |
+| READY | digital out | 1 once OUT has settled after power-up, wake-up, a RANGE change, a lost clock or an over-range; 0 in power-down, while the clock is lost and while OVR is high |
+| OVR | digital out | 1 while the last comparison, at the end of a T2, found VO within 0.19 V of a rail; 0 in power-down and while the clock is lost |
 
 ## Operating conditions
 
@@ -69,9 +72,13 @@ RANGE moves 36 of the 48 divider units between the C3 and C2 groups (x = 0.74 on
 
 ## Sequencing
 
-After PD falls the amplifiers start at once but are held as followers, with Cf and the filter empty, until the second CLK rising edge, where the first T1 starts. ctrl raises READY at the 17th CLK rising edge after PD falls on 100 MOhm (two synchroniser edges and 15 counted cycles). A RANGE change drops READY at once, and READY rises again 64 edges later on 1 GOhm and 19 edges later on 100 MOhm when READY was high at the change (two synchroniser edges, one edge that clears the count, one edge that takes the new range, then 60 or 15 cycles). On 1 GOhm READY rises at the 63rd edge after PD falls, one edge later than 2 + 60, because the counter takes RANGE from its synchroniser before it starts. The delays after every event are listed under Integration.
+After PD falls the bias starts, and BIASOK rises once the bias loop conducts, 1.3 to 3.1 us later over the three corners (benches/model/bias.sp, run by `make model-params`, bias schematic). The amplifiers start at once but are held as followers, with Cf and the filter empty, until the second CLK rising edge after BIASOK's rise, where the first T1 starts. ctrl is cleared while PD is high or BIASOK is low, and its clock is gated off meanwhile. It raises READY at the 17th CLK rising edge after BIASOK's rise on 100 MOhm (two release edges and 15 counted cycles) and at the 63rd on 1 GOhm.
 
-A CLK stopped for about two periods trips a timer in clkgen. LOST then holds the core and the filter as after PD release, with the amplifiers running, and clears READY at once. The first CLK edge clears LOST, the circuit wakes as from PD, and READY follows 18 edges after the restart on 100 MOhm.
+ctrl passes RANGE to the core at each CLK fall, at the start of the T2 in which the core's range latch is transparent, so the core only takes a range that ctrl has already seen. A RANGE change drops READY at once, and the count starts again once the core has taken the new range.
+
+The over-range comparators decide at the end of each T2, and ctrl registers the result at the next CLK fall as OVR. READY is low while OVR is high, and its count starts again when OVR falls. The delays after every event are listed under Integration.
+
+A CLK stopped for about two periods trips a timer in clkgen. LOST then clears READY at once and holds the core and the filter as after PD release, with the amplifiers running. The filter's tie of OUT to VCM waits about 15 ns for READY's fall, so READY is low before OUT moves. The first CLK edge clears LOST, the circuit wakes as from PD, and READY follows 18 edges after the restart on 100 MOhm.
 
 ## Integration
 
@@ -100,7 +107,7 @@ PD needs the tighter levels. At ff_hot with PD at 0.1 VDD the timer loses 0.18 n
 
 Every whole-circuit figure in this datasheet was obtained with CLK, PD and RANGE switched from 0 V to VDD through 500 Ohm with 5 ns linear edges (benches/fixture.spice and the decks), and CLK at exactly 100 kHz with T1 duty 0.5. No jitter was applied in any run. CLK's edges must be clean and monotonic, because ctrl's flops take CLK without hysteresis. Each CLK phase must stay well below the clock-loss trip of 17.6 us. Phases of up to 9 us (duty 0.10 and 0.60 at 100 kHz) do not trip it (benches/blocks/clkgen_timer_*.sp, clkgen schematic).
 
-RANGE may change at any time. The range latch passes it to the divider only in T2, and ctrl drops READY at once. The host must hold RANGE at its new level until READY has risen: a RANGE pulse shorter than three CLK periods that holds a CLK rising edge lets READY rise again for up to two periods while OUT is disturbed (1.75 periods after a pulse of one period, ctrl's RTL alone in Icarus). This fault of ctrl is listed in signoff/pending.
+RANGE may change at any time, and ctrl drops READY at once. The core takes the pin's level only at a CLK fall, through ctrl. A RANGE pulse that holds no CLK fall never reaches the core, and READY is high again at the pulse's end. A pulse that holds a fall restarts the count on the range that the core took last (ctrl's testbench runs pulses of one and of half a period that hold a fall, and pulses of 0.3 periods inside a T1 and inside a T2).
 
 ### Reference pin
 
@@ -121,21 +128,43 @@ OUT is joined to the filter's buffer in T1 and held on the hold capacitor and it
 
 ### READY
 
-ctrl counts CLK rising edges from the event, the event's own edge included where it is a rise. READY falls at once on PD, on LOST and on any change of the RANGE pin, and rises at the edge N given below. The counts are those that ctrl's self-checking testbench (tests/ctrl/ctrl_tb.sv, the ctrl_sim bench of every CI run) requires of the RTL around the real-number model.
+READY is the host's sign that OUT may be read. ctrl counts CLK rising edges from the event, the event's own edge included where it is a rise, and READY rises at the edge N given below. The counts are those that ctrl's self-checking testbench (tests/ctrl/ctrl_tb.sv, the ctrl_sim bench of every CI run) requires of the RTL around the real-number model.
 
-| event | 100 MOhm | 1 GOhm |
-|---|---|---|
-| PD release | 17 | 63 |
-| RANGE change to this range, READY high at the change | 19 | 64 |
-| RANGE change to this range while READY is still low | 18 | 63 |
-| clock restart after a stop with CLK low, counted from the restart's first edge (a rise) | 18 | 64 |
-| clock restart after a stop with CLK high, whose first edge falls | 17 | not run |
+| event | READY falls | N, 100 MOhm | N, 1 GOhm |
+|---|---|---|---|
+| PD high | at once, ctrl cleared | 17 from BIASOK's rise after PD's fall | 63 |
+| supply ramp with PD low | held low while BIASOK is low | 17 from BIASOK's rise | 63 (model only) |
+| RANGE change in a T1 | at once | 17 | 62 |
+| RANGE change in a T2 | at once | 18 | not run |
+| clock stopped with CLK low | at LOST, 17.6 to 27.2 us after the last edge | 18 from the restart's first edge (a rise) | 63 |
+| clock stopped with CLK high | at LOST | 17 from the rise after the restart's first edge (a fall) | not run |
+| over-range, VO within 0.19 V of a rail at the end of a T2 | with OVR, at the next CLK fall | 15 from OVR's fall | 60 from OVR's fall |
+| one missing CLK period at 3 nA | with OVR, at the CLK fall after the long T2 | 15 from OVR's fall | not run |
 
-At 100 kHz the delay is (N - 1) x 10 us plus the time from the event to the first rising edge, so 160 to 170 us after PD release on 100 MOhm and 620 to 630 us on 1 GOhm. In the whole-circuit benches READY rises 80.02 to 80.07 us after OUT has settled within 1%, after PD release and after a restart (table of characteristics). The whole-circuit clock_loss bench runs the restart on 100 MOhm only.
+At 100 kHz the delay is (N - 1) x 10 us plus the time from the event to the first rising edge. In the whole-circuit benches READY rises 70.2 to 80.1 us after OUT has settled within 1%, after a supply ramp, after PD release and after a restart, and OUT stays within 0.52% of its final value whenever READY is high after an overload or a missing period (table of characteristics). After a 1 ms clock stop READY falls 14 to 29 ns before OUT leaves its 1% band.
+
+A CLK gap shorter than the clock-loss timer's trip that leaves VO inside the thresholds is not flagged. OUT then carries the extra charge of the longer T2 for the cycles that the loop needs to settle, with READY high. The host must keep CLK's period, or drop the readings of the cycles that follow a gap. Gaps at currents below 3 nA were not run.
+
+### Over-range flag
+
+The over-range cell compares VO with two thresholds at the end of each T2, where VO's excursion is largest, and holds the result until the next decision. The thresholds come from a poly ladder whose diode branches make them follow VDD about a third as much as a plain string would. Their levels (overrange bench, schematic) are:
+
+| threshold | tt, 1.80 V | ss_cold, 1.62 V | ff_hot, 1.98 V | limit |
+|---|---|---|---|---|
+| low, from VSS | 0.1949 V | 0.1887 V | 0.1956 V | 0.17 to 0.21 V |
+| high, from VDD | 0.1944 V | 0.1897 V | 0.1938 V | 0.17 to 0.21 V |
+
+With mismatch the comparators' offsets have a sigma of 3.6 to 5.1 mV, so that the thresholds of 30 samples lie within 0.1865 to 0.2063 V at tt but leave 0.17 to 0.21 V at the crossings ff, 1.62 V, 70 C and ff, 1.98 V, 0 C (doc/crossings.md, signoff/pending). The cell draws 2.7 to 5.9 uA while running and 0.09 to 0.46 nA in power-down, and its decision moves VO by at most 1.4 mV through a 20 kOhm source. PD and HOLD clear it, so OVR is low in power-down, in the wake-up hold and while the clock is lost.
+
+At full scale with the MIM capacitors low at 1.62 V, where VO's excursion is largest, OVR stays low at +-3.00 nA in all 30 mismatch samples at 0 C and 70 C, and rises between 3.6 and 3.8 nA at 0 C (doc/crossings.md). At +-3.5 nA VO ends T2 0.207 V from VSS and 0.205 V from VDD there, inside the thresholds, and OVR stays low. The amplifier is still linear at that swing. At a T1 duty below 0.5 the T2 excursion is longer, so at 1.62 V OVR can rise below full scale; no such run was made.
 
 ### Power-up
 
-PD must be held high, following the supply, while VDD ramps, and released once VDD is within 1.62 to 1.98 V with VCM at VDD/2 and CLK running. PD clears ctrl asynchronously and clkgen holds the phases in T2 (benches/blocks/clkgen_powerup.sp ramps the supply with PD following it and CLK running, at tt only). READY then follows as after any PD release, and the bias starts within 1.13 to 1.80 us of the release. No whole-circuit run ramps the supply with PD high: the startup bench ramps it with PD low and CLK stopped, and judges the bias start-up alone. With PD low during the ramp nothing clears ctrl, and READY can be wrong. A power-on clear that mends this belongs to the second version.
+With PD low while VDD ramps, BIASOK holds ctrl cleared and clkgen's phases in T2 until the bias loop conducts and VDD is high enough for the logic. BIASOK compares a copy of the loop current with about 0.46 of its nominal value and checks VDD against the sum of an nfet's VGS and a pfet's VSG, and it rises after a delay of 1 to 3 us from a 20 nA source into 45 fF. In a 1 ms ramp it rises with VDD at 1.35 V at tt, 1.45 V at ss_cold and 1.21 V at ff_hot, with the loop at 95%, 98% and 91% of its final current. With the loop forced to its zero-current point BIASOK stays below 37 mV, in a 10 us ramp, a 1 ms ramp and a PD release (benches/blocks/bias_ok.sp, bias schematic). The core then starts from the hold as after a PD release.
+
+In the powerup bench (VDD from 0 to its corner value in 20 us, PD low, CLK running with its amplitude following the supply, 3 nA into IN throughout), OUT settles to 1% 90.5 to 90.7 us after the ramp's end, READY rises 70.2 to 80.0 us after that, and OUT is within 0.16% of its final value whenever READY is high. A 10 us ramp gives the same at the six corner crossings (doc/crossings.md).
+
+READY rises at least 160 us after BIASOK, and BIASOK rises with VDD at 1.18 to 1.47 V. In a ramp that is still rising then, READY is not a valid sign: with a 1 ms ramp READY rises 760 to 940 us into the ramp at five of the six crossings, and while VDD still rises OUT dips at each T1 start by up to 14% of the signal. A ramp is covered if VDD goes from 1.18 V to its final value within those 160 us, which at 1.98 V holds for ramps from 0 V of up to about 0.4 ms. With a slower ramp the host must hold PD high until VDD has reached its value, or ignore READY until then. Holding PD high through the ramp and releasing it later works as a PD release does (benches/blocks/clkgen_powerup.sp, at tt only).
 
 ### Choosing a range
 
@@ -143,7 +172,7 @@ Full scale is +-3 nA on 100 MOhm and +-0.3 nA on 1 GOhm, both with OUT = VCM +- 
 
 ## Characteristics
 
-Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by `bash .ci/run` in a fresh clone of commit 50d6234 with an empty HOME, unless its row says otherwise. In that run the core is the drawn layout, extracted by Magic with its capacitances, and bias, scf and clkgen are schematics with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The model rows come from the real-number model, whose parameters that run characterised from the same transistors. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high), ff_hot (1.98 V, 70 C, resistors and capacitors low), and the two extremes with nominal capacitors (_cnom).
+Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by `bash .ci/run` in a fresh clone of commit 50d6234 with an empty HOME, unless its row says otherwise. In that run the core is the drawn layout, extracted by Magic with its capacitances, and bias, scf, clkgen and overrange are schematics with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The model rows come from the real-number model, whose parameters that run characterised from the same transistors. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high), ff_hot (1.98 V, 70 C, resistors and capacitors low), and the two extremes with nominal capacitors (_cnom).
 
 | figure | limit | result | worst corner | source |
 |---|---|---|---|---|
@@ -155,8 +184,8 @@ Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by
 | absolute transimpedance, 1 GOhm, capacitor corners | 700 to 1300 MOhm | 878 to 1211 MOhm | ff_hot | transistors, core extracted, five corners |
 | rise time 10 to 90%, 0 to 3 nA step, resolved to the 10 us clock period because OUT changes once a cycle | at most 40 us | 30.04 to 30.09 us | tt | transistors, core extracted |
 | ripple at OUT, peak to peak, 3 nA | at most 10 mV | 0.90 to 1.02 mV | tt | transistors, core extracted |
-| active supply current, 3 nA | at most 150 uA | 55.2 uA (0.10 mW) | tt | transistors, core extracted |
-| power-down current, CLK running, ctrl's transistors included | at most 200 nA | 51.9 nA | ff_hot | transistors, core extracted, ctrl synthesised |
+| active supply current, 3 nA | at most 150 uA | 59.7 uA (0.11 mW) | tt | transistors, core extracted |
+| power-down current, CLK running, ctrl's transistors included | at most 200 nA | 13.0 nA | ff_hot | transistors, core extracted, ctrl synthesised |
 | phase margin, main OTA, T1 network, 100 MOhm (the worse range) | at least 55 deg | 82.9 to 83.8 deg | ff_hot | OTA and feedback network schematics with the drawn core's port loads, `signoff sim signoff/picoamp.toml pm` at commit 0f49da8 |
 | phase margin, main OTA, T1 network, 1 GOhm | at least 55 deg | 84.4 to 85.1 deg | ff_hot | as above |
 | phase margin, main OTA, T2 network | at least 55 deg | 84.4 to 85.1 deg | ff_hot | OTA and feedback network schematics with the drawn core's port loads |
@@ -177,10 +206,20 @@ Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by
 | recovery to 1% after a 1 ms clock stop, 3 nA (project row) | at most 150 us | 90.14 to 90.18 us | ss_cold | transistors, core extracted |
 | READY while the clock is lost (project row) | within 0.1 V of VSS | 0 V | all three | transistors, ctrl's RTL co-simulated |
 | READY after the restart, less the 1% recovery (project row) | at least 0 | 80.02 to 80.07 us | ss_cold | transistors, ctrl's RTL co-simulated |
+| READY after a 20 us supply ramp with PD low, less the 1% settling time (project row) | at least 0 | 70.17 to 80.02 us | tt | transistors, ctrl's RTL co-simulated |
+| settling to 1% after a 20 us supply ramp with PD low, 3 nA (project row) | at most 150 us | 90.53 to 90.69 us | ss_cold | transistors, core extracted |
+| largest OUT error while READY is high after a 20 us supply ramp with PD low, 3 nA (project row) | at most 1% | 0.06 to 0.16% | tt | transistors, ctrl's RTL co-simulated |
+| largest OUT error while READY is high after 180 us at 6 nA, then 1 nA (project row) | at most 1% | 0.14 to 0.52% | tt | transistors, ctrl's RTL co-simulated |
+| largest OUT error while READY is high after one missing CLK period at 3 nA (project row) | at most 1% | 0.10 to 0.20% | tt | transistors, ctrl's RTL co-simulated |
+| READY's fall after a clock stop, ahead of OUT's leaving its 1% band (project row) | at least 0 | 0.014 to 0.029 us | ff_hot | transistors, ctrl's RTL co-simulated |
+| over-range threshold, low, from VSS (project row) | 0.17 to 0.21 V | 0.1887 to 0.1956 V | ss_cold | overrange schematic |
+| over-range threshold, high, from VDD (project row) | 0.17 to 0.21 V | 0.1897 to 0.1944 V | ss_cold | overrange schematic |
+| loop current at BIASOK's rise in a 1 ms ramp, against its final value (project row) | at least 0.5 | 0.914 to 0.978 | ff_hot | bias schematic |
+| highest BIASOK with the loop at its zero-current point, three cases (project rows) | at most 0.2 V | 0.037 V | ss_cold | bias schematic |
 | ctrl's self-checking testbench, failures | 0 | 0 | | RTL and model in Icarus |
 | ctrl's outputs unknown after reset | 0 | 0 | | RTL in Icarus |
-| ctrl setup slack, slow and fast corners, 5% derate | at least 0 | 5998.3 ns | | OpenROAD, routed sky130_fd_sc_hd |
-| ctrl hold slack, slow and fast corners, 5% derate | at least 0 | 0.156 ns | | OpenROAD, routed sky130_fd_sc_hd |
+| ctrl setup slack, slow and fast corners, 5% derate; the core's range and OVR are half-cycle paths from the falling edge | at least 0 | 2997.4 ns | | OpenROAD, routed sky130_fd_sc_hd |
+| ctrl hold slack, slow and fast corners, 5% derate | at least 0 | 0.148 ns | | OpenROAD, routed sky130_fd_sc_hd |
 | ctrl routing violations | 0 | 0 | | OpenROAD |
 | core area, bounding box from LVS (stretch) | at most 40,000 um2 | 23,197 um2 (309.7 x 74.9 um) | | extracted layout |
 | rise time with the drawn core alone in ideal surroundings (`signoff run signoff/core.toml`) | at most 40 us | 30.00 us | tt, ss_cold, ff_hot | extracted layout |
@@ -223,7 +262,7 @@ The transistor checks are five one-off runs of the gain100 bench at tt with the 
 
 ## Area and power
 
-The core's bounding box from LVS is 309.7 x 74.9 um = 23,197 um2 (`signoff run signoff/core.toml`, doc/core_layout.png). bias, scf and clkgen are not drawn. ctrl places in a 40 x 40 um core at 46% utilisation in the stock flow (flow/ctrl.sh). The active supply current is 55 uA at tt (the step bench), 0.1 mW at 1.8 V. The power-down current is 51.9 nA at ff_hot with the clock running (the ipd bench of the same CI run, which integrates the supply's charge on 10 pF from 50 to 100 us), of which ctrl's transistors, whose flops see every CLK edge while held in reset, draw about 47 nA.
+The core's bounding box from LVS is 309.7 x 74.9 um = 23,197 um2 (`signoff run signoff/core.toml`, doc/core_layout.png). bias, scf and clkgen are not drawn. ctrl places in a 40 x 40 um core at 46% utilisation in the stock flow (flow/ctrl.sh). The active supply current is 59.7 uA at tt (the step bench), 0.11 mW at 1.8 V, of which the over-range cell draws 4.0 uA and BIASOK about 0.4 uA. The power-down current is 13.0 nA at ff_hot with the clock running (the ipd bench, which integrates the supply's charge on 10 pF from 50 to 100 us). ctrl's clock is gated off while PD is high, so its flops no longer see the CLK edges that drew about 47 nA in the first version.
 
 ## Planted faults
 
@@ -235,6 +274,7 @@ Each fault is a patch that signoff applies to a copy of the project, and each mu
 | tests/faults/range_unit_on_c2.patch | one range unit drawn as a C2 unit, its bottom plate on VSS | LVS of the core (signoff/core.toml) |
 | tests/faults/range_unit_on_c3.patch | one range unit listed with the fixed C3 group in both schematic and layout, so LVS matches | the model's 1 GOhm transimpedance row (807 MOhm at tt against 900 to 1100) |
 | tests/faults/ctrl_count_short.patch | ctrl's counter compares one cycle short on 1 GOhm | ctrl's self-checking testbench (ctrl_bench row) |
+| tests/faults/overrange_ladder_top.patch | the over-range ladder's top resistor given the bottom resistor's line, as a copied line would | the high threshold row (0.258 V at tt against 0.17 to 0.21) |
 
 ## Plots
 
@@ -262,10 +302,12 @@ The layout of the core (layout/core.py, drawn by `make layout`; the picture by `
 - A VCM source impedance other than 1 kOhm (with 100 pF or 1 nF at the pin at tt only), and noise on VCM.
 - CLK jitter, CLK edges slower than 5 ns, inputs between the levels of the Integration section, and the thresholds of ctrl's standard cells.
 - An OUT load other than 2 pF.
-- A supply ramp with PD high in the whole circuit (clkgen's block bench at tt only), and a supply ramp with PD low, which is a known fault of this version.
-- RANGE pulses shorter than three CLK periods, after which READY can rise on a disturbed OUT (signoff/pending).
+- A supply ramp with PD high in the whole circuit (clkgen's block bench at tt only), and supply ramps other than 10 us, 20 us and 1 ms with PD low.
+- A supply that dips below BIASOK's trip and returns without reaching 0 V.
+- CLK gaps shorter than the clock-loss trip at currents below 3 nA, and T1 duties other than 0.5 with a current near full scale, where OVR can rise below full scale at 1.62 V.
+- OVR and READY after an over-range on 1 GOhm in the whole circuit (ctrl's testbench on the model only).
 - Temperature outside 0 to 70 C, and supplies outside 1.62 to 1.98 V.
-- Mismatch in the corner crossings (doc/crossings.md runs none) and mismatch of the 1 GOhm offset on the transistors (the model carries it).
+- Mismatch in the corner crossings, except the 30 samples of the full-scale OVR run (doc/crossings.md), and mismatch of the 1 GOhm offset on the transistors (the model carries it).
 - Noise beyond the .noise estimate: ngspice has no periodic noise analysis.
 - Layout of bias, scf, clkgen and ctrl: they are schematics with estimated wire loads, and ctrl's routed layout is not simulated.
 - Radiation, ESD, latch-up, ageing and packaging.

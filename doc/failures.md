@@ -82,6 +82,10 @@ The first full CI run after the clock-loss timer was added failed the bias start
 
 The pm bench froze T1 and then changed RANGE for its second T1 analysis. The range latch passes RANGE only in T2, and the operating point with T1 frozen settles the bistable latch in its 1 GOhm state whatever RANGE is, so both T1 analyses gave a 78.8 kHz crossover at tt, equal to five digits, and the 100 MOhm loop was never measured. .nodeset and .ic on the latch's nodes did not hold it. The bench now holds the latch's stored node through 1 kOhm from a bench source in each T1 analysis and lets it go for T2, prints the latch output of every analysis, and leaves t1_deg unprinted when the latch is in the wrong state. The 100 MOhm loop crosses over at 145.7 kHz with 83.6 degrees at tt (schematic OTA and feedback network with the drawn core's port loads).
 
+## Model characterisation read the over-range thresholds from a 2 ns pulse
+
+The first characterisation of the over-range cell (benches/model/overrange.sp, VO swept past each threshold at 2 mV a cycle) read the low threshold as 0.259 V and the high one as 0.435 V at tt, against 0.195 and 0.194 V from the block bench. OVER pulses to between 1.2 and 1.8 V for about 2 ns just after some decisions that do not change it, while the strongarm latch's two outputs both pass the result latch's inverters before the latch regenerates, and the bench took the first rise through VDD/2 as the trip. ctrl reads OVER at the CLK fall, 5 us after the decision, so the pulse never reaches OVR. The characterisation bench now reads OVER through a 1 us RC filter and reads 0.1949 and 0.1949 V at tt, within 0.6 mV of the block bench. The pulse is still in the cell.
+
 ## Block bring-up
 
 These were met in the block testbenches under benches/blocks before the blocks were joined.

@@ -9,13 +9,15 @@ Every number of the circuit comes from a parameter file written by the character
 | port | type | function |
 |---|---|---|
 | clk | logic in | the CLK pin, high time is T1 |
-| range_select | logic in | the RANGE pin, 0 = 100 MOhm, 1 = 1 GOhm |
+| range_select | logic in | the core's range, 0 = 100 MOhm, 1 = 1 GOhm; in the whole circuit it comes from ctrl, which takes the RANGE pin at each CLK fall |
 | pd | logic in | the PD pin, 1 = powered down (X or Z counts as 1) |
 | input_current | real in | current into IN, A |
 | vcm | real in | the VCM pin, V |
 | out | real out | the OUT pin, V |
 | vo | real out | the main amplifier's output, V |
 | clock_lost | logic out | the clock-loss flag that ctrl reads |
+| biasok | logic out | the bias cell's BIASOK, high bias_start after PD falls |
+| over | logic out | the over-range comparators' result, decided at the end of each T2 |
 
 ## Parameter file
 
@@ -39,6 +41,8 @@ The file is named by the plusarg `+params=FILE`. It holds one `name = value` lin
 | vo_low, vo_high | VO's swing limits relative to VCM | V |
 | nonoverlap | gap between the phases at each CLK edge | s |
 | clock_loss | time after the last CLK edge at which clock_lost rises | s |
+| bias_start | time from PD's fall to BIASOK's rise | s |
+| over_low, over_high | over-range thresholds, VO from VSS and from VDD (2 VCM) | V |
 
 ## Equations
 
@@ -71,11 +75,11 @@ Charge that the loop has not moved at the end of T1 stays on the input node and 
 | condition | state |
 |---|---|
 | PD = 1 | VO, IN and OUT at VCM, Cf and the filter empty, clock_lost = 0, RANGE passes |
-| PD falls | the amplifiers are followers (uo = ui = vos_main), Cf and the filter empty, OUT at VCM, until the second CLK rising edge; the first T1 starts at that edge, one gap later |
+| PD falls | BIASOK rises bias_start later; the amplifiers are followers (uo = ui = vos_main), Cf and the filter empty, OUT at VCM, until the second CLK rising edge after BIASOK's rise; the first T1 starts at that edge, one gap later |
 | no CLK edge for clock_loss seconds with PD = 0 | clock_lost rises and the model is held as after PD's fall |
 | first CLK edge after that | clock_lost falls and the model wakes as from PD, released at the second rising edge after this edge |
 
-The clock-loss timer is re-armed by every CLK edge and by PD's fall.
+The clock-loss timer is re-armed by every CLK edge and by PD's fall. over is low while the model is not running. At the end of each T2 the model compares VCM + VO with over_low and with 2 VCM - over_high, before VO's swing limit, and a VO held at its limit counts as past a threshold, since in silicon the charge left on IN drives it on toward the rail. over takes the result one gap later. The three parameters come from benches/model/bias.sp (PD released at the corner's supply) and benches/model/overrange.sp (VO swept past each threshold at 2 mV a cycle, OVER read through a 1 us filter).
 
 ## Running the model
 
