@@ -409,7 +409,43 @@ def write_parameters(path, parameters, corner):
             handle.write(f"{name} = {value:.9g}\n")
 
 
-def characterise(header, netlist, folder):
+# a steady-state offset depends on none of these, so a mismatch sample takes them from the
+# typical corner's parameter file in place of running the clock-loss, bias and over-range benches
+TYPICAL_PARAMS = os.path.join(ROOT, "model", "params", "tt.params")
+TIMING_PARAMETERS = ("clock_loss", "bias_start", "over_low", "over_high")
+
+
+def read_parameters(path, names):
+    """The named values of a parameter file: one 'name = number' a line, '#' starts a comment."""
+    try:
+        with open(path) as handle:
+            lines = handle.readlines()
+    except OSError as error:
+        raise CharacteriseError(f"{path}: {error.strerror}") from None
+    values = {}
+    for number, line in enumerate(lines, 1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        name, equals, value = (part.strip() for part in text.partition("="))
+        try:
+            if not (equals and name):
+                raise ValueError
+            value_number = float(value)
+        except ValueError:
+            raise CharacteriseError(f"{path}:{number}: not 'name = number': {line.strip()!r}") from None
+        if not math.isfinite(value_number):
+            raise CharacteriseError(f"{path}:{number}: {name} is not a finite number")
+        if name in values:
+            raise CharacteriseError(f"{path}:{number}: {name} is given twice")
+        values[name] = value_number
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise CharacteriseError(f"{path}: no {', '.join(missing)}")
+    return {name: values[name] for name in names}
+
+
+def characterise(header, netlist, folder, timing=True):
     rows = core_capacitances(netlist)
     geometries = {value for _, _, kind, value in rows if kind == "mim"}
     vos_main, vos_buffer, units = static_bench(header, netlist, folder, geometries)
@@ -419,9 +455,12 @@ def characterise(header, netlist, folder):
                               "STOP": f"{core_stop():g}"})
     core = analyse_core(os.path.join(folder, "core.dat"))
     parameters, drawn = model_parameters(core, vos_main, vos_buffer, k_main, (vo_low, vo_high), rows, units)
-    parameters["clock_loss"] = clock_loss_bench(header, netlist, folder)
-    parameters["bias_start"] = bias_bench(header, netlist, folder)
-    parameters["over_low"], parameters["over_high"] = overrange_bench(header, netlist, folder)
+    if timing:
+        parameters["clock_loss"] = clock_loss_bench(header, netlist, folder)
+        parameters["bias_start"] = bias_bench(header, netlist, folder)
+        parameters["over_low"], parameters["over_high"] = overrange_bench(header, netlist, folder)
+    else:
+        parameters.update(read_parameters(TYPICAL_PARAMS, TIMING_PARAMETERS))
     return core, (parameters, drawn)
 
 
@@ -517,7 +556,7 @@ def command_model(args):
 
 def command_offset(args):
     header, netlist, folder = environment()
-    core, (parameters, drawn) = characterise(header, netlist, folder)
+    core, (parameters, drawn) = characterise(header, netlist, folder, timing=False)
     path = os.path.join(folder, "model.params")
     write_parameters(path, parameters, os.environ.get("SIGNOFF_CORNER", "an unnamed corner"))
     show("vos_main_mv", 1e3 * parameters["vos_main"])

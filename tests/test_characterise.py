@@ -219,7 +219,7 @@ def offset_run(monkeypatch, tmp_path, levels):
     """command_offset with the benches and the model replaced by known levels on 1 GOhm."""
     parameters = {"vos_main": 1e-4, "vos_buffer": -2e-4, "q_inj": 3e-17}
     monkeypatch.setattr(characterise, "environment", lambda: ("header", "netlist", str(tmp_path)))
-    monkeypatch.setattr(characterise, "characterise", lambda *args: ({}, (parameters, {})))
+    monkeypatch.setattr(characterise, "characterise", lambda *args, **options: ({}, (parameters, {})))
     monkeypatch.setattr(characterise, "model_steady",
                         lambda folder, params, current, range_select, settle: {"out": levels[(current, range_select)]})
     characterise.command_offset(None)
@@ -299,3 +299,36 @@ def test_new_decks_have_every_marker_filled(monkeypatch, tmp_path, bench, first)
     monkeypatch.setattr(characterise.subprocess, "run", lambda *args, **kwargs: types.SimpleNamespace(returncode=0))
     with pytest.raises(characterise.CharacteriseError, match=f"printed no {first}"):
         getattr(characterise, bench)("header.spice", "cells.spice", str(tmp_path))
+
+
+def test_timing_parameters_read_from_a_file(tmp_path):
+    path = tmp_path / "corner.params"
+    path.write_text("# a header\nk = 1e4\nclock_loss = 2.2e-05\nbias_start = 2e-6  # trailing\n"
+                    "over_low = 0.195\nover_high = 0.1944\n")
+    values = characterise.read_parameters(str(path), characterise.TIMING_PARAMETERS)
+    assert values == {"clock_loss": 2.2e-5, "bias_start": 2e-6, "over_low": 0.195, "over_high": 0.1944}
+
+
+def test_timing_parameters_from_the_typical_file():
+    values = characterise.read_parameters(characterise.TYPICAL_PARAMS, characterise.TIMING_PARAMETERS)
+    assert 0.17 < values["over_low"] < 0.21 and 0.17 < values["over_high"] < 0.21
+    assert 0 < values["bias_start"] < 59e-6
+
+
+@pytest.mark.parametrize("case", ["garbled_number.params", "repeated_name.params", "unit_suffix.params",
+                                  "empty_value.params"])
+def test_garbled_parameter_file_fails(case):
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.read_parameters(os.path.join(CASES, case), ("k",))
+
+
+def test_parameter_file_without_a_name_fails(tmp_path):
+    path = tmp_path / "corner.params"
+    path.write_text("clock_loss = 2.2e-05\nbias_start = 2e-6\nover_low = 0.195\n")
+    with pytest.raises(characterise.CharacteriseError, match="over_high"):
+        characterise.read_parameters(str(path), characterise.TIMING_PARAMETERS)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.read_parameters(str(tmp_path / "none.params"), characterise.TIMING_PARAMETERS)

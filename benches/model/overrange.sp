@@ -29,7 +29,10 @@ save v(over) v(over_read)
 tran 20n 2110u 0 200n
 meas tran over_start max v(over_read) from=2u to=60u
 meas tran low_at when v(over_read)=@HALF_VDD@ rise=1
-meas tran high_at when v(over_read)=@HALF_VDD@ rise=2
+meas tran high_at when v(over_read)=@HALF_VDD@ rise=1 from=1085u
+* near a threshold OVER can trip, clear and trip again on successive decisions, so the high
+* threshold is the first rise after OVER has cleared at the decision at 1080 us, with VO back in
+* range.
 * VO at the first decision that trips, less half a step back toward the previous one; the
 * filter's delay of about 0.7 us moves VO by 0.14 mV
 let vo_low = 0.29 - 200 * (low_at - 60u) + 1m

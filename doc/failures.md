@@ -86,6 +86,10 @@ The pm bench froze T1 and then changed RANGE for its second T1 analysis. The ran
 
 The first characterisation of the over-range cell (benches/model/overrange.sp, VO swept past each threshold at 2 mV a cycle) read the low threshold as 0.259 V and the high one as 0.435 V at tt, against 0.195 and 0.194 V from the block bench. OVER pulses to between 1.2 and 1.8 V for about 2 ns just after some decisions that do not change it, while the strongarm latch's two outputs both pass the result latch's inverters before the latch regenerates, and the bench took the first rise through VDD/2 as the trip. ctrl reads OVER at the CLK fall, 5 us after the decision, so the pulse never reaches OVR. The characterisation bench now reads OVER through a 1 us RC filter and reads 0.1949 and 0.1949 V at tt, within 0.6 mV of the block bench. The pulse is still in the cell.
 
+## Model's offset bench failed on over-range comparators that chatter near a threshold
+
+The first CI run with the over-range cell (commit aafc209) failed offset_1g_model: in 11 of the 30 ff_hot mismatch samples the characterisation read the high threshold as 0.405 V. Near a threshold, with VO stepping 2 mV a cycle, OVER trips, clears and trips again on successive decisions, and the bench took OVER's second rise as the high threshold's trip. The bench now takes the first rise after 1085 us, once OVER has cleared with VO back in range, and reads 0.183 to 0.207 V over the same 30 samples. The offset command no longer runs the clock-loss, bias and over-range benches for each sample, since a steady-state offset depends on none of their parameters: it takes them from model/params/tt.params, which cut model_offset from 43 to about 20 CPU minutes in CI.
+
 ## Block bring-up
 
 These were met in the block testbenches under benches/blocks before the blocks were joined.

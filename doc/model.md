@@ -79,7 +79,7 @@ Charge that the loop has not moved at the end of T1 stays on the input node and 
 | no CLK edge for clock_loss seconds with PD = 0 | clock_lost rises and the model is held as after PD's fall |
 | first CLK edge after that | clock_lost falls and the model wakes as from PD, released at the second rising edge after this edge |
 
-The clock-loss timer is re-armed by every CLK edge and by PD's fall. over is low while the model is not running. At the end of each T2 the model compares VCM + VO with over_low and with 2 VCM - over_high, before VO's swing limit, and a VO held at its limit counts as past a threshold, since in silicon the charge left on IN drives it on toward the rail. over takes the result one gap later. The three parameters come from benches/model/bias.sp (PD released at the corner's supply) and benches/model/overrange.sp (VO swept past each threshold at 2 mV a cycle, OVER read through a 1 us filter).
+The clock-loss timer is re-armed by every CLK edge and by PD's fall. over is low while the model is not running. At the end of each T2 the model compares VCM + VO with over_low and with 2 VCM - over_high, before VO's swing limit, and a VO held at its limit counts as past a threshold, since in silicon the charge left on IN drives it on toward the rail. over takes the result one gap later. The three parameters come from benches/model/bias.sp (PD released at the corner's supply) and benches/model/overrange.sp (VO swept past each threshold at 2 mV a cycle, OVER read through a 1 us filter). The offset command (model_offset) characterises each mismatch sample without those benches and without the clock-loss bench, and takes the four parameters from model/params/tt.params, since a steady-state offset depends on none of them.
 
 ## Running the model
 
