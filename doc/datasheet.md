@@ -133,7 +133,7 @@ READY is the host's sign that OUT may be read. ctrl counts CLK rising edges from
 | event | READY falls | N, 100 MOhm | N, 1 GOhm |
 |---|---|---|---|
 | PD high | at once, ctrl cleared | 17 from BIASOK's rise after PD's fall | 63 |
-| supply ramp with PD low | held low while BIASOK is low | 17 from BIASOK's rise | 63 (model only) |
+| supply ramp with PD low | held low while BIASOK is low | 17 from BIASOK's rise | not run |
 | RANGE change in a T1 | at once | 17 | 62 |
 | RANGE change in a T2 | at once | 18 | not run |
 | clock stopped with CLK low | at LOST, 17.6 to 27.2 us after the last edge | 18 from the restart's first edge (a rise) | 63 |
