@@ -168,22 +168,22 @@ READY rises at least 160 us after BIASOK, and BIASOK rises with VDD at 1.18 to 1
 
 ### Choosing a range
 
-Full scale is +-3 nA on 100 MOhm and +-0.3 nA on 1 GOhm, both with OUT = VCM +- 0.3 V. Linearity beyond full scale is shown on the model only, so a reading with |OUT - VCM| above 0.3 V is over range. A host that tracks the current can start on 100 MOhm, change to 1 GOhm when the current read on 100 MOhm falls below 0.15 nA, and change back when |OUT - VCM| on 1 GOhm exceeds 0.27 V (0.27 nA). The band of 0.15 to 0.27 nA is wider than the two ranges' worst offsets added (43.9 and 21.8 pA, table of characteristics), so a current near the boundary does not toggle the range. Readings count only with READY high, and each change costs 64 edges (640 us) to 1 GOhm and 19 edges (190 us) back, so a change should rest on the mean of several readings. On 1 GOhm the input offset is smaller (-13.3 to +21.8 pA on the model against -36.1 to +43.9 pA on 100 MOhm), and the input noise at 10 Hz is estimated at 16.8 to 17.8 fA/rtHz.
+Full scale is +-3 nA on 100 MOhm and +-0.3 nA on 1 GOhm, both with OUT = VCM +- 0.3 V. Linearity beyond full scale is shown on the model only, so a reading with |OUT - VCM| above 0.3 V is over range. A host that tracks the current can start on 100 MOhm, change to 1 GOhm when the current read on 100 MOhm falls below 0.15 nA, and change back when |OUT - VCM| on 1 GOhm exceeds 0.27 V (0.27 nA). The band of 0.15 to 0.27 nA is wider than the two ranges' worst offsets added (39.7 and 22.5 pA, table of characteristics), so a current near the boundary does not toggle the range. Readings count only with READY high, and each change costs 62 edges (about 620 us) to 1 GOhm and 17 or 18 edges (about 175 us) back, so a change should rest on the mean of several readings. On 1 GOhm the input offset is smaller (-14.0 to +22.5 pA on the model against -39.7 to +38.7 pA on 100 MOhm), and the input noise at 10 Hz is estimated at 16.8 to 17.8 fA/rtHz.
 
 ## Characteristics
 
-Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by `bash .ci/run` in a fresh clone of commit 50d6234 with an empty HOME, unless its row says otherwise. In that run the core is the drawn layout, extracted by Magic with its capacitances, and bias, scf, clkgen and overrange are schematics with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The model rows come from the real-number model, whose parameters that run characterised from the same transistors. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high), ff_hot (1.98 V, 70 C, resistors and capacitors low), and the two extremes with nominal capacitors (_cnom).
+Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by `bash .ci/run` in a fresh clone of commit aafc209 with an empty HOME, unless its row says otherwise. That run failed one row, the model's offset on 1 GOhm, whose characterisation read 11 of its 90 samples wrongly (doc/failures.md), and that row's figure comes from the run that its row names. In that run the core is the drawn layout, extracted by Magic with its capacitances, and bias, scf, clkgen and overrange are schematics with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The model rows come from the real-number model, whose parameters that run characterised from the same transistors. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high), ff_hot (1.98 V, 70 C, resistors and capacitors low), and the two extremes with nominal capacitors (_cnom).
 
 | figure | limit | result | worst corner | source |
 |---|---|---|---|---|
-| gain error, 100 MOhm, +-3 nA square wave of 0.5 ms | within +-3% | +0.51 to +0.58% | ff_hot_cnom | transistors, core extracted |
-| gain error, 1 GOhm, +-0.3 nA square wave of 2 ms | within +-6% | +0.63 to +0.75% | ff_hot_cnom | transistors, core extracted |
-| transimpedance, 100 MOhm, after wake, 3 nA | 90 to 110 MOhm at tt | 100.66 MOhm | tt | transistors, core extracted |
-| transimpedance, 1 GOhm, after a RANGE change, 0.3 nA | 900 to 1100 MOhm at tt | 1027.4 MOhm | tt | transistors, core extracted |
-| absolute transimpedance, 100 MOhm, capacitor corners | 70 to 130 MOhm | 85.8 to 119.1 MOhm | ff_hot | transistors, core extracted, five corners |
-| absolute transimpedance, 1 GOhm, capacitor corners | 700 to 1300 MOhm | 878 to 1211 MOhm | ff_hot | transistors, core extracted, five corners |
-| rise time 10 to 90%, 0 to 3 nA step, resolved to the 10 us clock period because OUT changes once a cycle | at most 40 us | 30.04 to 30.09 us | tt | transistors, core extracted |
-| ripple at OUT, peak to peak, 3 nA | at most 10 mV | 0.90 to 1.02 mV | tt | transistors, core extracted |
+| gain error, 100 MOhm, +-3 nA square wave of 0.5 ms | within +-3% | +0.52 to +0.57% | ff_hot_cnom | transistors, core extracted |
+| gain error, 1 GOhm, +-0.3 nA square wave of 2 ms | within +-6% | +0.63 to +0.73% | ff_hot_cnom | transistors, core extracted |
+| transimpedance, 100 MOhm, after wake, 3 nA | 90 to 110 MOhm at tt | 100.59 MOhm | tt | transistors, core extracted |
+| transimpedance, 1 GOhm, after a RANGE change, 0.3 nA | 900 to 1100 MOhm at tt | 1022.2 MOhm | tt | transistors, core extracted |
+| absolute transimpedance, 100 MOhm, capacitor corners | 70 to 130 MOhm | 85.9 to 119.0 MOhm | ff_hot | transistors, core extracted, five corners |
+| absolute transimpedance, 1 GOhm, capacitor corners | 700 to 1300 MOhm | 876 to 1203 MOhm | ff_hot | transistors, core extracted, five corners |
+| rise time 10 to 90%, 0 to 3 nA step, resolved to the 10 us clock period because OUT changes once a cycle | at most 40 us | 30.05 to 30.09 us | tt | transistors, core extracted |
+| ripple at OUT, peak to peak, 3 nA | at most 10 mV | 0.82 to 1.11 mV | tt | transistors, core extracted |
 | active supply current, 3 nA | at most 150 uA | 59.7 uA (0.11 mW) | tt | transistors, core extracted |
 | power-down current, CLK running, ctrl's transistors included | at most 200 nA | 13.0 nA | ff_hot | transistors, core extracted, ctrl synthesised |
 | phase margin, main OTA, T1 network, 100 MOhm (the worse range) | at least 55 deg | 82.9 to 83.8 deg | ff_hot | OTA and feedback network schematics with the drawn core's port loads, `signoff sim signoff/picoamp.toml pm` at commit 0f49da8 |
@@ -191,21 +191,21 @@ Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by
 | phase margin, main OTA, T2 network | at least 55 deg | 84.4 to 85.1 deg | ff_hot | OTA and feedback network schematics with the drawn core's port loads |
 | phase margin, main OTA, wake-up hold | at least 55 deg | 84.1 to 101.4 deg | ss_cold | OTA and feedback network schematics with the drawn core's port loads |
 | phase margin, buffer OTA, worse phase | at least 55 deg | 82.5 to 85.7 deg | ss_cold | schematics of the filter and its buffer |
-| bias start-up after PD release and after a supply ramp | at most 20 us | 1.13 to 1.80 us | ss_cold | transistors, core extracted |
-| wake settling to 1%, 3 nA, 100 MOhm | at most 150 us | 83.14 to 83.18 us | ss_cold | transistors, core extracted |
-| settling to 1% on 1 GOhm after a RANGE edge in mid-T1, 0.3 nA (project row) | at most 400 us | 367.6 to 377.6 us | ff_hot | transistors, core extracted |
-| input offset, 100 MOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -36.1 to +43.9 pA | ff_hot | transistors, core extracted, mismatch |
-| input offset, 100 MOhm, stretch | within +-30 pA | missed at all three corners, worst +43.9 pA | ff_hot | transistors, core extracted, mismatch |
-| offset on 1 GOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -13.3 to +21.8 pA | ss_cold | model, each sample's parameters from its block benches, divided by the sample's own 1 GOhm transimpedance from the model (`signoff sim signoff/picoamp.toml model_offset -j 4` at commit 0f49da8) |
+| bias start-up after PD release and after a supply ramp | at most 20 us | 1.10 to 1.76 us | ss_cold | transistors, core extracted |
+| wake settling to 1%, 3 nA, 100 MOhm | at most 150 us | 83.13 to 93.19 us | ss_cold | transistors, core extracted |
+| settling to 1% on 1 GOhm after a RANGE edge in mid-T1, 0.3 nA (project row) | at most 400 us | 367.6 to 377.5 us | ff_hot | transistors, core extracted |
+| input offset, 100 MOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -39.7 to +38.7 pA | tt | transistors, core extracted, mismatch |
+| input offset, 100 MOhm, stretch | within +-30 pA | missed at all three corners, worst -39.7 pA | tt | transistors, core extracted, mismatch |
+| offset on 1 GOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -14.0 to +22.5 pA | ss_cold | model, each sample's parameters from its block benches, divided by the sample's own 1 GOhm transimpedance from the model (`signoff sim signoff/picoamp.toml model_offset -j 8` at commit 927d1b3) |
 | input noise at 10 Hz, 1 GOhm (stretch) | at most 30 fA/rtHz | 16.8 to 17.8 fA/rtHz | ss_cold | estimate from .noise with the sampled kT/C of C1 |
-| model against transistors, OUT at 3 nA DC on 100 MOhm | at most 6 mV | 0.29 to 2.92 mV | ff_hot | model and transistors at the same corner |
+| model against transistors, OUT at 3 nA DC on 100 MOhm | at most 6 mV | 0.13 to 2.48 mV | ff_hot | model and transistors at the same corner |
 | model transimpedance, 100 MOhm (project row) | 90 to 110 MOhm at tt | 100.32 MOhm | tt | model |
 | model transimpedance, 1 GOhm (project row) | 900 to 1100 MOhm at tt | 1005.1 MOhm | tt | model |
-| READY after PD release, less the 1% settling time (project row) | at least 0 | 80.03 to 80.07 us | ss_cold | transistors, ctrl's RTL co-simulated |
+| READY after PD release, less the 1% settling time (project row) | at least 0 | 70.18 to 80.07 us | ff_hot | transistors, ctrl's RTL co-simulated |
 | clock-loss trip, last CLK edge to LOST (project row) | 9 to 30 us | 17.6 to 27.2 us | ss_cold | transistors, core extracted |
-| recovery to 1% after a 1 ms clock stop, 3 nA (project row) | at most 150 us | 90.14 to 90.18 us | ss_cold | transistors, core extracted |
+| recovery to 1% after a 1 ms clock stop, 3 nA (project row) | at most 150 us | 90.12 to 90.19 us | ss_cold | transistors, core extracted |
 | READY while the clock is lost (project row) | within 0.1 V of VSS | 0 V | all three | transistors, ctrl's RTL co-simulated |
-| READY after the restart, less the 1% recovery (project row) | at least 0 | 80.02 to 80.07 us | ss_cold | transistors, ctrl's RTL co-simulated |
+| READY after the restart, less the 1% recovery (project row) | at least 0 | 80.02 to 80.09 us | ss_cold | transistors, ctrl's RTL co-simulated |
 | READY after a 20 us supply ramp with PD low, less the 1% settling time (project row) | at least 0 | 70.17 to 80.02 us | tt | transistors, ctrl's RTL co-simulated |
 | settling to 1% after a 20 us supply ramp with PD low, 3 nA (project row) | at most 150 us | 90.53 to 90.69 us | ss_cold | transistors, core extracted |
 | largest OUT error while READY is high after a 20 us supply ramp with PD low, 3 nA (project row) | at most 1% | 0.06 to 0.16% | tt | transistors, ctrl's RTL co-simulated |
@@ -226,9 +226,9 @@ Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by
 
 The pm bench runs the main OTA and the feedback network as schematics, with the drawn core's wiring at IN and VO added as capacitors from its extraction, because its series injection needs the amplifier's output apart from the network, which the flat extracted core does not offer. The range latch is set for each frozen T1 analysis, and the main loop crosses over at 145.7 kHz on 100 MOhm and 78.8 kHz on 1 GOhm at tt (131.6 and 70.7 kHz at ss_cold, 162.2 and 88.3 kHz at ff_hot). The ratio of 1.85 follows Cf + x C1 (1.97 from the model's characterisation at tt), since Cf lies in parallel with the switched branch.
 
-The offset's mean and sigma are +2.5 and 12.8 pA at tt, +2.6 and 10.8 pA at ss_cold and +6.7 and 12.4 pA at ff_hot. Without mismatch the offset bench reads +2.7 pA at tt (`signoff sim signoff/picoamp.toml offset --corner tt --samples 0` at commit 50d6234). The bench takes the offset and the signal as the least-squares limits of their windows' settling cycles (doc/failures.md). The model's 1 GOhm offset has a mean of +3.5 to +4.7 pA and a sigma of 5.1 to 5.9 pA over the three corners, each sample divided by its own model transimpedance on 1 GOhm (857.8 to 861.1 MOhm at ss_cold, 1003.3 to 1007.7 at tt and 1180.6 to 1191.2 at ff_hot). The noise figure is an estimate, because ngspice has no periodic noise analysis: the bench adds the sampled kT/C charge of C1 to the amplifier noise from .noise, carried to the input.
+The offset's mean and sigma are -1.3 and 12.8 pA at tt, +0.4 and 12.6 pA at ss_cold and +1.7 and 12.3 pA at ff_hot. Without mismatch the offset bench reads +2.7 pA at tt (`signoff sim signoff/picoamp.toml offset --corner tt --samples 0` at commit 50d6234). The bench takes the offset and the signal as the least-squares limits of their windows' settling cycles (doc/failures.md). The model's 1 GOhm offset has a mean of +3.0 to +4.3 pA and a sigma of 5.2 to 6.1 pA over the three corners, each sample divided by its own model transimpedance on 1 GOhm (857.6 to 860.5 MOhm at ss_cold, 1003.4 to 1007.7 at tt and 1178.8 to 1190.8 at ff_hot). The noise figure is an estimate, because ngspice has no periodic noise analysis: the bench adds the sampled kT/C charge of C1 to the amplifier noise from .noise, carried to the input.
 
-The offset's stretch row is missed. Its spread is mismatch, with a sigma of 10.8 to 12.8 pA, and at these means +-30 pA as |mean| + 3 sigma needs a sigma below about 8 pA. No trim or chopping is built. The stretch row gates nothing, and every CI run prints it.
+The offset's stretch row is missed. Its spread is mismatch, with a sigma of 12.3 to 12.8 pA, and at these means +-30 pA as |mean| + 3 sigma needs a sigma below about 8 pA. No trim or chopping is built. The stretch row gates nothing, and every CI run prints it.
 
 ## Real-number model
 
