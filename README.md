@@ -9,7 +9,7 @@ On a machine with the tools listed under Use (signoff, ngspice, Icarus Verilog, 
 | command | what it does | run time |
 |---|---|---|
 | `python3 -m pip install -r requirements.txt && make demo` | installs the Python packages that the scripts import (numpy, pytest, klayout, matplotlib), draws the core, runs a +-3 nA square wave of 0.5 ms period on 100 MOhm at tt with the drawn core extracted, prints the transimpedance and its error, and plots OUT in build/demo/square_wave.png | 3.8 minutes, in a fresh clone of commit 0f49da8 with an empty HOME and a new Python environment without those packages |
-| `bash .ci/run` | installs what CI uses and runs `make test`: the measurement tests, then `signoff run` whole on signoff/core.toml and signoff/picoamp.toml, which must each end SIGNOFF PASS | 13.7 to 17.6 minutes on 8 cores in the recorded CI runs (Results) |
+| `bash .ci/run` | installs what CI uses and runs `make test`: the measurement tests, then `signoff run` whole on signoff/core.toml and signoff/picoamp.toml, which must each end SIGNOFF PASS | 13.7 to 21.0 minutes on 8 cores in the recorded CI runs (Results) |
 
 A two-stage Miller OTA holds IN at a virtual ground. Its feedback is an integrating capacitor Cf in parallel with a switched capacitor C1, which is charged in T1 from the tap of a C2/C3 divider on the OTA output and emptied in T2, so that the feedback resistance is R = 1/(x C1 fs) with x = (K C3 + C2 + C3)/(K (C1 + C2 + C3)). The technique and its equations are those of H. Higa, R. Onaga and N. Nakamura, "A Very Low Level dc Current Amplifier Using SC Circuit: Effects of Parasitic Capacitances and Duty Ratio on Its Output", Open Journal of Applied Sciences 4 (2014), Section 2.2. RANGE moves 36 of the 48 divider units between the C3 and C2 groups (x = 0.75 or 0.075, doc/capacitor_plan.md). A latch passes RANGE to the divider only in T2. A damped SC integrator samples the OTA output at the end of each T1 (Section 2.3 of the same paper), inverts it once more and drives OUT in T1, so that V(OUT) - V(VCM) = +R I(IN).
 
@@ -55,7 +55,7 @@ A timer in clkgen detects a lost clock. A 0.85 pF capacitor is charged by a twel
 
 doc/datasheet.md is the reference manual, with the transfer, the sequencing, the model's characterisation and sweeps, the plots and the conditions left untested. Its table of characteristics is repeated here.
 
-Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by `bash .ci/run` in a fresh clone of commit aafc209 with an empty HOME, unless its row says otherwise. That run failed one row, the model's offset on 1 GOhm, whose characterisation read 11 of its 90 samples wrongly (doc/failures.md), and that row's figure comes from the run that its row names. In that run the core is the drawn layout, extracted by Magic with its capacitances, and bias, scf, clkgen and overrange are schematics with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The model rows come from the real-number model, whose parameters that run characterised from the same transistors. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high), ff_hot (1.98 V, 70 C, resistors and capacitors low), and the two extremes with nominal capacitors (_cnom).
+Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by `bash .ci/run` in a fresh clone of commit b732959 with an empty HOME, unless its row says otherwise. In that run the core is the drawn layout, extracted by Magic with its capacitances, and bias, scf, clkgen and overrange are schematics with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The model rows come from the real-number model, whose parameters that run characterised from the same transistors. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high), ff_hot (1.98 V, 70 C, resistors and capacitors low), and the two extremes with nominal capacitors (_cnom).
 
 | figure | limit | result | worst corner | source |
 |---|---|---|---|---|
@@ -79,7 +79,7 @@ Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by
 | settling to 1% on 1 GOhm after a RANGE edge in mid-T1, 0.3 nA (project row) | at most 400 us | 367.6 to 377.5 us | ff_hot | transistors, core extracted |
 | input offset, 100 MOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -39.7 to +38.7 pA | tt | transistors, core extracted, mismatch |
 | input offset, 100 MOhm, stretch | within +-30 pA | missed at all three corners, worst -39.7 pA | tt | transistors, core extracted, mismatch |
-| offset on 1 GOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -14.0 to +22.5 pA | ss_cold | model, each sample's parameters from its block benches, divided by the sample's own 1 GOhm transimpedance from the model (`signoff sim signoff/picoamp.toml model_offset -j 8` at commit 927d1b3) |
+| offset on 1 GOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -14.0 to +22.5 pA | ss_cold | model, each sample's parameters from its block benches, divided by the sample's own 1 GOhm transimpedance from the model |
 | input noise at 10 Hz, 1 GOhm (stretch) | at most 30 fA/rtHz | 16.8 to 17.8 fA/rtHz | ss_cold | estimate from .noise with the sampled kT/C of C1 |
 | model against transistors, OUT at 3 nA DC on 100 MOhm | at most 6 mV | 0.13 to 2.48 mV | ff_hot | model and transistors at the same corner |
 | model transimpedance, 100 MOhm (project row) | 90 to 110 MOhm at tt | 100.32 MOhm | tt | model |
@@ -127,7 +127,7 @@ Five planted faults show that the checks see a designer's slip. Each is a patch 
 
 The corner crossings that CI does not run are in doc/crossings.md, the layout and its drawn couplings in doc/layout.md, the design failures with their causes and fixes in doc/failures.md, and the faults of the design review with their runs in doc/design_review.rst.
 
-`bash .ci/run` took 17.6 minutes on 8 cores in a fresh clone of commit 50d6234 with an empty HOME (124 CPU minutes, user and system), within the 30-minute aim. Summed over their runs, the offset bench's 90 whole-circuit runs took 48 minutes and the model's offset bench 20, of 120 minutes in all benches. The machine's speed under a full load varies from run to run: the same commit's benches ran about 30% slower in this run than those of commit 1bec46f, whose CI took 13.7 minutes, and two CI runs of nearly the same design took 36.3 and 40.8 minutes on this machine a day earlier, the second with another simulation running beside it. The 30-minute aim is therefore not held with a margin that covers the slowest of those runs. Before the offset bench was shortened from 230 to 182 us (doc/failures.md), the CI of commit 758e1f5 took 18.0 minutes.
+`bash .ci/run` took 17.0 minutes on 8 cores in a fresh clone of commit b732959 with an empty HOME (122 CPU minutes, user and system), within the 30-minute aim. Summed over their runs, the offset bench's 90 whole-circuit runs took 43 minutes, gain1g 14, model_offset 12 and function 9, of 116 minutes in all benches. The benches of the power-on clear and the over-range flag took 17 minutes: clock_loss 6.0 (with its missing period), bias_ok 4.1, overload 3.6, powerup 2.5 and overrange 1.0. The machine's speed under a full load varies from run to run: the CI run of commit aafc209, which failed offset_1g_model (doc/failures.md) and whose benches were otherwise the same but for model_offset's 43 minutes, took 21.0 minutes, that of commit 50d6234 17.6 minutes with 124 CPU minutes, and two CI runs of a design of the first version took 36.3 and 40.8 minutes on this machine, the second with another simulation running beside it. The 30-minute aim is therefore not held with a margin that covers the slowest of those runs.
 
 The stretch rows are printed in every run and gate nothing. The noise and area stretch rows are met. The offset's stretch row (+-30 pA) is missed and stands in signoff/pending with its best figure. One attempt to lower the offset's spread is recorded (doc/design_review.rst row 19), so the row is open, not shown out of reach. signoff/pending also lists three findings of the corner crossings, which run outside CI (doc/crossings.md): OVR stays low at +-3.5 nA with the MIM low at 1.62 V, the over-range thresholds leave 0.17 to 0.21 V with mismatch at two crossings, and READY can rise while a 1 ms supply ramp is still rising.
 

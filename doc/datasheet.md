@@ -172,7 +172,7 @@ Full scale is +-3 nA on 100 MOhm and +-0.3 nA on 1 GOhm, both with OUT = VCM +- 
 
 ## Characteristics
 
-Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by `bash .ci/run` in a fresh clone of commit aafc209 with an empty HOME, unless its row says otherwise. That run failed one row, the model's offset on 1 GOhm, whose characterisation read 11 of its 90 samples wrongly (doc/failures.md), and that row's figure comes from the run that its row names. In that run the core is the drawn layout, extracted by Magic with its capacitances, and bias, scf, clkgen and overrange are schematics with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The model rows come from the real-number model, whose parameters that run characterised from the same transistors. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high), ff_hot (1.98 V, 70 C, resistors and capacitors low), and the two extremes with nominal capacitors (_cnom).
+Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by `bash .ci/run` in a fresh clone of commit b732959 with an empty HOME, unless its row says otherwise. In that run the core is the drawn layout, extracted by Magic with its capacitances, and bias, scf, clkgen and overrange are schematics with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The model rows come from the real-number model, whose parameters that run characterised from the same transistors. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high), ff_hot (1.98 V, 70 C, resistors and capacitors low), and the two extremes with nominal capacitors (_cnom).
 
 | figure | limit | result | worst corner | source |
 |---|---|---|---|---|
@@ -196,7 +196,7 @@ Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by
 | settling to 1% on 1 GOhm after a RANGE edge in mid-T1, 0.3 nA (project row) | at most 400 us | 367.6 to 377.5 us | ff_hot | transistors, core extracted |
 | input offset, 100 MOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -39.7 to +38.7 pA | tt | transistors, core extracted, mismatch |
 | input offset, 100 MOhm, stretch | within +-30 pA | missed at all three corners, worst -39.7 pA | tt | transistors, core extracted, mismatch |
-| offset on 1 GOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -14.0 to +22.5 pA | ss_cold | model, each sample's parameters from its block benches, divided by the sample's own 1 GOhm transimpedance from the model (`signoff sim signoff/picoamp.toml model_offset -j 8` at commit 927d1b3) |
+| offset on 1 GOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -14.0 to +22.5 pA | ss_cold | model, each sample's parameters from its block benches, divided by the sample's own 1 GOhm transimpedance from the model |
 | input noise at 10 Hz, 1 GOhm (stretch) | at most 30 fA/rtHz | 16.8 to 17.8 fA/rtHz | ss_cold | estimate from .noise with the sampled kT/C of C1 |
 | model against transistors, OUT at 3 nA DC on 100 MOhm | at most 6 mV | 0.13 to 2.48 mV | ff_hot | model and transistors at the same corner |
 | model transimpedance, 100 MOhm (project row) | 90 to 110 MOhm at tt | 100.32 MOhm | tt | model |

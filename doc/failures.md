@@ -88,7 +88,7 @@ The first characterisation of the over-range cell (benches/model/overrange.sp, V
 
 ## Model's offset bench failed on over-range comparators that chatter near a threshold
 
-The first CI run with the over-range cell (commit aafc209) failed offset_1g_model: in 11 of the 30 ff_hot mismatch samples the characterisation read the high threshold as 0.405 V. Near a threshold, with VO stepping 2 mV a cycle, OVER trips, clears and trips again on successive decisions, and the bench took OVER's second rise as the high threshold's trip. The bench now takes the first rise after 1085 us, once OVER has cleared with VO back in range, and reads 0.183 to 0.207 V over the same 30 samples. The offset command no longer runs the clock-loss, bias and over-range benches for each sample, since a steady-state offset depends on none of their parameters: it takes them from model/params/tt.params, which cut model_offset from 43 to about 20 CPU minutes in CI.
+The first CI run with the over-range cell (commit aafc209) failed offset_1g_model: in 11 of the 30 ff_hot mismatch samples the characterisation read the high threshold as 0.405 V. Near a threshold, with VO stepping 2 mV a cycle, OVER trips, clears and trips again on successive decisions, and the bench took OVER's second rise as the high threshold's trip. The bench now takes the first rise after 1085 us, once OVER has cleared with VO back in range, and reads 0.183 to 0.207 V over the same 30 samples. The offset command no longer runs the clock-loss, bias and over-range benches for each sample, since a steady-state offset depends on none of their parameters: it takes them from model/params/tt.params, which cut model_offset from 43 CPU minutes in the CI run of commit aafc209 to 11.6 in that of commit b732959.
 
 ## Block bring-up
 
