@@ -73,7 +73,7 @@ Without mismatch both thresholds hold at every crossing, but with 1 to 2 mV to s
 | ff_lowv_hot | 0.1716 V, 4.1 mV | 0.1650 to 0.1793 V | 13 | 0.1756 V, 5.1 mV | 0.1658 to 0.1859 V | 3 |
 | ff_highv_cold | 0.2076 V, 3.6 mV | 0.2016 to 0.2155 V | 6 | 0.2097 V, 4.9 mV | 0.2006 to 0.2197 V | 12 |
 
-The comparators' 3 sigma is 11 to 15 mV, above the 10 mV that the plan allowed, and the thresholds' own spread over the crossings uses nearly all of the 20 mV. Neither edge harms full scale: at ss_cold_rclow VO ends T2 0.288 V from its rail at 3.00 nA in the worst sample (below), so even the highest threshold, 0.220 V, leaves 68 mV. A low threshold of 0.165 V flags later, while the amplifier is still linear at that swing at ss_cold_rclow (VO ends T2 0.125 V from VSS at 4 nA, on a straight line from 3 nA). The rows stay in signoff/pending.
+The comparators' 3 sigma is 11 to 15 mV, above the 10 mV that the plan allowed, and the thresholds' own spread over the crossings uses nearly all of the 20 mV. Neither edge harms full scale: at ss_cold_rclow VO ends T2 0.288 V from its rail at 3.00 nA in the worst sample (below), so even the highest threshold, 0.220 V, leaves 68 mV. A low threshold of 0.165 V flags later, while the amplifier is still linear at that swing at ss_cold_rclow (VO ends T2 0.125 V from VSS at 4 nA, on a straight line from 3 nA). A hand estimate shows the limit of the ladder's topology: a plain poly string would move the thresholds by 38 mV over 1.62 to 1.98 V, and trading that VDD term for the diode branches' temperature drift leaves at best about 31 mV over the crossings, where only about 10 mV is left beside the comparators' 3 sigma. Meeting the rows with mismatch needs a temperature-compensated reference for the ladder and larger comparator pairs. The rows stay in signoff/pending.
 
 ### Full scale with the MIM low
 
