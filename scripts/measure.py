@@ -236,9 +236,10 @@ def bench_overload(folder, args):
     _print("final_mv", 1e3 * signal)
     ovr = wave["ovr"]
     flag_rise(time, ovr, args.release, "OVR")
-    if not np.interp(args.end, time, ovr) > 0.5 * float(np.max(ovr)):
+    ovr_level = 0.5 * float(np.max(ovr))
+    if not np.interp(args.end, time, ovr) > ovr_level:
         raise MeasureError(f"OVR is not high at the overload's end at {args.end:g} s")
-    _print("ovr_fall_us", 1e6 * (crossing(time, ovr, 0.5 * float(np.max(ovr)), args.end, rising=False) - args.end))
+    _print("ovr_fall_us", 1e6 * (crossing(time, ovr, ovr_level, args.end, rising=False) - args.end))
     _print("ready_us", 1e6 * (ready_time(time, wave["ready"], args.release) - args.end))
     _print("error_pct", 100.0 * error_while_ready(time, wave["out"], wave["ready"], args.release, final) / abs(signal))
 
