@@ -90,6 +90,10 @@ The first characterisation of the over-range cell (benches/model/overrange.sp, V
 
 The first CI run with the over-range cell (commit aafc209) failed offset_1g_model: in 11 of the 30 ff_hot mismatch samples the characterisation read the high threshold as 0.405 V. Near a threshold, with VO stepping 2 mV a cycle, OVER trips, clears and trips again on successive decisions, and the bench took OVER's second rise as the high threshold's trip. The bench now takes the first rise after 1085 us, once OVER has cleared with VO back in range, and reads 0.183 to 0.207 V over the same 30 samples. The offset command no longer runs the clock-loss, bias and over-range benches for each sample, since a steady-state offset depends on none of their parameters: it takes them from model/params/tt.params, which cut model_offset from 43 CPU minutes in the CI run of commit aafc209 to 11.6 in that of commit b732959.
 
+## Power-up bench fed IN the reference's ramp through the detector's capacitances
+
+The first powerup deck drove the detector with the plain 2400 V/s ramp of the other benches. While the supply ramps, VCM and IN ramp with it, so the 1.25 pF detector and the 5 pF at IN drew a displacement current from IN. In a 1 ms ramp that made the input about -2.6 nA until the ramp's end and a 3 nA step there, which the bench then read as READY rising 180 to 320 us before OUT had settled. The deck now adds five times the reference's source to the detector's far plate, which cancels both displacement currents while IN follows the reference, and the bench prints OUT's largest error against the reference's source while READY is high. With the 20 us ramp of CI, OUT's settling after the ramp moved from 80.6 to 90.5 us at tt, since the circuit now wakes with 3 nA at IN (`signoff sim signoff/picoamp.toml powerup --corner tt`, at commits f75ee71 and 21bb3fc).
+
 ## Block bring-up
 
 These were met in the block testbenches under benches/blocks before the blocks were joined.
