@@ -92,7 +92,7 @@ The first CI run with the over-range cell (commit aafc209) failed offset_1g_mode
 
 ## Power-up bench fed IN the reference's ramp through the detector's capacitances
 
-The first powerup deck drove the detector with the plain 2400 V/s ramp of the other benches. While the supply ramps, VCM and IN ramp with it, so the 1.25 pF detector and the 5 pF at IN drew a displacement current from IN. In a 1 ms ramp that made the input about -2.6 nA until the ramp's end and a 3 nA step there, which the bench then read as READY rising 180 to 320 us before OUT had settled. The deck now adds five times the reference's source to the detector's far plate, which cancels both displacement currents while IN follows the reference, and the bench prints OUT's largest error against the reference's source while READY is high. With the 20 us ramp of CI, OUT's settling after the ramp moved from 80.6 to 90.5 us at tt, since the circuit now wakes with 3 nA at IN (`signoff sim signoff/picoamp.toml powerup --corner tt`, at commits f75ee71 and 21bb3fc).
+The first powerup deck drove the detector with the plain 2400 V/s ramp of the other benches. While the supply ramps, VCM and IN ramp with it, so the 1.25 pF detector and the 5 pF at IN drew a displacement current from IN. In a 1 ms ramp that made the input about -2.6 nA until the ramp's end and a 3 nA step there, which the bench then read as READY rising 10 to 320 us before OUT had settled at the six crossings. The deck now adds five times the reference's source to the detector's far plate, which cancels both displacement currents while IN follows the reference, and the bench prints OUT's largest error against the reference's source while READY is high. With the 20 us ramp of CI, OUT's settling after the ramp moved from 80.6 to 90.5 us at tt, since the circuit now wakes with 3 nA at IN (`signoff sim signoff/picoamp.toml powerup --corner tt`, at commits f75ee71 and 21bb3fc).
 
 ## Block bring-up
 
