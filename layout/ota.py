@@ -335,8 +335,8 @@ def draw_ota(layout):
 
     # miller resistor: zero at the bottom, stage1 at the top
     x_r = col["stage1"] - 2.6
-    y_r = 36.0
-    res = res_high_po(cell, 30.0, x=x_r - 0.175, y=y_r)
+    y_r = 26.0
+    res = res_high_po(cell, 40.0, x=x_r - 0.175, y=y_r)
     a = res["a"][1]
     b = res["b"][1]
     stack_a = via_stack(cell, "met1", "met4", a.left, a.bottom, a.right, a.top)
@@ -345,27 +345,22 @@ def draw_ota(layout):
     ends["stage1"].append(stack_b.center().y)
     vwire(cell, "met3", col["stage1"], min(ends["stage1"]) - 0.25, max(ends["stage1"]) + 0.25, COLUMN)
 
-    # miller capacitors: 3 x 3 grid, 7 used, one met3 bottom plate (OUT), top plates (zero)
-    # joined on met4
+    # miller capacitors: 3 x 3 grid, one met3 bottom plate (OUT), top plates (zero) joined on met4
     cap_right = stack_a.left - 1.8
     x_c = cap_right - 0.2 - 2 * CAP_PITCH - CAP_SIDE
     y_c = ring_b["ring"].top + 0.85
-    slots = [(0, 0), (1, 0), (2, 0), (0, 1), (1, 1), (2, 1), (2, 2)]
     caps = {}
-    for i, j in slots:
-        caps[(i, j)] = mim(cell, CAP_SIDE, x=x_c + i * CAP_PITCH, y=y_c + j * CAP_PITCH)
-    plate = box(cell, "met3", x_c - 0.2, y_c - 0.2, cap_right, y_c + CAP_PITCH + CAP_SIDE + 0.2)
-    plate_high = box(cell, "met3", x_c + 2 * CAP_PITCH - 0.2, y_c - 0.2, cap_right,
-                     y_c + 2 * CAP_PITCH + CAP_SIDE + 0.2)
-    # fill the inner corner of the L so the plate stays one piece (capm.2b)
-    box(cell, "met3", plate_high.left - 1.5, plate.top - 0.3, plate_high.left + 0.3, plate.top + 1.5)
+    for i in range(3):
+        for j in range(3):
+            caps[(i, j)] = mim(cell, CAP_SIDE, x=x_c + i * CAP_PITCH, y=y_c + j * CAP_PITCH)
+    plate = box(cell, "met3", x_c - 0.2, y_c - 0.2, cap_right, y_c + 2 * CAP_PITCH + CAP_SIDE + 0.2)
     for (i, j), c in caps.items():
         t = c["top"][1]
         if (i + 1, j) in caps:
             box(cell, "met4", t.right - 1, t.center().y - 1.5, t.right + 1.5, t.center().y + 1.5)
         if (i, j + 1) in caps:
             box(cell, "met4", t.center().x - 1.5, t.top - 1, t.center().x + 1.5, t.top + 1.5)
-    t = caps[(2, 2)]["top"][1]
+    t = caps[(2, 1)]["top"][1]
     box(cell, "met4", t.right - 1, stack_a.bottom, stack_a.right, stack_a.top)
 
     # OUT: bottom plate down to the bias row's OUT track
@@ -384,10 +379,10 @@ def draw_ota(layout):
     d = drive["D"][1]
     x_od = d.left + 0.13
     # vias above the capm edge, on a met3 tongue of the plate
-    vwire(cell, "met2", x_od, plate_high.top + 0.2, d.top, 0.4)
-    box(cell, "met3", x_od - 0.4, plate_high.top - 0.1, x_od + 0.4, plate_high.top + 1.3)
+    vwire(cell, "met2", x_od, plate.top + 0.2, d.top, 0.4)
+    box(cell, "met3", x_od - 0.4, plate.top - 0.1, x_od + 0.4, plate.top + 1.3)
     for dy in (0.5, 1.0):
-        via2(cell, x_od, plate_high.top + dy)
+        via2(cell, x_od, plate.top + dy)
     # drive gate to the resistor's stage1 end
     g = drive["G"][1]
     pad12(cell, g.center().x, g.center().y)

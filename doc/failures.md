@@ -94,6 +94,12 @@ The first CI run with the over-range cell (commit aafc209) failed offset_1g_mode
 
 The first powerup deck drove the detector with the plain 2400 V/s ramp of the other benches. While the supply ramps, VCM and IN ramp with it, so the 1.25 pF detector and the 5 pF at IN drew a displacement current from IN. In a 1 ms ramp that made the input about -2.6 nA until the ramp's end and a 3 nA step there, which the bench then read as READY rising 10 to 320 us before OUT had settled at the six crossings. The deck now adds five times the reference's source to the detector's far plate, which cancels both displacement currents while IN follows the reference, and the bench prints OUT's largest error against the reference's source while READY is high. With the 20 us ramp of CI, OUT's settling after the ramp moved from 80.6 to 90.5 us at tt, since the circuit now wakes with 3 nA at IN (`signoff sim signoff/picoamp.toml powerup --corner tt`, at commits f75ee71 and 21bb3fc).
 
+## Hold-loop phase margin read from a voltage injection alone
+
+The pm bench read each loop gain from a series voltage injection at the amplifier's output. That reading holds only where the load's impedance is far above the amplifier's output impedance. In the wake-up hold VO sees the detector's 6.25 pF at IN through the tie, and ob sees g through xsho and xshg, so the bench read 84 degrees where the loop had 47. With a current injection added and the loop gain taken as (Tv Ti - 1)/(Tv + Ti + 2), the main amplifier had 47.1 to 62.2 degrees in the hold and the buffer 52.6 to 82.9 over the five corners, worst at ss_cold_cnom (`signoff sim signoff/picoamp.toml pm` at commit cff62d1, schematics). The bench had also held the filter's HOLD low and run at three corners only.
+
+The tie's resistance and IN's capacitance make a pole near 5 MHz at ss (by hand, about 4.4 kOhm and 7.5 pF), close to the follower's 2.7 to 3.0 MHz crossover. Trials on the schematics at ss_cold_cnom, each a one-off edit of commit cff62d1 run with its pm bench: a tie of twice the width raised the crossover with the pole and gave 54.0 degrees, left the buffer at 52.6 and would add to the tie's leakage into IN; the Miller resistor at 45 and 50 um instead of 30 um gave 56.2 and 57.3 degrees; nine capacitor units at 30 um gave 55.3 degrees. The OTA now has a 40 um resistor (41 kOhm) and nine units (2.66 pF), which fills its 3 x 3 capacitor grid. With it the pm bench gives 61.2 to 71.1 degrees for the main amplifier in the hold and 69.1 to 86.8 for the buffer over the five corners (schematics), and T1 crosses over at 116 kHz instead of 146 kHz at tt. The closed loop from VCMF to IN in the hold, with the core extracted, peaked by 2.23 dB at ss_cold_cnom before the change and by 0.47 dB after it (a one-off deck, not committed).
+
 ## Block bring-up
 
 These were met in the block testbenches under benches/blocks before the blocks were joined.
@@ -101,7 +107,7 @@ These were met in the block testbenches under benches/blocks before the blocks w
 | block | failure | cause | fix |
 |---|---|---|---|
 | ota | 75.7 dB gain at ss | a narrow PMOS mirror with high source-gate voltage left the input pair 0.13 V of drain-source voltage | mirror widened to W/L 32 a side (800 um2) |
-| ota | 19 degrees of phase margin | the large mirror's pole-zero pair near 1 MHz and an output pole at 7 MHz | current split 8 uA tail and 14 uA second stage, L = 0.5 output device, 2.07 pF Miller capacitor with 31 kOhm in series |
+| ota | 19 degrees of phase margin | the large mirror's pole-zero pair near 1 MHz and an output pole at 7 MHz | current split 8 uA tail and 14 uA second stage, L = 0.5 output device, 2.07 pF Miller capacitor with 31 kOhm in series (2.66 pF and 41 kOhm since the hold-loop repair above) |
 | ota | 0.3 to 0.8 mV systematic offset | the second-stage pfet needed a lower source-gate voltage than the mirror | output device sized to W = 20, L = 0.5 |
 | ota | phase margin read 8 to 10 degrees high | the open-loop measurement left out the INN gate load of a real follower | loop gain by Tian's method in ota_ac.sp |
 | bias | false settling of 9 us after PD release | trapezoidal integration left a false current in the ammeters after the fast start-up edge | the bias benches use method=gear, which gives 0.25 us |
