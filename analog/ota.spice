@@ -49,12 +49,12 @@ xsink5 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.
 xsink6 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xsink7 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* miller compensation, 9 x 295 fF and 41 kohm
+* miller compensation, 12 x 295 fF and 36 kohm
 * in the wake-up hold the follower reaches IN's 6.3 pF through the tie, a pole near 5 MHz at ss;
-* the lhp zero near 1.6 mhz and the crossover that the two further units lower keep 55 deg there
-* (31 kohm with 7 units left 47 deg at ss_cold_cnom, doc/failures.md)
+* the lhp zero near 1.3 mhz and the crossover that the larger capacitor lowers keep 55 deg there,
+* while a follower with its load right at OUT keeps 55 deg at ff (doc/failures.md)
 * c0 (top plate) faces the resistor so the met3 plate parasitic sits on the low-impedance output
-xrz stage1 zero VSS sky130_fd_pr__res_high_po w=0.35 l=40
+xrz stage1 zero VSS sky130_fd_pr__res_high_po w=0.35 l=35
 xcc1 zero OUT sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcc2 zero OUT sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcc3 zero OUT sky130_fd_pr__cap_mim_m3_1 w=12 l=12
@@ -64,4 +64,7 @@ xcc6 zero OUT sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcc7 zero OUT sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcc8 zero OUT sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcc9 zero OUT sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcc10 zero OUT sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcc11 zero OUT sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcc12 zero OUT sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 .ends ota

@@ -42,7 +42,7 @@ rdc_main vo in 1g
 * level's estimate on VO; the core's schematics carry none, and the injection needs the amplifier
 * and network apart
 cw_in in 0 25f
-cw_vo vo 0 62f
+cw_vo vo 0 67f
 cw_in_vo in vo 7f
 cw_vo_top vo 0 10f
 

@@ -336,7 +336,7 @@ def draw_ota(layout):
     # miller resistor: zero at the bottom, stage1 at the top
     x_r = col["stage1"] - 2.6
     y_r = 26.0
-    res = res_high_po(cell, 40.0, x=x_r - 0.175, y=y_r)
+    res = res_high_po(cell, 35.0, x=x_r - 0.175, y=y_r)
     a = res["a"][1]
     b = res["b"][1]
     stack_a = via_stack(cell, "met1", "met4", a.left, a.bottom, a.right, a.top)
@@ -345,15 +345,15 @@ def draw_ota(layout):
     ends["stage1"].append(stack_b.center().y)
     vwire(cell, "met3", col["stage1"], min(ends["stage1"]) - 0.25, max(ends["stage1"]) + 0.25, COLUMN)
 
-    # miller capacitors: 3 x 3 grid, one met3 bottom plate (OUT), top plates (zero) joined on met4
+    # miller capacitors: 3 x 4 grid, one met3 bottom plate (OUT), top plates (zero) joined on met4
     cap_right = stack_a.left - 1.8
     x_c = cap_right - 0.2 - 2 * CAP_PITCH - CAP_SIDE
     y_c = ring_b["ring"].top + 0.85
     caps = {}
     for i in range(3):
-        for j in range(3):
+        for j in range(4):
             caps[(i, j)] = mim(cell, CAP_SIDE, x=x_c + i * CAP_PITCH, y=y_c + j * CAP_PITCH)
-    plate = box(cell, "met3", x_c - 0.2, y_c - 0.2, cap_right, y_c + 2 * CAP_PITCH + CAP_SIDE + 0.2)
+    plate = box(cell, "met3", x_c - 0.2, y_c - 0.2, cap_right, y_c + 3 * CAP_PITCH + CAP_SIDE + 0.2)
     for (i, j), c in caps.items():
         t = c["top"][1]
         if (i + 1, j) in caps:

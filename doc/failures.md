@@ -98,7 +98,9 @@ The first powerup deck drove the detector with the plain 2400 V/s ramp of the ot
 
 The pm bench read each loop gain from a series voltage injection at the amplifier's output. That reading holds only where the load's impedance is far above the amplifier's output impedance. In the wake-up hold VO sees the detector's 6.25 pF at IN through the tie, and ob sees g through xsho and xshg, so the bench read 84 degrees where the loop had 47. With a current injection added and the loop gain taken as (Tv Ti - 1)/(Tv + Ti + 2), the main amplifier had 47.1 to 62.2 degrees in the hold and the buffer 52.6 to 82.9 over the five corners, worst at ss_cold_cnom (`signoff sim signoff/picoamp.toml pm` at commit cff62d1, schematics). The bench had also held the filter's HOLD low and run at three corners only.
 
-The tie's resistance and IN's capacitance make a pole near 5 MHz at ss (by hand, about 4.4 kOhm and 7.5 pF), close to the follower's 2.7 to 3.0 MHz crossover. Trials on the schematics at ss_cold_cnom, each a one-off edit of commit cff62d1 run with its pm bench: a tie of twice the width raised the crossover with the pole and gave 54.0 degrees, left the buffer at 52.6 and would add to the tie's leakage into IN; the Miller resistor at 45 and 50 um instead of 30 um gave 56.2 and 57.3 degrees; nine capacitor units at 30 um gave 55.3 degrees. The OTA now has a 40 um resistor (41 kOhm) and nine units (2.66 pF), which fills its 3 x 3 capacitor grid. With it the pm bench gives 61.2 to 71.1 degrees for the main amplifier in the hold and 69.1 to 86.8 for the buffer over the five corners (schematics), and T1 crosses over at 116 kHz instead of 146 kHz at tt. The closed loop from VCMF to IN in the hold, with the core extracted, peaked by 2.23 dB at ss_cold_cnom before the change and by 0.47 dB after it (a one-off deck, not committed).
+The tie's resistance and IN's capacitance make a pole near 5 MHz at ss (by hand, about 4.4 kOhm and 7.5 pF), close to the follower's 2.7 to 3.0 MHz crossover. Trials on the schematics at ss_cold_cnom, each a one-off edit of commit cff62d1 run with its pm bench: a tie of twice the width raised the crossover with the pole and gave 54.0 degrees, left the buffer at 52.6 and would add to the tie's leakage into IN; the Miller resistor at 45 and 50 um instead of 30 um gave 56.2 and 57.3 degrees; nine capacitor units at 30 um gave 55.3 degrees.
+
+A first repair, a 40 um resistor with nine units (commit b2ecae5), met every pm row at the five corners but left 55.8 degrees in the hold at the ss_cold_rclow crossing, and the OTA block's follower with 2.5 pF right at its output (ota_follower, benches/blocks/ota_ac.sp) fell from 71.7 to 50.0 degrees at ff_highv_cold, since the lower zero lifted its crossover to 13.5 MHz. The OTA now has a 35 um resistor (36 kOhm) and twelve units (3.54 pF) in a 3 x 4 grid. The pm bench gives 67.1 to 77.8 degrees for the main amplifier in the hold and 71.8 to 88.1 for the buffer over the five corners (schematics), ota_follower keeps 67.0 degrees at ff_highv_cold, and T1 crosses over at 89.1 kHz instead of 146.2 kHz on 100 MOhm at tt, with the transimpedance unchanged within 0.01% at tt. The closed loop from VCMF to IN in the hold, with the core extracted, peaked by 2.23 dB at ss_cold_cnom before the repair and by 0.47 dB with the first one, and with the present one it rises nowhere above its low-frequency level at the five corners (a one-off deck, not committed).
 
 ## Block bring-up
 
@@ -107,7 +109,7 @@ These were met in the block testbenches under benches/blocks before the blocks w
 | block | failure | cause | fix |
 |---|---|---|---|
 | ota | 75.7 dB gain at ss | a narrow PMOS mirror with high source-gate voltage left the input pair 0.13 V of drain-source voltage | mirror widened to W/L 32 a side (800 um2) |
-| ota | 19 degrees of phase margin | the large mirror's pole-zero pair near 1 MHz and an output pole at 7 MHz | current split 8 uA tail and 14 uA second stage, L = 0.5 output device, 2.07 pF Miller capacitor with 31 kOhm in series (2.66 pF and 41 kOhm since the hold-loop repair above) |
+| ota | 19 degrees of phase margin | the large mirror's pole-zero pair near 1 MHz and an output pole at 7 MHz | current split 8 uA tail and 14 uA second stage, L = 0.5 output device, 2.07 pF Miller capacitor with 31 kOhm in series (3.54 pF and 36 kOhm since the hold-loop repair above) |
 | ota | 0.3 to 0.8 mV systematic offset | the second-stage pfet needed a lower source-gate voltage than the mirror | output device sized to W = 20, L = 0.5 |
 | ota | phase margin read 8 to 10 degrees high | the open-loop measurement left out the INN gate load of a real follower | loop gain by Tian's method in ota_ac.sp |
 | bias | false settling of 9 us after PD release | trapezoidal integration left a false current in the ammeters after the fast start-up edge | the bias benches use method=gear, which gives 0.25 us |
