@@ -55,46 +55,46 @@ A timer in clkgen detects a lost clock. A 0.85 pF capacitor is charged by a twel
 
 doc/datasheet.md is the reference manual, with the transfer, the sequencing, the model's characterisation and sweeps, the plots and the conditions left untested. Its table of characteristics is repeated here.
 
-Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by `bash .ci/run` in a fresh clone of commit b732959 with an empty HOME, unless its row says otherwise. In that run the core is the drawn layout, extracted by Magic with its capacitances, and bias, scf, clkgen and overrange are schematics with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The model rows come from the real-number model, whose parameters that run characterised from the same transistors. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high), ff_hot (1.98 V, 70 C, resistors and capacitors low), and the two extremes with nominal capacitors (_cnom).
+Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by `bash .ci/run` in a fresh clone of commit fecfa3c with an empty HOME, unless its row says otherwise. In that run the core is the drawn layout, extracted by Magic with its capacitances, and bias, scf, clkgen and overrange are schematics with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The model rows come from the real-number model, whose parameters that run characterised from the same transistors. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high), ff_hot (1.98 V, 70 C, resistors and capacitors low), and the two extremes with nominal capacitors (_cnom).
 
 | figure | limit | result | worst corner | source |
 |---|---|---|---|---|
-| gain error, 100 MOhm, +-3 nA square wave of 0.5 ms | within +-3% | +0.52 to +0.57% | ff_hot_cnom | transistors, core extracted |
-| gain error, 1 GOhm, +-0.3 nA square wave of 2 ms | within +-6% | +0.63 to +0.73% | ff_hot_cnom | transistors, core extracted |
-| transimpedance, 100 MOhm, after wake, 3 nA | 90 to 110 MOhm at tt | 100.59 MOhm | tt | transistors, core extracted |
-| transimpedance, 1 GOhm, after a RANGE change, 0.3 nA | 900 to 1100 MOhm at tt | 1022.2 MOhm | tt | transistors, core extracted |
-| absolute transimpedance, 100 MOhm, capacitor corners | 70 to 130 MOhm | 85.9 to 119.0 MOhm | ff_hot | transistors, core extracted, five corners |
-| absolute transimpedance, 1 GOhm, capacitor corners | 700 to 1300 MOhm | 876 to 1203 MOhm | ff_hot | transistors, core extracted, five corners |
-| rise time 10 to 90%, 0 to 3 nA step, resolved to the 10 us clock period because OUT changes once a cycle | at most 40 us | 30.05 to 30.09 us | tt | transistors, core extracted |
-| ripple at OUT, peak to peak, 3 nA | at most 10 mV | 0.82 to 1.11 mV | tt | transistors, core extracted |
+| gain error, 100 MOhm, +-3 nA square wave of 0.5 ms | within +-3% | +0.49 to +0.55% | ff_hot_cnom | transistors, core extracted |
+| gain error, 1 GOhm, +-0.3 nA square wave of 2 ms | within +-6% | +0.70 to +0.80% | ff_hot_cnom | transistors, core extracted |
+| transimpedance, 100 MOhm, after wake, 3 nA | 90 to 110 MOhm at tt | 100.60 MOhm | tt | transistors, core extracted |
+| transimpedance, 1 GOhm, after a RANGE change, 0.3 nA | 900 to 1100 MOhm at tt | 1022.7 MOhm | tt | transistors, core extracted |
+| absolute transimpedance, 100 MOhm, capacitor corners | 70 to 130 MOhm | 85.9 to 118.9 MOhm | ff_hot | transistors, core extracted, five corners |
+| absolute transimpedance, 1 GOhm, capacitor corners | 700 to 1300 MOhm | 877 to 1203 MOhm | ff_hot | transistors, core extracted, five corners |
+| rise time 10 to 90%, 0 to 3 nA step, resolved to the 10 us clock period because OUT changes once a cycle | at most 40 us | 29.88 to 30.04 us | tt | transistors, core extracted |
+| ripple at OUT, peak to peak, 3 nA | at most 10 mV | 0.54 to 0.86 mV | tt | transistors, core extracted |
 | active supply current, 3 nA | at most 150 uA | 59.7 uA (0.11 mW) | tt | transistors, core extracted |
 | power-down current, CLK running, ctrl's transistors included | at most 200 nA | 13.0 nA | ff_hot | transistors, core extracted, ctrl synthesised |
-| phase margin, main OTA, T1 network, 100 MOhm (the worse range) | at least 55 deg | 82.9 to 83.8 deg | ff_hot | OTA and feedback network schematics with the drawn core's port loads, `signoff sim signoff/picoamp.toml pm` at commit 0f49da8 |
-| phase margin, main OTA, T1 network, 1 GOhm | at least 55 deg | 84.4 to 85.1 deg | ff_hot | as above |
-| phase margin, main OTA, T2 network | at least 55 deg | 84.4 to 85.1 deg | ff_hot | OTA and feedback network schematics with the drawn core's port loads |
-| phase margin, main OTA, wake-up hold | at least 55 deg | 84.1 to 101.4 deg | ss_cold | OTA and feedback network schematics with the drawn core's port loads |
-| phase margin, buffer OTA, worse phase | at least 55 deg | 82.5 to 85.7 deg | ss_cold | schematics of the filter and its buffer |
-| bias start-up after PD release and after a supply ramp | at most 20 us | 1.10 to 1.76 us | ss_cold | transistors, core extracted |
-| wake settling to 1%, 3 nA, 100 MOhm | at most 150 us | 83.13 to 93.19 us | ss_cold | transistors, core extracted |
+| phase margin, main OTA, T1 network, 100 MOhm | at least 55 deg | 85.9 to 86.6 deg | ff_hot | schematics with the drawn core's port loads, voltage and current injection, five corners |
+| phase margin, main OTA, T1 network, 1 GOhm | at least 55 deg | 85.9 to 86.6 deg | ff_hot | as above |
+| phase margin, main OTA, T2 network | at least 55 deg | 85.7 to 86.3 deg | ff_hot | as above |
+| phase margin, main OTA, wake-up hold | at least 55 deg | 67.1 to 77.8 deg | ss_cold_cnom | as above |
+| phase margin, buffer OTA, worst of T1, T2 and the wake-up hold | at least 55 deg | 71.8 to 88.1 deg | ss_cold_cnom (hold) | as above |
+| bias start-up after PD release and after a supply ramp | at most 20 us | 1.09 to 1.90 us | ss_cold | transistors, core extracted |
+| wake settling to 1%, 3 nA, 100 MOhm | at most 150 us | 83.08 to 93.09 us | ss_cold | transistors, core extracted |
 | settling to 1% on 1 GOhm after a RANGE edge in mid-T1, 0.3 nA (project row) | at most 400 us | 367.6 to 377.5 us | ff_hot | transistors, core extracted |
-| input offset, 100 MOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -39.7 to +38.7 pA | tt | transistors, core extracted, mismatch |
-| input offset, 100 MOhm, stretch | within +-30 pA | missed at all three corners, worst -39.7 pA | tt | transistors, core extracted, mismatch |
-| offset on 1 GOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -14.0 to +22.5 pA | ss_cold | model, each sample's parameters from its block benches, divided by the sample's own 1 GOhm transimpedance from the model |
+| input offset, 100 MOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -30.5 to +37.6 pA | ss_cold | transistors, core extracted, mismatch |
+| input offset, 100 MOhm, stretch | within +-30 pA | missed at all three corners, worst +37.6 pA | ss_cold | transistors, core extracted, mismatch |
+| offset on 1 GOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -12.2 to +24.9 pA | ss_cold | model, each sample's parameters from its block benches, divided by the sample's own 1 GOhm transimpedance from the model |
 | input noise at 10 Hz, 1 GOhm (stretch) | at most 30 fA/rtHz | 16.8 to 17.8 fA/rtHz | ss_cold | estimate from .noise with the sampled kT/C of C1 |
-| model against transistors, OUT at 3 nA DC on 100 MOhm | at most 6 mV | 0.13 to 2.48 mV | ff_hot | model and transistors at the same corner |
-| model transimpedance, 100 MOhm (project row) | 90 to 110 MOhm at tt | 100.32 MOhm | tt | model |
-| model transimpedance, 1 GOhm (project row) | 900 to 1100 MOhm at tt | 1005.1 MOhm | tt | model |
-| READY after PD release, less the 1% settling time (project row) | at least 0 | 70.18 to 80.07 us | ff_hot | transistors, ctrl's RTL co-simulated |
+| model against transistors, OUT at 3 nA DC on 100 MOhm | at most 6 mV | 0.53 to 2.08 mV | ff_hot | model and transistors at the same corner |
+| model transimpedance, 100 MOhm (project row) | 90 to 110 MOhm at tt | 100.53 MOhm | tt | model |
+| model transimpedance, 1 GOhm (project row) | 900 to 1100 MOhm at tt | 1007.1 MOhm | tt | model |
+| READY after PD release, less the 1% settling time (project row) | at least 0 | 80.11 to 80.13 us | ss_cold | transistors, ctrl's RTL co-simulated |
 | clock-loss trip, last CLK edge to LOST (project row) | 9 to 30 us | 17.6 to 27.2 us | ss_cold | transistors, core extracted |
-| recovery to 1% after a 1 ms clock stop, 3 nA (project row) | at most 150 us | 90.12 to 90.19 us | ss_cold | transistors, core extracted |
+| recovery to 1% after a 1 ms clock stop, 3 nA (project row) | at most 150 us | 90.08 to 90.09 us | ss_cold | transistors, core extracted |
 | READY while the clock is lost (project row) | within 0.1 V of VSS | 0 V | all three | transistors, ctrl's RTL co-simulated |
-| READY after the restart, less the 1% recovery (project row) | at least 0 | 80.02 to 80.09 us | ss_cold | transistors, ctrl's RTL co-simulated |
-| READY after a 20 us supply ramp with PD low, less the 1% settling time (project row) | at least 0 | 70.17 to 80.02 us | tt | transistors, ctrl's RTL co-simulated |
-| settling to 1% after a 20 us supply ramp with PD low, 3 nA (project row) | at most 150 us | 90.53 to 90.69 us | ss_cold | transistors, core extracted |
-| largest OUT error while READY is high after a 20 us supply ramp with PD low, 3 nA (project row) | at most 1% | 0.06 to 0.16% | tt | transistors, ctrl's RTL co-simulated |
-| largest OUT error while READY is high after 180 us at 6 nA, then 1 nA (project row) | at most 1% | 0.14 to 0.52% | tt | transistors, ctrl's RTL co-simulated |
-| largest OUT error while READY is high after one missing CLK period at 3 nA (project row) | at most 1% | 0.10 to 0.20% | tt | transistors, ctrl's RTL co-simulated |
-| READY's fall after a clock stop, ahead of OUT's leaving its 1% band (project row) | at least 0 | 0.014 to 0.029 us | ff_hot | transistors, ctrl's RTL co-simulated |
+| READY after the restart, less the 1% recovery (project row) | at least 0 | 80.11 to 80.13 us | ss_cold | transistors, ctrl's RTL co-simulated |
+| READY after a 20 us supply ramp with PD low, less the 1% settling time (project row) | at least 0 | 80.11 to 80.13 us | ss_cold | transistors, ctrl's RTL co-simulated |
+| settling to 1% after a 20 us supply ramp with PD low, 3 nA (project row) | at most 150 us | 80.58 to 90.59 us | ss_cold | transistors, core extracted |
+| largest OUT error while READY is high after a 20 us supply ramp with PD low, 3 nA (project row) | at most 1% | 0.07 to 0.14% | tt | transistors, ctrl's RTL co-simulated |
+| largest OUT error while READY is high after 180 us at 6 nA, then 1 nA (project row) | at most 1% | 0.12 to 0.44% | tt | transistors, ctrl's RTL co-simulated |
+| largest OUT error while READY is high after one missing CLK period at 3 nA (project row) | at most 1% | 0.06 to 0.16% | tt | transistors, ctrl's RTL co-simulated |
+| READY's fall after a clock stop, ahead of OUT's leaving its 1% band (project row) | at least 0 | 0.013 to 0.029 us | ff_hot | transistors, ctrl's RTL co-simulated |
 | over-range threshold, low, from VSS (project row) | 0.17 to 0.21 V | 0.1887 to 0.1956 V | ss_cold | overrange schematic |
 | over-range threshold, high, from VDD (project row) | 0.17 to 0.21 V | 0.1897 to 0.1944 V | ss_cold | overrange schematic |
 | loop current at BIASOK's rise in a 1 ms ramp, against its final value (project row) | at least 0.5 | 0.914 to 0.978 | ff_hot | bias schematic |
@@ -107,11 +107,11 @@ Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by
 | core area, bounding box from LVS (stretch) | at most 40,000 um2 | 23,197 um2 (309.7 x 74.9 um) | | extracted layout |
 | rise time with the drawn core alone in ideal surroundings (`signoff run signoff/core.toml`) | at most 40 us | 30.00 us | tt, ss_cold, ff_hot | extracted layout |
 
-The pm bench runs the main OTA and the feedback network as schematics, with the drawn core's wiring at IN and VO added as capacitors from its extraction, because its series injection needs the amplifier's output apart from the network, which the flat extracted core does not offer. The range latch is set for each frozen T1 analysis, and the main loop crosses over at 145.7 kHz on 100 MOhm and 78.8 kHz on 1 GOhm at tt (131.6 and 70.7 kHz at ss_cold, 162.2 and 88.3 kHz at ff_hot). The ratio of 1.85 follows Cf + x C1 (1.97 from the model's characterisation at tt), since Cf lies in parallel with the switched branch.
+The pm bench runs the main OTA, the feedback network, the filter with its buffer, the bias and the overrange cell as schematics, with the drawn core's wiring at IN and VO added as capacitors from its extraction, because each loop is broken between the amplifier's output devices and its output node, which the flat extracted core does not offer. For each amplifier in each frozen network (T1 on both ranges, T2, and the wake-up hold with the filter held too) it makes one run with a series voltage injection and one with a shunt current injection, and takes the loop gain as (Tv Ti - 1)/(Tv + Ti + 2). The voltage injection alone reads the loop gain only where the load's impedance is far above the amplifier's output impedance, which does not hold in the hold, where VO drives IN's 6.3 pF through the tie. The range latch is set for each frozen T1 analysis. At tt the main loop crosses over at 89.1 kHz on 100 MOhm and 47.0 kHz on 1 GOhm in T1, 42.9 kHz in T2 and 3.67 MHz in the hold, and the buffer's at 148 kHz in T1, 824 kHz in T2 and 4.15 MHz in the hold (`signoff sim signoff/picoamp.toml pm` at commit fecfa3c). The T1 ratio of 1.90 follows Cf + x C1 (1.97 from the model's characterisation at tt), since Cf lies in parallel with the switched branch.
 
 The offset's mean and sigma are -1.3 and 12.8 pA at tt, +0.4 and 12.6 pA at ss_cold and +1.7 and 12.3 pA at ff_hot. Without mismatch the offset bench reads +2.7 pA at tt (`signoff sim signoff/picoamp.toml offset --corner tt --samples 0` at commit 50d6234). The bench takes the offset and the signal as the least-squares limits of their windows' settling cycles (doc/failures.md). The model's 1 GOhm offset has a mean of +3.0 to +4.3 pA and a sigma of 5.2 to 6.1 pA over the three corners, each sample divided by its own model transimpedance on 1 GOhm (857.6 to 860.5 MOhm at ss_cold, 1003.4 to 1007.7 at tt and 1178.8 to 1190.8 at ff_hot). The noise figure is an estimate, because ngspice has no periodic noise analysis: the bench adds the sampled kT/C charge of C1 to the amplifier noise from .noise, carried to the input.
 
-The offset's stretch row is missed. Its spread is mismatch, with a sigma of 12.3 to 12.8 pA, and at these means +-30 pA as |mean| + 3 sigma needs a sigma below about 8 pA. No trim or chopping is built. The stretch row gates nothing, and every CI run prints it.
+The offset's stretch row is missed. Its spread is mismatch, with a sigma of 10.2 to 11.3 pA, and at these means +-30 pA as |mean| + 3 sigma needs a sigma below about 8.6 pA. No trim or chopping is built. The stretch row gates nothing, and every CI run prints it.
 
 `signoff run signoff/core.toml` ends SIGNOFF PASS: the kit's KLayout DRC deck and Magic's full rules find no error, LVS matches analog/core.spice, the planted layout fault is caught, and its one row, the rise time with the drawn core, is met. That row's bench (benches/step_core.sp) runs the extracted core alone, with an ideal 2 uA bias current, ideal non-overlapping phases and the output filter's switched-capacitor network built from ideal switches, capacitors and a gain of 10^4, so that no undrawn cell takes part. `signoff run signoff/picoamp.toml` ends SIGNOFF PASS in the same CI run.
 
@@ -127,7 +127,7 @@ Five planted faults show that the checks see a designer's slip. Each is a patch 
 
 The corner crossings that CI does not run are in doc/crossings.md, the layout and its drawn couplings in doc/layout.md, the design failures with their causes and fixes in doc/failures.md, and the faults of the design review with their runs in doc/design_review.rst.
 
-`bash .ci/run` took 17.0 minutes on 8 cores in a fresh clone of commit b732959 with an empty HOME (122 CPU minutes, user and system), within the 30-minute aim. Summed over their runs, the offset bench's 90 whole-circuit runs took 43 minutes, gain1g 14, model_offset 12 and function 9, of 116 minutes in all benches. The benches of the power-on clear and the over-range flag took 17 minutes: clock_loss 6.0 (with its missing period), bias_ok 4.1, overload 3.6, powerup 2.5 and overrange 1.0. The machine's speed under a full load varies from run to run: the CI run of commit aafc209, which failed offset_1g_model (doc/failures.md) and whose benches were otherwise the same but for model_offset's 43 minutes, took 21.0 minutes, that of commit 50d6234 17.6 minutes with 124 CPU minutes, and two CI runs of a design of the first version took 36.3 and 40.8 minutes on this machine, the second with another simulation running beside it. The 30-minute aim is therefore not held with a margin that covers the slowest of those runs.
+`bash .ci/run` took 31.4 minutes on 8 cores in a fresh clone of commit fecfa3c with an empty HOME (221 CPU minutes, user and system), over the 30-minute aim. Two single-corner simulations ran beside it for about six of those minutes. Summed over their runs, the offset bench's 90 whole-circuit runs took 82 minutes, gain1g 26, model_offset 20 and function 18, of 218 minutes in all benches. The machine was slower than in earlier runs: the CI run of commit b732959 took 17.0 minutes and 122 CPU minutes, its ctrl_flow bench, which no analog change touches, 1.1 minutes against 1.5 here, and gain100 at tt, run as a pair with nothing else running, took 200 s of CPU on commit 626e429 and 213 s on commit fecfa3c. The OTA's larger Miller network therefore adds some 7% to a whole-circuit run. Two CI runs of a design of the first version took 36.3 and 40.8 minutes on this machine, the second with another simulation running beside it, so the 30-minute aim is not held with a margin that covers the slower runs.
 
 The stretch rows are printed in every run and gate nothing. The noise and area stretch rows are met. The offset's stretch row (+-30 pA) is missed and stands in signoff/pending with its best figure. One attempt to lower the offset's spread is recorded (doc/design_review.rst row 19), so the row is open, not shown out of reach. signoff/pending also lists three findings of the corner crossings, which run outside CI (doc/crossings.md): OVR stays low at +-3.5 nA with the MIM low at 1.62 V, the over-range thresholds leave 0.17 to 0.21 V with mismatch at two crossings, and READY can rise while a 1 ms supply ramp is still rising.
 
@@ -186,4 +186,4 @@ The project needs `signoff`, the sign-off tool of this workplace, ngspice 45 wit
 | signoff/ | the configurations (picoamp.toml for the whole circuit, core.toml for the drawn core), the locked limits (copies, never edited) and the pending list |
 | doc/ | the datasheet, the model's reference page, the design review table, the design failures met, the capacitor plan, the layout, the crossings and the model sweeps |
 
-Every whole-circuit bench drives the circuit through the detector model of the specification (a voltage ramp through 10 kOhm into 1.25 pF at IN, 5 pF from IN to VSS), CLK, PD and RANGE through 500 Ohm with 5 ns edges, VCM through 1 kOhm from VDD/2 and VDD through 1 Ohm, and loads OUT with 2 pF. The pm bench freezes each phase by holding P1, P1B, P2 and P2B at DC and measures each amplifier's loop gain by a series voltage injection at its output.
+Every whole-circuit bench drives the circuit through the detector model of the specification (a voltage ramp through 10 kOhm into 1.25 pF at IN, 5 pF from IN to VSS), CLK, PD and RANGE through 500 Ohm with 5 ns edges, VCM through 1 kOhm from VDD/2 and VDD through 1 Ohm, and loads OUT with 2 pF. The pm bench freezes each phase by holding P1, P1B, P2 and P2B at DC and measures each amplifier's loop gain by a voltage and a current injection at its output.

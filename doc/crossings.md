@@ -41,27 +41,29 @@ The powerup deck drives the detector's far plate with five times the reference's
 
 Every figure below comes from `signoff sim benches/crossings.toml BENCH` for each bench at commit f75ee71, with the powerup deck and the wake bench's options as committed after it (signoff 1.6c, ngspice 45, the CI options trtol = 2 and xtrtol = 2, 200 ns step ceiling). The core is the extracted layout, the other blocks are schematics.
 
+The ota_follower and phase-margin rows come instead from `CROSSING_BENCHES="pm ota_ac" make crossings` at commit fecfa3c, after the OTA's Miller network became 36 kOhm and 3.54 pF and pm took each loop gain from a voltage and a current injection (schematics; pm with the drawn core's port loads). The other rows were not rerun with that network.
+
 | row | limit | ff_lowv_hot | ss_hot | ff_highv_cold | ss_cold_rclow | ff_hot_rchigh | ss_hot_rclow |
 |---|---|---|---|---|---|---|---|
 | bias_release | at most 20 us | 0.34 | 0.43 | 0.24 | 0.42 | 0.26 | not run |
 | bias_ramp | at most 20 us | 8.54 | 8.98 | 7.88 | 9.59 | 7.20 | not run |
 | biasok_after_loop | at least 0.5 | see below | | | | 0.910 (lowest) | |
 | biasok_zero_current, highest of three cases | at most 0.2 V | | | | 0.037 (highest) | | |
-| ota_follower | at least 55 deg | 74.0 | 72.4 | 71.7 | 66.8 | 74.3 | not run |
+| ota_follower | at least 55 deg | 80.2 | 83.6 | 67.0 | 82.2 | 67.4 | not run |
 | wake_settle | at most 150 us | 83.1 | 83.2 | 93.0 | 93.0 | 83.1 | not run |
 | rise_time | at most 40 us | 30.1 | 30.1 | 30.1 | 30.0 | 30.0 | not run |
 | ripple | at most 10 mV | 1.26 | 1.01 | 0.74 | 1.24 | 0.64 | not run |
-| phase_margin_t1 | at least 55 deg | 83.9 | 83.5 | 83.6 | 82.3 | 84.9 | not run |
-| phase_margin_t2 | at least 55 deg | 84.8 | 84.9 | 84.6 | 84.6 | 85.1 | not run |
-| phase_margin_buffer | at least 55 deg | 85.8 | 83.1 | 85.8 | 75.2 | 87.5 | not run |
-| phase_margin_hold | at least 55 deg | 101.7 | 85.4 | 107.2 | 64.1 | 116.1 | not run |
+| phase_margin_t1 | at least 55 deg | 86.2 | 86.3 | 86.2 | 85.4 | 86.6 | not run |
+| phase_margin_t2 | at least 55 deg | 85.9 | 86.0 | 85.9 | 85.8 | 86.3 | not run |
+| phase_margin_buffer | at least 55 deg | 87.7 | 76.6 | 87.9 | 64.3 | 89.5 | not run |
+| phase_margin_hold | at least 55 deg | 76.2 | 70.3 | 78.3 | 61.5 | 79.7 | not run |
 | over_threshold_low | 0.17 to 0.21 V | 0.1709 | 0.1774 | 0.2070 | 0.1914 | 0.1916 | 0.1793 |
 | over_threshold_high | 0.17 to 0.21 V | 0.1738 | 0.1765 | 0.2080 | 0.1912 | 0.1909 | 0.1778 |
 | ready_after_powerup_10us | at least 0 | 80.10 | 80.02 | 70.17 | 70.17 | 80.08 | 80.04 |
 | ready_error_after_powerup_10us | at most 1% | 0.23 | 0.13 | 0.05 | 0.15 | 0.05 | 0.14 |
 | ready_error_after_powerup_1ms | at most 1% | 17.9 (missed) | 17.8 (missed) | 21.1 (missed) | 0.20 | 23.2 (missed) | 16.4 (missed) |
 
-bias_ok gives BIASOK's rise in the 1 ms ramp at 0.910 to 0.981 of the loop's final current over the six crossings, lowest at ff_hot_rchigh, with VDD then at 1.18 to 1.47 V, and the highest BIASOK with the loop at its zero-current point is 0.037 V (ss_cold_rclow, 10 us ramp). Every row of the first version is met at every crossing, and the narrowest margin is still phase_margin_hold at ss_cold_rclow, 9.1 degrees above its limit. The output enters the 1% band of wake_settle cycle by cycle, so that figure moves in steps of a clock period.
+bias_ok gives BIASOK's rise in the 1 ms ramp at 0.910 to 0.981 of the loop's final current over the six crossings, lowest at ff_hot_rchigh, with VDD then at 1.18 to 1.47 V, and the highest BIASOK with the loop at its zero-current point is 0.037 V (ss_cold_rclow, 10 us ramp). Every row of the first version is met at every crossing, and the narrowest margin is phase_margin_hold at ss_cold_rclow, 6.5 degrees above its limit at commit fecfa3c. The output enters the 1% band of wake_settle cycle by cycle, so that figure moves in steps of a clock period.
 
 ### Over-range thresholds
 

@@ -172,46 +172,46 @@ Full scale is +-3 nA on 100 MOhm and +-0.3 nA on 1 GOhm, both with OUT = VCM +- 
 
 ## Characteristics
 
-Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by `bash .ci/run` in a fresh clone of commit b732959 with an empty HOME, unless its row says otherwise. In that run the core is the drawn layout, extracted by Magic with its capacitances, and bias, scf, clkgen and overrange are schematics with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The model rows come from the real-number model, whose parameters that run characterised from the same transistors. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high), ff_hot (1.98 V, 70 C, resistors and capacitors low), and the two extremes with nominal capacitors (_cnom).
+Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by `bash .ci/run` in a fresh clone of commit fecfa3c with an empty HOME, unless its row says otherwise. In that run the core is the drawn layout, extracted by Magic with its capacitances, and bias, scf, clkgen and overrange are schematics with junction areas and estimated wire loads. signoff labels such mixed runs "on the schematic". The model rows come from the real-number model, whose parameters that run characterised from the same transistors. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high), ff_hot (1.98 V, 70 C, resistors and capacitors low), and the two extremes with nominal capacitors (_cnom).
 
 | figure | limit | result | worst corner | source |
 |---|---|---|---|---|
-| gain error, 100 MOhm, +-3 nA square wave of 0.5 ms | within +-3% | +0.52 to +0.57% | ff_hot_cnom | transistors, core extracted |
-| gain error, 1 GOhm, +-0.3 nA square wave of 2 ms | within +-6% | +0.63 to +0.73% | ff_hot_cnom | transistors, core extracted |
-| transimpedance, 100 MOhm, after wake, 3 nA | 90 to 110 MOhm at tt | 100.59 MOhm | tt | transistors, core extracted |
-| transimpedance, 1 GOhm, after a RANGE change, 0.3 nA | 900 to 1100 MOhm at tt | 1022.2 MOhm | tt | transistors, core extracted |
-| absolute transimpedance, 100 MOhm, capacitor corners | 70 to 130 MOhm | 85.9 to 119.0 MOhm | ff_hot | transistors, core extracted, five corners |
-| absolute transimpedance, 1 GOhm, capacitor corners | 700 to 1300 MOhm | 876 to 1203 MOhm | ff_hot | transistors, core extracted, five corners |
-| rise time 10 to 90%, 0 to 3 nA step, resolved to the 10 us clock period because OUT changes once a cycle | at most 40 us | 30.05 to 30.09 us | tt | transistors, core extracted |
-| ripple at OUT, peak to peak, 3 nA | at most 10 mV | 0.82 to 1.11 mV | tt | transistors, core extracted |
+| gain error, 100 MOhm, +-3 nA square wave of 0.5 ms | within +-3% | +0.49 to +0.55% | ff_hot_cnom | transistors, core extracted |
+| gain error, 1 GOhm, +-0.3 nA square wave of 2 ms | within +-6% | +0.70 to +0.80% | ff_hot_cnom | transistors, core extracted |
+| transimpedance, 100 MOhm, after wake, 3 nA | 90 to 110 MOhm at tt | 100.60 MOhm | tt | transistors, core extracted |
+| transimpedance, 1 GOhm, after a RANGE change, 0.3 nA | 900 to 1100 MOhm at tt | 1022.7 MOhm | tt | transistors, core extracted |
+| absolute transimpedance, 100 MOhm, capacitor corners | 70 to 130 MOhm | 85.9 to 118.9 MOhm | ff_hot | transistors, core extracted, five corners |
+| absolute transimpedance, 1 GOhm, capacitor corners | 700 to 1300 MOhm | 877 to 1203 MOhm | ff_hot | transistors, core extracted, five corners |
+| rise time 10 to 90%, 0 to 3 nA step, resolved to the 10 us clock period because OUT changes once a cycle | at most 40 us | 29.88 to 30.04 us | tt | transistors, core extracted |
+| ripple at OUT, peak to peak, 3 nA | at most 10 mV | 0.54 to 0.86 mV | tt | transistors, core extracted |
 | active supply current, 3 nA | at most 150 uA | 59.7 uA (0.11 mW) | tt | transistors, core extracted |
 | power-down current, CLK running, ctrl's transistors included | at most 200 nA | 13.0 nA | ff_hot | transistors, core extracted, ctrl synthesised |
-| phase margin, main OTA, T1 network, 100 MOhm (the worse range) | at least 55 deg | 82.9 to 83.8 deg | ff_hot | OTA and feedback network schematics with the drawn core's port loads, `signoff sim signoff/picoamp.toml pm` at commit 0f49da8 |
-| phase margin, main OTA, T1 network, 1 GOhm | at least 55 deg | 84.4 to 85.1 deg | ff_hot | as above |
-| phase margin, main OTA, T2 network | at least 55 deg | 84.4 to 85.1 deg | ff_hot | OTA and feedback network schematics with the drawn core's port loads |
-| phase margin, main OTA, wake-up hold | at least 55 deg | 84.1 to 101.4 deg | ss_cold | OTA and feedback network schematics with the drawn core's port loads |
-| phase margin, buffer OTA, worse phase | at least 55 deg | 82.5 to 85.7 deg | ss_cold | schematics of the filter and its buffer |
-| bias start-up after PD release and after a supply ramp | at most 20 us | 1.10 to 1.76 us | ss_cold | transistors, core extracted |
-| wake settling to 1%, 3 nA, 100 MOhm | at most 150 us | 83.13 to 93.19 us | ss_cold | transistors, core extracted |
+| phase margin, main OTA, T1 network, 100 MOhm | at least 55 deg | 85.9 to 86.6 deg | ff_hot | schematics with the drawn core's port loads, voltage and current injection, five corners |
+| phase margin, main OTA, T1 network, 1 GOhm | at least 55 deg | 85.9 to 86.6 deg | ff_hot | as above |
+| phase margin, main OTA, T2 network | at least 55 deg | 85.7 to 86.3 deg | ff_hot | as above |
+| phase margin, main OTA, wake-up hold | at least 55 deg | 67.1 to 77.8 deg | ss_cold_cnom | as above |
+| phase margin, buffer OTA, worst of T1, T2 and the wake-up hold | at least 55 deg | 71.8 to 88.1 deg | ss_cold_cnom (hold) | as above |
+| bias start-up after PD release and after a supply ramp | at most 20 us | 1.09 to 1.90 us | ss_cold | transistors, core extracted |
+| wake settling to 1%, 3 nA, 100 MOhm | at most 150 us | 83.08 to 93.09 us | ss_cold | transistors, core extracted |
 | settling to 1% on 1 GOhm after a RANGE edge in mid-T1, 0.3 nA (project row) | at most 400 us | 367.6 to 377.5 us | ff_hot | transistors, core extracted |
-| input offset, 100 MOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -39.7 to +38.7 pA | tt | transistors, core extracted, mismatch |
-| input offset, 100 MOhm, stretch | within +-30 pA | missed at all three corners, worst -39.7 pA | tt | transistors, core extracted, mismatch |
-| offset on 1 GOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -14.0 to +22.5 pA | ss_cold | model, each sample's parameters from its block benches, divided by the sample's own 1 GOhm transimpedance from the model |
+| input offset, 100 MOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -30.5 to +37.6 pA | ss_cold | transistors, core extracted, mismatch |
+| input offset, 100 MOhm, stretch | within +-30 pA | missed at all three corners, worst +37.6 pA | ss_cold | transistors, core extracted, mismatch |
+| offset on 1 GOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -12.2 to +24.9 pA | ss_cold | model, each sample's parameters from its block benches, divided by the sample's own 1 GOhm transimpedance from the model |
 | input noise at 10 Hz, 1 GOhm (stretch) | at most 30 fA/rtHz | 16.8 to 17.8 fA/rtHz | ss_cold | estimate from .noise with the sampled kT/C of C1 |
-| model against transistors, OUT at 3 nA DC on 100 MOhm | at most 6 mV | 0.13 to 2.48 mV | ff_hot | model and transistors at the same corner |
-| model transimpedance, 100 MOhm (project row) | 90 to 110 MOhm at tt | 100.32 MOhm | tt | model |
-| model transimpedance, 1 GOhm (project row) | 900 to 1100 MOhm at tt | 1005.1 MOhm | tt | model |
-| READY after PD release, less the 1% settling time (project row) | at least 0 | 70.18 to 80.07 us | ff_hot | transistors, ctrl's RTL co-simulated |
+| model against transistors, OUT at 3 nA DC on 100 MOhm | at most 6 mV | 0.53 to 2.08 mV | ff_hot | model and transistors at the same corner |
+| model transimpedance, 100 MOhm (project row) | 90 to 110 MOhm at tt | 100.53 MOhm | tt | model |
+| model transimpedance, 1 GOhm (project row) | 900 to 1100 MOhm at tt | 1007.1 MOhm | tt | model |
+| READY after PD release, less the 1% settling time (project row) | at least 0 | 80.11 to 80.13 us | ss_cold | transistors, ctrl's RTL co-simulated |
 | clock-loss trip, last CLK edge to LOST (project row) | 9 to 30 us | 17.6 to 27.2 us | ss_cold | transistors, core extracted |
-| recovery to 1% after a 1 ms clock stop, 3 nA (project row) | at most 150 us | 90.12 to 90.19 us | ss_cold | transistors, core extracted |
+| recovery to 1% after a 1 ms clock stop, 3 nA (project row) | at most 150 us | 90.08 to 90.09 us | ss_cold | transistors, core extracted |
 | READY while the clock is lost (project row) | within 0.1 V of VSS | 0 V | all three | transistors, ctrl's RTL co-simulated |
-| READY after the restart, less the 1% recovery (project row) | at least 0 | 80.02 to 80.09 us | ss_cold | transistors, ctrl's RTL co-simulated |
-| READY after a 20 us supply ramp with PD low, less the 1% settling time (project row) | at least 0 | 70.17 to 80.02 us | tt | transistors, ctrl's RTL co-simulated |
-| settling to 1% after a 20 us supply ramp with PD low, 3 nA (project row) | at most 150 us | 90.53 to 90.69 us | ss_cold | transistors, core extracted |
-| largest OUT error while READY is high after a 20 us supply ramp with PD low, 3 nA (project row) | at most 1% | 0.06 to 0.16% | tt | transistors, ctrl's RTL co-simulated |
-| largest OUT error while READY is high after 180 us at 6 nA, then 1 nA (project row) | at most 1% | 0.14 to 0.52% | tt | transistors, ctrl's RTL co-simulated |
-| largest OUT error while READY is high after one missing CLK period at 3 nA (project row) | at most 1% | 0.10 to 0.20% | tt | transistors, ctrl's RTL co-simulated |
-| READY's fall after a clock stop, ahead of OUT's leaving its 1% band (project row) | at least 0 | 0.014 to 0.029 us | ff_hot | transistors, ctrl's RTL co-simulated |
+| READY after the restart, less the 1% recovery (project row) | at least 0 | 80.11 to 80.13 us | ss_cold | transistors, ctrl's RTL co-simulated |
+| READY after a 20 us supply ramp with PD low, less the 1% settling time (project row) | at least 0 | 80.11 to 80.13 us | ss_cold | transistors, ctrl's RTL co-simulated |
+| settling to 1% after a 20 us supply ramp with PD low, 3 nA (project row) | at most 150 us | 80.58 to 90.59 us | ss_cold | transistors, core extracted |
+| largest OUT error while READY is high after a 20 us supply ramp with PD low, 3 nA (project row) | at most 1% | 0.07 to 0.14% | tt | transistors, ctrl's RTL co-simulated |
+| largest OUT error while READY is high after 180 us at 6 nA, then 1 nA (project row) | at most 1% | 0.12 to 0.44% | tt | transistors, ctrl's RTL co-simulated |
+| largest OUT error while READY is high after one missing CLK period at 3 nA (project row) | at most 1% | 0.06 to 0.16% | tt | transistors, ctrl's RTL co-simulated |
+| READY's fall after a clock stop, ahead of OUT's leaving its 1% band (project row) | at least 0 | 0.013 to 0.029 us | ff_hot | transistors, ctrl's RTL co-simulated |
 | over-range threshold, low, from VSS (project row) | 0.17 to 0.21 V | 0.1887 to 0.1956 V | ss_cold | overrange schematic |
 | over-range threshold, high, from VDD (project row) | 0.17 to 0.21 V | 0.1897 to 0.1944 V | ss_cold | overrange schematic |
 | loop current at BIASOK's rise in a 1 ms ramp, against its final value (project row) | at least 0.5 | 0.914 to 0.978 | ff_hot | bias schematic |
@@ -224,31 +224,31 @@ Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by
 | core area, bounding box from LVS (stretch) | at most 40,000 um2 | 23,197 um2 (309.7 x 74.9 um) | | extracted layout |
 | rise time with the drawn core alone in ideal surroundings (`signoff run signoff/core.toml`) | at most 40 us | 30.00 us | tt, ss_cold, ff_hot | extracted layout |
 
-The pm bench runs the main OTA and the feedback network as schematics, with the drawn core's wiring at IN and VO added as capacitors from its extraction, because its series injection needs the amplifier's output apart from the network, which the flat extracted core does not offer. The range latch is set for each frozen T1 analysis, and the main loop crosses over at 145.7 kHz on 100 MOhm and 78.8 kHz on 1 GOhm at tt (131.6 and 70.7 kHz at ss_cold, 162.2 and 88.3 kHz at ff_hot). The ratio of 1.85 follows Cf + x C1 (1.97 from the model's characterisation at tt), since Cf lies in parallel with the switched branch.
+The pm bench runs the main OTA, the feedback network, the filter with its buffer, the bias and the overrange cell as schematics, with the drawn core's wiring at IN and VO added as capacitors from its extraction, because each loop is broken between the amplifier's output devices and its output node, which the flat extracted core does not offer. For each amplifier in each frozen network (T1 on both ranges, T2, and the wake-up hold with the filter held too) it makes one run with a series voltage injection and one with a shunt current injection, and takes the loop gain as (Tv Ti - 1)/(Tv + Ti + 2). The voltage injection alone reads the loop gain only where the load's impedance is far above the amplifier's output impedance, which does not hold in the hold, where VO drives IN's 6.3 pF through the tie. The range latch is set for each frozen T1 analysis. At tt the main loop crosses over at 89.1 kHz on 100 MOhm and 47.0 kHz on 1 GOhm in T1, 42.9 kHz in T2 and 3.67 MHz in the hold, and the buffer's at 148 kHz in T1, 824 kHz in T2 and 4.15 MHz in the hold (`signoff sim signoff/picoamp.toml pm` at commit fecfa3c). The T1 ratio of 1.90 follows Cf + x C1 (1.97 from the model's characterisation at tt), since Cf lies in parallel with the switched branch.
 
-The offset's mean and sigma are -1.3 and 12.8 pA at tt, +0.4 and 12.6 pA at ss_cold and +1.7 and 12.3 pA at ff_hot. Without mismatch the offset bench reads +2.7 pA at tt (`signoff sim signoff/picoamp.toml offset --corner tt --samples 0` at commit 50d6234). The bench takes the offset and the signal as the least-squares limits of their windows' settling cycles (doc/failures.md). The model's 1 GOhm offset has a mean of +3.0 to +4.3 pA and a sigma of 5.2 to 6.1 pA over the three corners, each sample divided by its own model transimpedance on 1 GOhm (857.6 to 860.5 MOhm at ss_cold, 1003.4 to 1007.7 at tt and 1178.8 to 1190.8 at ff_hot). The noise figure is an estimate, because ngspice has no periodic noise analysis: the bench adds the sampled kT/C charge of C1 to the amplifier noise from .noise, carried to the input.
+The offset's mean and sigma are +1.8 and 10.7 pA at tt, +3.6 and 11.3 pA at ss_cold and +4.1 and 10.2 pA at ff_hot. Without mismatch the offset bench reads +2.7 pA at tt (`signoff sim signoff/picoamp.toml offset --corner tt --samples 0` at commit 50d6234). The bench takes the offset and the signal as the least-squares limits of their windows' settling cycles (doc/failures.md). The model's 1 GOhm offset has a mean of +3.9 to +6.3 pA and a sigma of 5.4 to 6.2 pA over the three corners, each sample divided by its own model transimpedance on 1 GOhm (859.9 to 862.6 MOhm at ss_cold, 1005.7 to 1009.0 at tt and 1182.1 to 1193.0 at ff_hot). The noise figure is an estimate, because ngspice has no periodic noise analysis: the bench adds the sampled kT/C charge of C1 to the amplifier noise from .noise, carried to the input.
 
-The offset's stretch row is missed. Its spread is mismatch, with a sigma of 12.3 to 12.8 pA, and at these means +-30 pA as |mean| + 3 sigma needs a sigma below about 8 pA. No trim or chopping is built. The stretch row gates nothing, and every CI run prints it.
+The offset's stretch row is missed. Its spread is mismatch, with a sigma of 10.2 to 11.3 pA, and at these means +-30 pA as |mean| + 3 sigma needs a sigma below about 8.6 pA. No trim or chopping is built. The stretch row gates nothing, and every CI run prints it.
 
 ## Real-number model
 
 model/picoamp.sv is a real-number SystemVerilog model run in Icarus Verilog (doc/model.md). Its parameter file is written at each corner by the command bench `model` (scripts/characterise.py), which simulates block benches under benches/model: the drawn core and the filter with ideal phases (x, C1, Cf, the loop pole, the T1 time constant, the injected charge and the filter's gain and pole), the amplifiers as followers (their offsets), the main amplifier's open-loop gain and output range, one unit of each MIM size, and clkgen's clock-loss delay. The same bench then compares the model's steady-state OUT at 3 nA on 100 MOhm with a transistor run of the whole circuit at the same corner.
 
-Characterised figures at the three corners (`make model-params`, which runs `signoff sim signoff/picoamp.toml model --corner CORNER`; core extracted, bias, scf and clkgen schematics):
+Characterised figures at the three corners, from the model bench of the CI run of commit fecfa3c (`make model-params` runs the same `signoff sim signoff/picoamp.toml model --corner CORNER`; core extracted, bias, scf and clkgen schematics):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| main amplifier gain K | 18,517 | 17,036 | 19,114 |
-| C1 measured (drawn, from the extraction) | 136.9 fF (136.6) | 159.3 fF (159.2) | 116.8 fF (116.5) |
-| Cf measured (drawn) | 83.8 fF (83.0) | 96.6 fF (96.3) | 72.0 fF (71.1) |
-| x on 100 MOhm / 1 GOhm | 0.738 / 0.0737 | 0.741 / 0.0740 | 0.736 / 0.0732 |
-| T1 charge-transfer time constant | 0.96 us | 1.07 us | 0.82 us |
+| main amplifier gain K | 18,504 | 17,020 | 19,106 |
+| C1 measured (drawn, from the extraction) | 137.0 fF (136.6) | 159.5 fF (159.2) | 116.8 fF (116.5) |
+| Cf from the loop pole (drawn) | 75.7 fF (83.0) | 84.9 fF (96.3) | 67.0 fF (71.1) |
+| x on 100 MOhm / 1 GOhm | 0.738 / 0.0737 | 0.741 / 0.0739 | 0.736 / 0.0732 |
+| T1 charge-transfer time constant | 1.68 us | 1.79 us | 1.49 us |
 | VO range (70 dB of gain) | +-0.70 V | +-0.65 V | +-0.80 V |
-| loop pole on 100 MOhm, filter pole, filter gain | 0.453, 0.101, -1.016 | 0.450, 0.100, -1.014 | 0.456, 0.106, -1.014 |
-| model transimpedance, +-full scale, 100 MOhm / 1 GOhm | 100.32 / 1005.1 MOhm | 85.80 / 859.1 MOhm | 117.78 / 1183.4 MOhm |
-| model_agreement: OUT at 3 nA, model against transistors (limit 6 mV) | 0.30 mV | 0.29 mV | 2.92 mV |
+| loop pole on 100 MOhm, filter pole, filter gain | 0.428, 0.105, -1.019 | 0.418, 0.105, -1.017 | 0.438, 0.110, -1.016 |
+| model transimpedance, +-full scale, 100 MOhm / 1 GOhm | 100.53 / 1007.1 MOhm | 85.99 / 860.9 MOhm | 118.02 / 1185.8 MOhm |
+| model_agreement: OUT at 3 nA, model against transistors (limit 6 mV) | 0.53 mV | 0.91 mV | 2.08 mV |
 
-At tt and 3 nA the model reads 301.60 mV and the whole circuit 301.90 mV; at ff_hot 354.30 and 357.22 mV, where the model's 2.9 mV shortfall is the largest of the three corners and stays inside the 6 mV limit. The model's own rows at tt, model_tz_100m and model_tz_1g (the specification's typical limits of 90 to 110 and 900 to 1100 MOhm), are met with 100.32 and 1005.1 MOhm. The zero-input levels and the filter's gain come from least-squares limits of several cycles of the ideal-phase bench, with the loop pole as the known ratio (`settled_limit` in scripts/measure.py, called by scripts/characterise.py). The model's offset on 1 GOhm over 30 fixed-seed samples (offset_1g_model, limit +-100 pA as |mean| + 3 sigma) is given in the table of characteristics.
+At tt and 3 nA the model reads 302.25 mV and the whole circuit 301.73 mV; at ff_hot 354.68 and 356.76 mV, where the model's 2.1 mV shortfall is the largest of the three corners and stays inside the 6 mV limit. The model's own rows at tt, model_tz_100m and model_tz_1g (the specification's typical limits of 90 to 110 and 900 to 1100 MOhm), are met with 100.53 and 1007.1 MOhm. Cf is read from the loop's pole per cycle, Cf/(Cf + x C1), and comes out 6 to 12% below the drawn value, most likely because T1's time constant is about a third of T1 and the fitted pole also holds the charge that T1 leaves on the input node. This was not isolated. The zero-input levels and the filter's gain come from least-squares limits of several cycles of the ideal-phase bench, with the loop pole as the known ratio (`settled_limit` in scripts/measure.py, called by scripts/characterise.py). The model's offset on 1 GOhm over 30 fixed-seed samples (offset_1g_model, limit +-100 pA as |mean| + 3 sigma) is given in the table of characteristics.
 
 The sweeps run the model at the three corners, each against the nameplate:
 
@@ -297,6 +297,7 @@ The layout of the core (layout/core.py, drawn by `make layout`; the picture by `
 ## Untested conditions
 
 - T1 duties other than 0.5 and clock rates other than 100 kHz at ss_cold and ff_hot on the transistors. They are shown on the model at three corners, and on the transistors at tt only, at five one-off points (duty 0.10, 0.30 and 0.50 at 100 kHz, and 150 and 200 kHz at duty 0.5, commit 758e1f5).
+- The model sweeps, four of their five transistor points and the corner crossings other than the phase-margin and ota_follower rows were run before the OTA's Miller network became 36 kOhm and 3.54 pF at commit fecfa3c, which lowered T1's crossover on 100 MOhm from 146 to 89 kHz at tt. They were not rerun. The duty 0.10 point was, and reads 101.51 MOhm against 101.41 MOhm before (`signoff sim signoff/picoamp.toml gain100 --corner tt --samples 0 --at duty=0.1` at commit fecfa3c).
 - Linearity over full scale is shown on the model only.
 - A detector capacitance other than the bench's 1.25 pF plus 5 pF, and any detector leakage.
 - A VCM source impedance other than 1 kOhm (with 100 pF or 1 nF at the pin at tt only), and noise on VCM.

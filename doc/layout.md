@@ -10,7 +10,7 @@ The picture is drawn from the GDS by `make layout-plot` (scripts/plot_layout.py)
 
 | part | size | contents |
 |---|---|---|
-| ota | 113.3 x 74.9 um | Miller capacitors and resistor at the lower left, the input pair and mirror in the middle, the bias row along the bottom |
+| ota | 113.3 x 74.9 um | Miller capacitors (a 3 x 4 grid) and resistor at the left, the input pair and mirror in the middle, the bias row along the bottom |
 | channel | 10 um wide | IN and VO as met3 columns, VCMF and IB brought out, the VDD strap |
 | feedback | 184.5 x 54.7 um | Cf with its dummies, the 13 x 7 capacitor array, the switch row and the control logic above it, with the RANGE latch, its long keeper and its gate capacitance at the right end |
 | core | 309.7 x 74.9 um, 23,197 um2 | every port labelled on metal in the top cell |
