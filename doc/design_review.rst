@@ -81,7 +81,7 @@ The plan was read for faults before design work began, and each fault that held 
      - During HOLD the main amplifier is a follower through two series gates of about 35 kOhm into 7.5 pF at IN: 14 to 19 degrees of phase margin at ss, and pm never analysed it.
      - breaks the 55 degree rule at every wake
      - Sixteen switch units' widths a side (about 4.4 kOhm in all at ss and 1.62 V as unit gates), drawn as eight 1 um nfet and seven 0.96 um pfet fingers a side; eight units gave 59 degrees at ss_cold. pm now analyses HOLD.
-     - pm.hold_deg (row phase_margin_hold, five corners, voltage and current injection): 67.1 degrees at ss_cold_cnom to 77.8 at ff_hot_cnom (met; schematics with the drawn core's port loads, ``signoff sim signoff/picoamp.toml pm`` at commit fecfa3c). Voltage injection alone had read 84 degrees where the loop had 47, so the Miller network became 36 kOhm and 3.54 pF (doc/failures.md). A wake at ss_cold with PD released 10 ns before a CLK edge settles in 93.1 us (schematic, core extracted, ``signoff sim signoff/picoamp.toml wake --corner ss_cold --at release=11.99u`` at commit fecfa3c, measured from 9 us).
+     - pm.hold_deg (row phase_margin_hold, five corners, voltage and current injection): 67.1 degrees at ss_cold_cnom to 77.8 at ff_hot_cnom (met; schematics with the drawn core's port loads, ``signoff sim signoff/picoamp.toml pm`` at commit fecfa3c). Voltage injection alone had read 84.1 degrees at ss_cold where the loop had 52.9, so the Miller network became 36 kOhm and 3.54 pF (doc/failures.md). A wake at ss_cold with PD released 10 ns before a CLK edge settles in 93.1 us (schematic, core extracted, ``signoff sim signoff/picoamp.toml wake --corner ss_cold --at release=11.99u`` at commit fecfa3c, measured from 9 us).
    * - 15
      - The start-up measurement judged the supply current against its own final value, so a bias that never starts passed with bias_us = 0.
      - bias_startup proved nothing

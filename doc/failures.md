@@ -96,7 +96,7 @@ The first powerup deck drove the detector with the plain 2400 V/s ramp of the ot
 
 ## Hold-loop phase margin read from a voltage injection alone
 
-The pm bench read each loop gain from a series voltage injection at the amplifier's output. That reading holds only where the load's impedance is far above the amplifier's output impedance. In the wake-up hold VO sees the detector's 6.25 pF at IN through the tie, and ob sees g through xsho and xshg, so the bench read 84 degrees where the loop had 47. With a current injection added and the loop gain taken as (Tv Ti - 1)/(Tv + Ti + 2), the main amplifier had 47.1 to 62.2 degrees in the hold and the buffer 52.6 to 82.9 over the five corners, worst at ss_cold_cnom (`signoff sim signoff/picoamp.toml pm` at commit cff62d1, schematics). The bench had also held the filter's HOLD low and run at three corners only.
+The pm bench read each loop gain from a series voltage injection at the amplifier's output. That reading holds only where the load's impedance is far above the amplifier's output impedance. In the wake-up hold VO sees the detector's 6.25 pF at IN through the tie, and ob sees g through xsho and xshg, so at ss_cold the bench read 84.1 degrees where the loop had 52.9. With a current injection added and the loop gain taken as (Tv Ti - 1)/(Tv + Ti + 2), the main amplifier had 47.1 to 62.2 degrees in the hold and the buffer 52.6 to 82.9 over the five corners, worst at ss_cold_cnom (`signoff sim signoff/picoamp.toml pm` at commit cff62d1, schematics). The bench had also held the filter's HOLD low and run at three corners only.
 
 The tie's resistance and IN's capacitance make a pole near 5 MHz at ss (by hand, about 4.4 kOhm and 7.5 pF), close to the follower's 2.7 to 3.0 MHz crossover. Trials on the schematics at ss_cold_cnom, each a one-off edit of commit cff62d1 run with its pm bench: a tie of twice the width raised the crossover with the pole and gave 54.0 degrees, left the buffer at 52.6 and would add to the tie's leakage into IN; the Miller resistor at 45 and 50 um instead of 30 um gave 56.2 and 57.3 degrees; nine capacitor units at 30 um gave 55.3 degrees.
 
