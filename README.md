@@ -127,7 +127,7 @@ Five planted faults show that the checks see a designer's slip. Each is a patch 
 
 The corner crossings that CI does not run are in doc/crossings.md, the layout and its drawn couplings in doc/layout.md, the design failures with their causes and fixes in doc/failures.md, and the faults of the design review with their runs in doc/design_review.rst.
 
-`bash .ci/run` took 31.4 minutes on 8 cores in a fresh clone of commit fecfa3c with an empty HOME (221 CPU minutes, user and system), over the 30-minute aim. Two single-corner simulations ran beside it for about six of those minutes. Summed over their runs, the offset bench's 90 whole-circuit runs took 82 minutes, gain1g 26, model_offset 20 and function 18, of 218 minutes in all benches. The machine was slower than in earlier runs: the CI run of commit b732959 took 17.0 minutes and 122 CPU minutes, its ctrl_flow bench, which no analog change touches, 1.1 minutes against 1.5 here, and gain100 at tt, run as a pair with nothing else running, took 200 s of CPU on commit 626e429 and 213 s on commit fecfa3c. The OTA's larger Miller network therefore adds some 7% to a whole-circuit run. Two CI runs of a design of the first version took 36.3 and 40.8 minutes on this machine, the second with another simulation running beside it, so the 30-minute aim is not held with a margin that covers the slower runs.
+`bash .ci/run` took 31.4 minutes on 8 cores in a fresh clone of commit fecfa3c with an empty HOME (221 CPU minutes, user and system), over the 30-minute aim. Two single-corner simulations ran beside it for about six of those minutes. The CI run of commit 2767152, the same design with documents changed and nothing beside it, took 26.9 minutes and 199 CPU minutes and gave the same 47 figures. Summed over their runs, the offset bench's 90 whole-circuit runs took 82 minutes, gain1g 26, model_offset 20 and function 18, of 218 minutes in all benches. The machine was slower than in earlier runs: the CI run of commit b732959 took 17.0 minutes and 122 CPU minutes, its ctrl_flow bench, which no analog change touches, 1.1 minutes against 1.5 here, and gain100 at tt, run as a pair with nothing else running, took 200 s of CPU on commit 626e429 and 213 s on commit fecfa3c. The OTA's larger Miller network therefore adds some 7% to a whole-circuit run. Two CI runs of a design of the first version took 36.3 and 40.8 minutes on this machine, the second with another simulation running beside it, so the 30-minute aim is not held with a margin that covers the slower runs.
 
 The stretch rows are printed in every run and gate nothing. The noise and area stretch rows are met. The offset's stretch row (+-30 pA) is missed and stands in signoff/pending with its best figure. One attempt to lower the offset's spread is recorded (doc/design_review.rst row 19), so the row is open, not shown out of reach. signoff/pending also lists three findings of the corner crossings, which run outside CI (doc/crossings.md): OVR stays low at +-3.5 nA with the MIM low at 1.62 V, the over-range thresholds leave 0.17 to 0.21 V with mismatch at two crossings, and READY can rise while a 1 ms supply ramp is still rising.
 
