@@ -11,12 +11,14 @@ vpd pd_source 0 pwl(0 {vdd} 9u {vdd} 9.005u 0)
 vrange range_source 0 pwl(0 0 104.5u 0 104.505u {vdd})
 
 * 0.3 nA throughout: 240 V/s into 1.25 pF
-vdetector detector_source 0 pwl(0 0 600u 0.144)
+vdetector detector_source 0 pwl(0 0 1000u 0.24)
 
 .control
 set num_threads=1
 save v(out) v(vcm)
-tran 20n 600u 0 200n
+* 1000 us: the 1 GOhm loop closes its error by about 0.89 a cycle, so OUT is settled to well
+* under a tenth of the 1% band for the last cycles, from which the post script takes the final value
+tran 20n 1000u 0 200n
 wrdata range.dat v(out) v(vcm)
 .endc
 .end

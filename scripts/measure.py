@@ -180,21 +180,54 @@ def ready_time(time, ready, after):
     return rise
 
 
-def settled_level(time, wave, cycles, period):
-    """OUT's mean over the last whole cycles, the signal against VCM there, and the 1% band."""
+def remaining_drift(first, second, third, floor):
+    """How far OUT still has to go after three successive window means, read as geometric settling.
+
+    The windows' steps shrink by q = (third - second) / (second - first), so the limit lies
+    (third - second) q / (1 - q) beyond the last window. A last step within `floor` counts as
+    settled, since the steps of a settled record are the simulator's noise and give no ratio.
+    """
+    last = third - second
+    if abs(last) <= floor:
+        return 0.0
+    ratio = last / (second - first) if second != first else math.inf
+    # a ratio near 1 is a ramp, whose limit lies beyond any record
+    if not 0 < ratio < 0.99:
+        raise MeasureError(f"OUT still moves by {last:.3g} V between its last windows and does not "
+                           f"settle towards a limit within the record (step ratio {ratio:.3g})")
+    return abs(last) * ratio / (1 - ratio)
+
+
+def settled_level(time, wave, cycles, period, after):
+    """OUT's mean over the last whole cycles, the signal against VCM there, and the 1% band.
+
+    The final value is read only once OUT has settled: the last three windows of `cycles` cycles
+    must leave OUT within a tenth of the band of its limit, or the record is too short.
+    """
     end = time[-1]
-    start = end - cycles * period
-    final = window_mean(time, wave["out"], start, end)
-    signal = final - window_mean(time, wave["vcm"], start, end)
+    starts = [end - (3 - index) * cycles * period for index in range(3)]
+    if starts[0] < after:
+        raise MeasureError(f"the record ends {end - after:g} s after the event, shorter than the "
+                           f"{3 * cycles} cycles that the final value is judged on")
+    means = [window_mean(time, wave["out"], start, start + cycles * period) for start in starts]
+    final = means[-1]
+    signal = final - window_mean(time, wave["vcm"], starts[-1], end)
     # the band is 1% of the signal, applied to OUT itself: the reset kicks on the reference
     # pin's source resistance are the bench's, and OUT holds through them
-    return final, signal, 0.01 * abs(signal)
+    band = 0.01 * abs(signal)
+    # window means of a settled record still wander by some 10 to 30 uV, the simulator's noise
+    remaining = remaining_drift(*means, 0.05 * band)
+    if remaining > 0.1 * band:
+        raise MeasureError(f"OUT is still about {1e3 * remaining:.3g} mV from its limit at the end of the "
+                           f"record, more than a tenth of the {1e3 * band:.3g} mV band; the record "
+                           f"ends before OUT has settled")
+    return final, signal, band
 
 
 def bench_settle(folder, args):
     names = ["out", "vcm", "ready"] if args.ready else ["out", "vcm"]
     time, wave = read_wrdata(os.path.join(folder, f"{args.bench}.dat"), names)
-    final, signal, band = settled_level(time, wave, args.cycles, args.period)
+    final, signal, band = settled_level(time, wave, args.cycles, args.period, args.event)
     _print("final_mv", 1e3 * signal)
     settle = settle_time(time, wave["out"], args.event, final, band)
     _print("settle_us", 1e6 * settle)
@@ -232,7 +265,7 @@ def bench_overload(folder, args):
     if not args.end > args.release:
         raise MeasureError(f"the overload's end at {args.end:g} s is not after the release at {args.release:g} s")
     time, wave = read_wrdata(os.path.join(folder, "overload.dat"), ["out", "vcm", "ready", "ovr"])
-    final, signal, band = settled_level(time, wave, args.cycles, args.period)
+    final, signal, band = settled_level(time, wave, args.cycles, args.period, args.end)
     _print("final_mv", 1e3 * signal)
     ovr = wave["ovr"]
     flag_rise(time, ovr, args.release, "OVR")
@@ -248,7 +281,7 @@ def bench_powerup(folder, args):
     """Settling from the ramp's end, READY's first rise from the start of the data against it, and
     the largest error of OUT against the host's reference source while READY is high."""
     time, wave = read_wrdata(os.path.join(folder, "powerup.dat"), ["out", "vcm", "ready", "vcm_source"])
-    final, signal, band = settled_level(time, wave, args.cycles, args.period)
+    final, signal, band = settled_level(time, wave, args.cycles, args.period, args.ramp_end)
     _print("final_mv", 1e3 * signal)
     settle = settle_time(time, wave["out"], args.ramp_end, final, band)
     _print("settle_us", 1e6 * settle)
@@ -281,7 +314,7 @@ def bench_clock_loss(folder, args):
     if not args.gap > args.restart:
         raise MeasureError(f"the missing period at {args.gap:g} s is not after the restart at {args.restart:g} s")
     time, wave = read_wrdata(os.path.join(folder, "clock_loss.dat"), ["out", "vcm", "ready", "lost", "hold"])
-    final, signal, band = settled_level(time, wave, args.cycles, args.period)
+    final, signal, band = settled_level(time, wave, args.cycles, args.period, args.gap)
     _print("final_mv", 1e3 * signal)
 
     lost = flag_rise(time, wave["lost"], args.stop, "LOST")

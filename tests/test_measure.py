@@ -220,14 +220,65 @@ def test_wake_bench(tmp_path):
     assert values["settle_us"] == pytest.approx(1e6 * tau * math.log(100), rel=0.01)
 
 
-def test_range_bench(tmp_path):
-    time = np.linspace(0, 600e-6, 60001)
-    tau = 60e-6
+def range_record(tmp_path, end, tau=-10e-6 / math.log(0.89)):
+    """OUT after a RANGE edge, closing its error by 0.89 a 10 us cycle, as the 1 GOhm loop does."""
+    time = np.linspace(0, end, int(round(end / 10e-9)) + 1)
     out = 0.93 + 0.27 * (1 - np.exp(-(time - 104.5e-6) / tau)) * (time > 104.5e-6)
     write_wrdata(tmp_path / "range.dat", time, out, np.full_like(time, 0.9))
-    values = figures(run(tmp_path, "range", "--change", "104.5e-6", "--period", "10e-6").stdout)
-    assert values["final_mv"] == pytest.approx(300 - 270 * math.exp(-(600e-6 - 104.5e-6 - 25e-6) / tau), rel=0.01)
-    assert values["settle_us"] == pytest.approx(1e6 * tau * math.log(270 / 3.0), rel=0.02)
+    return run(tmp_path, "range", "--change", "104.5e-6", "--period", "10e-6")
+
+
+def test_range_bench(tmp_path):
+    tau = -10e-6 / math.log(0.89)
+    values = figures(range_record(tmp_path, 1000e-6).stdout)
+    # the final value is the mean of the last five cycles, 870.5 to 895.5 us after the edge
+    assert values["final_mv"] == pytest.approx(300 - 270 * math.exp(-(1000e-6 - 104.5e-6 - 25e-6) / tau), abs=1e-3)
+    assert values["settle_us"] == pytest.approx(1e6 * tau * math.log(270 / 3.0), rel=0.01)
+
+
+def test_range_bench_ending_before_out_has_settled_fails(tmp_path):
+    # 495 us after the edge OUT is still 0.84 mV short: the 1% band would be centred short of final
+    result = range_record(tmp_path, 600e-6)
+    assert result.returncode != 0 and "before OUT has settled" in result.stderr
+
+
+def test_range_bench_shorter_than_its_windows_fails(tmp_path):
+    result = range_record(tmp_path, 200e-6, tau=5e-6)
+    assert result.returncode != 0 and "shorter than the 15 cycles" in result.stderr
+
+
+def test_out_that_keeps_ramping_fails(tmp_path):
+    time = np.linspace(0, 300e-6, 30001)
+    out = 1.2 + 100.0 * time
+    write_wrdata(tmp_path / "wake.dat", time, out, np.full_like(time, 0.9))
+    result = run(tmp_path, "wake", "--release", "9e-6", "--period", "10e-6")
+    assert result.returncode != 0 and "does not settle towards a limit" in result.stderr
+
+
+@pytest.mark.parametrize("means, remaining", [((0.0, 0.5, 0.75), 0.25), ((1.0, 0.5, 0.25), 0.25),
+                                              ((0.0, 0.8, 0.96), 0.04), ((0.0, 0.2, 0.36), 0.64)])
+def test_remaining_drift_of_geometric_settling(means, remaining):
+    assert measure.remaining_drift(*means, 1e-6) == pytest.approx(remaining)
+
+
+def test_settled_record_with_noise_on_its_window_means_passes(tmp_path):
+    # a settled OUT whose five-cycle means wander by 30 uV either way, on a 1 mV band
+    time = np.linspace(0, 300e-6, 30001)
+    out = 1.0 + 30e-6 * ((time // 50e-6) % 2)
+    write_wrdata(tmp_path / "wake.dat", time, out, np.full_like(time, 0.9))
+    values = figures(run(tmp_path, "wake", "--release", "9e-6", "--period", "10e-6").stdout)
+    assert values["final_mv"] == pytest.approx(100.0, abs=0.05)
+    assert values["settle_us"] == 0.0
+
+
+def test_remaining_drift_within_the_floor_is_settled():
+    assert measure.remaining_drift(0.300, 0.30002, 0.29999, 5e-5) == 0.0
+
+
+@pytest.mark.parametrize("means", [(0.0, 0.1, 0.3), (0.0, 0.1, -0.05), (0.2, 0.2, 0.3)])
+def test_remaining_drift_of_growing_or_swinging_steps_fails(means):
+    with pytest.raises(measure.MeasureError, match="does not settle"):
+        measure.remaining_drift(*means, 1e-6)
 
 
 def wake_with_ready(tmp_path, ready_at, vdd=1.8):
