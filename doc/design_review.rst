@@ -91,7 +91,7 @@ The plan was read for faults before design work began, and each fault that held 
      - Nothing retimed RANGE, so a RANGE edge in T1 stepped the range plates while C1 was on the input (at 3 nA VO jumped 0.72 V) and the 1 GOhm loop took about 44 cycles to 1%.
      - costs READY's margin, clips VO
      - A latch in the feedback network passes RANGE only in T2 (clocked inverters on P2 and P2B); the clocks sit in T2 during power-down. Its state node carries about 34 fF of gate capacitance behind a long-channel keeper, so that no time step of the simulator carries it across (doc/failures.md).
-     - range bench (row range_settle, 400 us, the project's own): 367.6 to 377.6 us at tt, ss_cold and ff_hot (met). Without the latch the same bench gave 428 us at tt (schematic).
+     - range bench (row range_settle, 400 us, the project's own): 397.6 us at tt and ss_cold, 407.5 us at ff_hot, missed and in signoff/pending; the 1 GOhm loop leaves 0.89 of its error each cycle (core extracted, commit 08c81ff).
    * - 17
      - The offset bench divided by the nameplate 100 MOhm, which reads 16% low where the MIM corner moves the transimpedance.
      - offset rows read low at the capacitor extremes

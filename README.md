@@ -9,7 +9,7 @@ On a machine with the tools listed under Use (signoff, ngspice, Icarus Verilog, 
 | command | what it does | run time |
 |---|---|---|
 | `python3 -m pip install -r requirements.txt && make demo` | installs the Python packages that the scripts import (numpy, pytest, klayout, matplotlib), draws the core, runs a +-3 nA square wave of 0.5 ms period on 100 MOhm at tt with the drawn core extracted, prints the transimpedance and its error, and plots OUT in build/demo/square_wave.png | 3.8 minutes, in a fresh clone of commit 0f49da8 with an empty HOME and a new Python environment without those packages |
-| `bash .ci/run` | installs what CI uses and runs `make test`: the measurement tests, then `signoff run` whole on signoff/core.toml and signoff/picoamp.toml, which must each end SIGNOFF PASS | 13.7 to 21.0 minutes on 8 cores in the recorded CI runs (Results) |
+| `bash .ci/run` | installs what CI uses and runs `make test`: the measurement tests, then `signoff run` whole on signoff/core.toml and signoff/picoamp.toml, which end SIGNOFF PASS and SIGNOFF OPEN (range_settle is missed and stands in signoff/pending) | 26.9 and 31.4 minutes on 8 cores in the last two recorded CI runs (Results) |
 
 A two-stage Miller OTA holds IN at a virtual ground. Its feedback is an integrating capacitor Cf in parallel with a switched capacitor C1, which is charged in T1 from the tap of a C2/C3 divider on the OTA output and emptied in T2, so that the feedback resistance is R = 1/(x C1 fs) with x = (K C3 + C2 + C3)/(K (C1 + C2 + C3)). The technique and its equations are those of H. Higa, R. Onaga and N. Nakamura, "A Very Low Level dc Current Amplifier Using SC Circuit: Effects of Parasitic Capacitances and Duty Ratio on Its Output", Open Journal of Applied Sciences 4 (2014), Section 2.2. RANGE moves 36 of the 48 divider units between the C3 and C2 groups (x = 0.75 or 0.075, doc/capacitor_plan.md). A latch passes RANGE to the divider only in T2. A damped SC integrator samples the OTA output at the end of each T1 (Section 2.3 of the same paper), inverts it once more and drives OUT in T1, so that V(OUT) - V(VCM) = +R I(IN).
 
@@ -76,7 +76,7 @@ Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by
 | phase margin, buffer OTA, worst of T1, T2 and the wake-up hold | at least 55 deg | 71.8 to 88.1 deg | ss_cold_cnom (hold) | as above |
 | bias start-up after PD release and after a supply ramp | at most 20 us | 1.09 to 1.90 us | ss_cold | transistors, core extracted |
 | wake settling to 1%, 3 nA, 100 MOhm | at most 150 us | 83.08 to 93.09 us | ss_cold | transistors, core extracted |
-| settling to 1% on 1 GOhm after a RANGE edge in mid-T1, 0.3 nA (project row) | at most 400 us | 367.6 to 377.5 us | ff_hot | transistors, core extracted |
+| settling to 1% on 1 GOhm after a RANGE edge in mid-T1, 0.3 nA (project row) | at most 400 us | fails at ff_hot: 397.6 us at tt and ss_cold, 407.5 us at ff_hot (signoff/pending) | ff_hot | transistors, core extracted, `signoff sim signoff/picoamp.toml range` at each corner at commit 08c81ff |
 | input offset, 100 MOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -30.5 to +37.6 pA | ss_cold | transistors, core extracted, mismatch |
 | input offset, 100 MOhm, stretch | within +-30 pA | missed at all three corners, worst +37.6 pA | ss_cold | transistors, core extracted, mismatch |
 | offset on 1 GOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -12.2 to +24.9 pA | ss_cold | model, each sample's parameters from its block benches, divided by the sample's own 1 GOhm transimpedance from the model |
@@ -113,7 +113,7 @@ The offset's mean and sigma are -1.3 and 12.8 pA at tt, +0.4 and 12.6 pA at ss_c
 
 The offset's stretch row is missed. Its spread is mismatch, with a sigma of 10.2 to 11.3 pA, and at these means +-30 pA as |mean| + 3 sigma needs a sigma below about 8.6 pA. No trim or chopping is built. The stretch row gates nothing, and every CI run prints it.
 
-`signoff run signoff/core.toml` ends SIGNOFF PASS: the kit's KLayout DRC deck and Magic's full rules find no error, LVS matches analog/core.spice, the planted layout fault is caught, and its one row, the rise time with the drawn core, is met. That row's bench (benches/step_core.sp) runs the extracted core alone, with an ideal 2 uA bias current, ideal non-overlapping phases and the output filter's switched-capacitor network built from ideal switches, capacitors and a gain of 10^4, so that no undrawn cell takes part. `signoff run signoff/picoamp.toml` ends SIGNOFF PASS in the same CI run.
+`signoff run signoff/core.toml` ends SIGNOFF PASS: the kit's KLayout DRC deck and Magic's full rules find no error, LVS matches analog/core.spice, the planted layout fault is caught, and its one row, the rise time with the drawn core, is met. That row's bench (benches/step_core.sp) runs the extracted core alone, with an ideal 2 uA bias current, ideal non-overlapping phases and the output filter's switched-capacitor network built from ideal switches, capacitors and a gain of 10^4, so that no undrawn cell takes part. `signoff run signoff/picoamp.toml` ends SIGNOFF OPEN, which is not a sign-off: the project row range_settle is missed at ff_hot and stands in signoff/pending, and every other row, fault and test passes. The 1 GOhm loop leaves about 0.89 of its error after each cycle (Cf/(Cf + x C1)), so after an edge from 100 MOhm to 1 GOhm, which leaves OUT 90% short of its new value, it needs some 39 cycles to reach 1%; OUT moves once a cycle, so the figure steps by 10 us. READY rises 62 edges after the edge, once OUT has settled.
 
 Five planted faults show that the checks see a designer's slip. Each is a patch that signoff applies to a copy of the project, and each turns a passing row into a failing one in that run:
 
@@ -129,7 +129,7 @@ The corner crossings that CI does not run are in doc/crossings.md, the layout an
 
 `bash .ci/run` took 31.4 minutes on 8 cores in a fresh clone of commit fecfa3c with an empty HOME (221 CPU minutes, user and system), over the 30-minute aim. Two single-corner simulations ran beside it for about six of those minutes. The CI run of commit 2767152, the same design with documents changed and nothing beside it, took 26.9 minutes and 199 CPU minutes and gave the same 47 figures. Summed over their runs, the offset bench's 90 whole-circuit runs took 82 minutes, gain1g 26, model_offset 20 and function 18, of 218 minutes in all benches. The machine was slower than in earlier runs: the CI run of commit b732959 took 17.0 minutes and 122 CPU minutes, its ctrl_flow bench, which no analog change touches, 1.1 minutes against 1.5 here, and gain100 at tt, run as a pair with nothing else running, took 200 s of CPU on commit 626e429 and 213 s on commit fecfa3c. The OTA's larger Miller network therefore adds some 7% to a whole-circuit run. Two CI runs of a design of the first version took 36.3 and 40.8 minutes on this machine, the second with another simulation running beside it, so the 30-minute aim is not held with a margin that covers the slower runs.
 
-The stretch rows are printed in every run and gate nothing. The noise and area stretch rows are met. The offset's stretch row (+-30 pA) is missed and stands in signoff/pending with its best figure. One attempt to lower the offset's spread is recorded (doc/design_review.rst row 19), so the row is open, not shown out of reach. signoff/pending also lists three findings of the corner crossings, which run outside CI (doc/crossings.md): OVR stays low at +-3.5 nA with the MIM low at 1.62 V, the over-range thresholds leave 0.17 to 0.21 V with mismatch at two crossings, and READY can rise while a 1 ms supply ramp is still rising.
+The stretch rows are printed in every run and gate nothing. The noise and area stretch rows are met. The offset's stretch row (+-30 pA) is missed and stands in signoff/pending with its best figure. One attempt to lower the offset's spread is recorded (doc/design_review.rst row 19), so the row is open, not shown out of reach. signoff/pending also lists range_settle, missed at ff_hot (Results), and three findings of the corner crossings, which run outside CI (doc/crossings.md): OVR stays low at +-3.5 nA with the MIM low at 1.62 V, the over-range thresholds leave 0.17 to 0.21 V with mismatch at two crossings, and READY can rise while a 1 ms supply ramp is still rising.
 
 ## Use
 

@@ -193,7 +193,7 @@ Every figure in this table comes from `signoff run signoff/picoamp.toml`, run by
 | phase margin, buffer OTA, worst of T1, T2 and the wake-up hold | at least 55 deg | 71.8 to 88.1 deg | ss_cold_cnom (hold) | as above |
 | bias start-up after PD release and after a supply ramp | at most 20 us | 1.09 to 1.90 us | ss_cold | transistors, core extracted |
 | wake settling to 1%, 3 nA, 100 MOhm | at most 150 us | 83.08 to 93.09 us | ss_cold | transistors, core extracted |
-| settling to 1% on 1 GOhm after a RANGE edge in mid-T1, 0.3 nA (project row) | at most 400 us | 367.6 to 377.5 us | ff_hot | transistors, core extracted |
+| settling to 1% on 1 GOhm after a RANGE edge in mid-T1, 0.3 nA (project row) | at most 400 us | fails at ff_hot: 397.6 us at tt and ss_cold, 407.5 us at ff_hot (signoff/pending) | ff_hot | transistors, core extracted, `signoff sim signoff/picoamp.toml range` at each corner at commit 08c81ff |
 | input offset, 100 MOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -30.5 to +37.6 pA | ss_cold | transistors, core extracted, mismatch |
 | input offset, 100 MOhm, stretch | within +-30 pA | missed at all three corners, worst +37.6 pA | ss_cold | transistors, core extracted, mismatch |
 | offset on 1 GOhm, mean +- 3 sigma of 30 samples | within +-100 pA | -12.2 to +24.9 pA | ss_cold | model, each sample's parameters from its block benches, divided by the sample's own 1 GOhm transimpedance from the model |
@@ -229,6 +229,8 @@ The pm bench runs the main OTA, the feedback network, the filter with its buffer
 The offset's mean and sigma are +1.8 and 10.7 pA at tt, +3.6 and 11.3 pA at ss_cold and +4.1 and 10.2 pA at ff_hot. Without mismatch the offset bench reads +2.7 pA at tt (`signoff sim signoff/picoamp.toml offset --corner tt --samples 0` at commit 50d6234). The bench takes the offset and the signal as the least-squares limits of their windows' settling cycles (doc/failures.md). The model's 1 GOhm offset has a mean of +3.9 to +6.3 pA and a sigma of 5.4 to 6.2 pA over the three corners, each sample divided by its own model transimpedance on 1 GOhm (859.9 to 862.6 MOhm at ss_cold, 1005.7 to 1009.0 at tt and 1182.1 to 1193.0 at ff_hot). The noise figure is an estimate, because ngspice has no periodic noise analysis: the bench adds the sampled kT/C charge of C1 to the amplifier noise from .noise, carried to the input.
 
 The offset's stretch row is missed. Its spread is mismatch, with a sigma of 10.2 to 11.3 pA, and at these means +-30 pA as |mean| + 3 sigma needs a sigma below about 8.6 pA. No trim or chopping is built. The stretch row gates nothing, and every CI run prints it.
+
+Settling after a RANGE edge misses the project's 400 us row at ff_hot, at 407.5 us. The 1 GOhm loop leaves about 0.89 of its error after each cycle (Cf/(Cf + x C1)), and an edge from 100 MOhm to 1 GOhm leaves OUT 90% short of its new value, so OUT needs some 39 cycles to come within 1%; it moves once a cycle, so the figure steps by 10 us. READY rises 62 edges after the edge, once OUT has settled, so a reading taken with READY high is not affected.
 
 ## Real-number model
 

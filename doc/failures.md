@@ -48,7 +48,7 @@ At the crossing of the fast process with 1.62 V and 70 C, with the core extracte
 
 ## Release latches in clkgen glitched HOLD at a coarser time step
 
-The hold tie and KLU cut the run time by about a quarter. A 500 ns step ceiling in place of 100 ns, with KLU, then made the step bench at tt (extracted core) wake a second time at 182 us: at the start of a T1 both release masters in clkgen and both slaves took their other states in one 1.2 ns step, so HOLD rose and OUT fell back to VCM (ripple 272 mV). With trtol = 2 and a 200 ns ceiling, the first full CI run passed every row but range_settle at ff_hot: HOLD rose for 2 to 4 ns at the CLK edges at 62 and 322 us, the tie joined VO to IN, and the main amplifier went to its rail, so OUT never settled. The four release latches kept their state through keepers of 0.5 um length on a few femtofarads, as the RANGE latch did before its mend. Each of their four state nodes now carries 45 fF (two MIM units) and their keepers are an l=15 nfet and an l=8 pfet, so a keeper needs 7 ns or more to swing its node half the supply. The same range run at ff_hot then settled in 377.6 us (`signoff sim signoff/picoamp.toml range --corner ff_hot`).
+The hold tie and KLU cut the run time by about a quarter. A 500 ns step ceiling in place of 100 ns, with KLU, then made the step bench at tt (extracted core) wake a second time at 182 us: at the start of a T1 both release masters in clkgen and both slaves took their other states in one 1.2 ns step, so HOLD rose and OUT fell back to VCM (ripple 272 mV). With trtol = 2 and a 200 ns ceiling, the first full CI run passed every row but range_settle at ff_hot: HOLD rose for 2 to 4 ns at the CLK edges at 62 and 322 us, the tie joined VO to IN, and the main amplifier went to its rail, so OUT never settled. The four release latches kept their state through keepers of 0.5 um length on a few femtofarads, as the RANGE latch did before its mend. Each of their four state nodes now carries 45 fF (two MIM units) and their keepers are an l=15 nfet and an l=8 pfet, so a keeper needs 7 ns or more to swing its node half the supply. The same range run at ff_hot then settled (`signoff sim signoff/picoamp.toml range --corner ff_hot`).
 
 The runs use a 200 ns ceiling and trtol = 2, which take 20% fewer Newton iterations than 100 ns and trtol = 1 in the step bench at tt. Against trtol = 1 and 100 ns they read gain100 at tt 0.003% lower, the step bench's rise time within 0.01 us and its ripple within 0.03 mV at tt and ss_cold, wake_settle at ss_cold within 0.01 us, and the offset of the first two mismatch samples at tt 0.2 and 0.6 pA lower (`signoff sim` of a copy of signoff/picoamp.toml with the other options, before the release latches were changed). trtol = 3 was rejected: it moved gain100 at tt from +0.57% to +0.15% and the same two offsets by 22 pA.
 
