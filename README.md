@@ -9,7 +9,7 @@ On a machine with the tools listed under Use (signoff, ngspice, Icarus Verilog, 
 | command | what it does | run time |
 |---|---|---|
 | `python3 -m pip install -r requirements.txt && make demo` | installs the Python packages that the scripts import (numpy, pytest, klayout, matplotlib), draws the core, runs a +-3 nA square wave of 0.5 ms period on 100 MOhm at tt with the drawn core extracted, prints the transimpedance and its error, and plots OUT in build/demo/square_wave.png | 3.8 minutes, in a fresh clone of commit 0f49da8 with an empty HOME and a new Python environment without those packages |
-| `bash .ci/run` | installs what CI uses and runs `make test`: the measurement tests, then `signoff run` whole on signoff/core.toml and signoff/picoamp.toml, which end SIGNOFF PASS and SIGNOFF OPEN (range_settle is missed and stands in signoff/pending) | 26.9 and 31.4 minutes on 8 cores in the last two recorded CI runs (Results) |
+| `bash .ci/run` | installs what CI uses and runs `make test`: the measurement tests, then `signoff run` whole on signoff/core.toml and signoff/picoamp.toml, which end SIGNOFF PASS and SIGNOFF OPEN (range_settle is missed and stands in signoff/pending) | 26.9 to 32.1 minutes on 8 cores in the last three recorded CI runs (Results) |
 
 A two-stage Miller OTA holds IN at a virtual ground. Its feedback is an integrating capacitor Cf in parallel with a switched capacitor C1, which is charged in T1 from the tap of a C2/C3 divider on the OTA output and emptied in T2, so that the feedback resistance is R = 1/(x C1 fs) with x = (K C3 + C2 + C3)/(K (C1 + C2 + C3)). The technique and its equations are those of H. Higa, R. Onaga and N. Nakamura, "A Very Low Level dc Current Amplifier Using SC Circuit: Effects of Parasitic Capacitances and Duty Ratio on Its Output", Open Journal of Applied Sciences 4 (2014), Section 2.2. RANGE moves 36 of the 48 divider units between the C3 and C2 groups (x = 0.75 or 0.075, doc/capacitor_plan.md). A latch passes RANGE to the divider only in T2. A damped SC integrator samples the OTA output at the end of each T1 (Section 2.3 of the same paper), inverts it once more and drives OUT in T1, so that V(OUT) - V(VCM) = +R I(IN).
 
@@ -127,7 +127,7 @@ Five planted faults show that the checks see a designer's slip. Each is a patch 
 
 The corner crossings that CI does not run are in doc/crossings.md, the layout and its drawn couplings in doc/layout.md, the design failures with their causes and fixes in doc/failures.md, and the faults of the design review with their runs in doc/design_review.rst.
 
-`bash .ci/run` took 31.4 minutes on 8 cores in a fresh clone of commit fecfa3c with an empty HOME (221 CPU minutes, user and system), over the 30-minute aim. Two single-corner simulations ran beside it for about six of those minutes. The CI run of commit 2767152, the same design with documents changed and nothing beside it, took 26.9 minutes and 199 CPU minutes and gave the same 47 figures. Summed over their runs, the offset bench's 90 whole-circuit runs took 82 minutes, gain1g 26, model_offset 20 and function 18, of 218 minutes in all benches. The machine was slower than in earlier runs: the CI run of commit b732959 took 17.0 minutes and 122 CPU minutes, its ctrl_flow bench, which no analog change touches, 1.1 minutes against 1.5 here, and gain100 at tt, run as a pair with nothing else running, took 200 s of CPU on commit 626e429 and 213 s on commit fecfa3c. The OTA's larger Miller network therefore adds some 7% to a whole-circuit run. Two CI runs of a design of the first version took 36.3 and 40.8 minutes on this machine, the second with another simulation running beside it, so the 30-minute aim is not held with a margin that covers the slower runs.
+`bash .ci/run` took 31.4 minutes on 8 cores in a fresh clone of commit fecfa3c with an empty HOME (221 CPU minutes, user and system), over the 30-minute aim. Two single-corner simulations ran beside it for about six of those minutes. The CI run of commit 2767152, the same design with documents changed and nothing beside it, took 26.9 minutes and 199 CPU minutes and gave the same 47 figures. Summed over their runs, the offset bench's 90 whole-circuit runs took 82 minutes, gain1g 26, model_offset 20 and function 18, of 218 minutes in all benches. The machine was slower than in earlier runs: the CI run of commit b732959 took 17.0 minutes and 122 CPU minutes, its ctrl_flow bench, which no analog change touches, 1.1 minutes against 1.5 here, and gain100 at tt, run as a pair with nothing else running, took 200 s of CPU on commit 626e429 and 213 s on commit fecfa3c. The OTA's larger Miller network therefore adds some 7% to a whole-circuit run. Two CI runs of a design of the first version took 36.3 and 40.8 minutes on this machine, the second with another simulation running beside it, so the 30-minute aim is not held with a margin that covers the slower runs. The CI run of commit a79f416, with the range bench's record lengthened from 600 to 1000 us, took 32.1 minutes and 232 CPU minutes with nothing beside it, and gave the same figures but range_settle. Its range bench took 12.6 CPU minutes against 8.0 in the run of commit 10f91cd, and the unchanged offset, gain1g, function and gain100 benches took 22 to 32% longer than there (offset 83.0 against 67.9 minutes), so the machine was slower again.
 
 The stretch rows are printed in every run and gate nothing. The noise and area stretch rows are met. The offset's stretch row (+-30 pA) is missed and stands in signoff/pending with its best figure. One attempt to lower the offset's spread is recorded (doc/design_review.rst row 19), so the row is open, not shown out of reach. signoff/pending also lists range_settle, missed at ff_hot (Results), and three findings of the corner crossings, which run outside CI (doc/crossings.md): OVR stays low at +-3.5 nA with the MIM low at 1.62 V, the over-range thresholds leave 0.17 to 0.21 V with mismatch at two crossings, and READY can rise while a 1 ms supply ramp is still rising.
 
