@@ -16,7 +16,7 @@ vdetector detector_source 0 pwl(0 0 1000u 0.24)
 .control
 set num_threads=1
 save v(out) v(vcm)
-* 1000 us: the 1 GOhm loop closes its error by about 0.89 a cycle, so OUT is settled to well
+* 1000 us: the 1 GOhm loop leaves about 0.89 of its error after each cycle, so OUT is settled to well
 * under a tenth of the 1% band for the last cycles, from which the post script takes the final value
 tran 20n 1000u 0 200n
 wrdata range.dat v(out) v(vcm)
