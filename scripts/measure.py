@@ -205,13 +205,13 @@ def settled_level(time, wave, cycles, period, after):
     must leave OUT within a tenth of the band of its limit, or the record is too short.
     """
     end = time[-1]
-    starts = [end - (3 - index) * cycles * period for index in range(3)]
-    if starts[0] < after:
+    window = cycles * period
+    if end - 3 * window < after:
         raise MeasureError(f"the record ends {end - after:g} s after the event, shorter than the "
                            f"{3 * cycles} cycles that the final value is judged on")
-    means = [window_mean(time, wave["out"], start, start + cycles * period) for start in starts]
+    means = cycle_means(time, wave["out"], end - 3 * window, end, window)
     final = means[-1]
-    signal = final - window_mean(time, wave["vcm"], starts[-1], end)
+    signal = final - window_mean(time, wave["vcm"], end - window, end)
     # the band is 1% of the signal, applied to OUT itself: the reset kicks on the reference
     # pin's source resistance are the bench's, and OUT holds through them
     band = 0.01 * abs(signal)

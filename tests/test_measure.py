@@ -221,7 +221,7 @@ def test_wake_bench(tmp_path):
 
 
 def range_record(tmp_path, end, tau=-10e-6 / math.log(0.89)):
-    """OUT after a RANGE edge, closing its error by 0.89 a 10 us cycle, as the 1 GOhm loop does."""
+    """OUT after a RANGE edge, leaving 0.89 of its error after each 10 us cycle, as the 1 GOhm loop does."""
     time = np.linspace(0, end, int(round(end / 10e-9)) + 1)
     out = 0.93 + 0.27 * (1 - np.exp(-(time - 104.5e-6) / tau)) * (time > 104.5e-6)
     write_wrdata(tmp_path / "range.dat", time, out, np.full_like(time, 0.9))
